@@ -1,0 +1,28 @@
+* tx_compression: TX gain at +20 dBm against small signal, with the body and deep n-well swing
+.include block.sp
+.param tx_level=1 guard_level=1 bias_level=1 lna_level=0
+* +20 dBm available from 50 ohm: EMF amplitude sqrt(8 * 50 * 0.1 W)
+.param pa_emf=6.3246
+
+vpa source 0 dc 0 ac 1 sin(0 {pa_emf} 2.44e9)
+rpa source tx 50
+rant board 0 50
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 1 2.44e9 2.44e9
+let vload = v(board)
+wrdata small.txt vload
+save v(board) v(source) v(ant) xfe.xtx.body xfe.xtx.sd xfe.xtx.dnw
+tran 5p 40n 0 5p
+let vload = v(board)
+let vemf = v(source)
+let vbody = v(xfe.xtx.body)
+let vant = v(ant)
+let vsd = v(xfe.xtx.sd)
+let vdnw = v(xfe.xtx.dnw)
+wrdata large.txt vload vemf vbody vant vsd vdnw
+.endc
+.end

@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each note is a failure met while the first cut was built, with its cause and the fix. Figures are from
+schematic simulations at the corner named, in block test decks unless the note names a project bench.
+
+Bias reference collapsed at the slow corner
+-------------------------------------------
+The first bias put the bias_en switch between the iref pin and the reference diode. At ss and 1.62 V its
+gate overdrive was gone, and the reference took 26 uA hot and 12 uA cold instead of 50 uA. The enable
+switches now sit under the sources of the reference diode and its copy, matched to each other, and the
+reference holds 49 uA at every corner.
+
+LNA current follows the supply
+------------------------------
+M1 at L 0.15 um changes its current by about 5 % for each 0.1 V on its drain. The diode replica in the
+bias sits at its own gate voltage, while M1's drain sits at lna_en less the cascode's gate-source
+voltage, which moves with vdd. The current is 7.2 mA at ss_cold and 10.8 mA at ff_cold against 9.0 mA at
+tt. This is not fixed. A stacked cascode replica would need its diode node above vdd less M2's gate-source
+voltage, and stacked diodes at the iref pin leave the reference mirror too little headroom at 1.62 V, so
+the first cut uses long-channel mirrors without a cascode. The bias is therefore a plain mirror, not the
+cascode mirror of the plan, and it is listed in signoff/pending.
+
+RX two-port close to the stability edge at 10 GHz
+-------------------------------------------------
+With a purely capacitive tuning element at the output, |S22| was near 0.9 at 10 GHz and mu fell to 1.10.
+A 10 Ohm res_high_po in series with the tuning capacitor damps the output above the band. The load
+resistor went from 160 to 180 Ohm to win back the 0.4 dB of gain that this cost. rx_stability at tt now
+reads mu 1.22, least at 10 GHz.
+
+Operating points that failed without a word
+-------------------------------------------
+Two test decks had a node held only by capacitors (the stand-in LNA gate, and the node between Cs and a
+stand-in M_T). ngspice's operating point failed, fell back to a transient one, and left the floating body
+at 0.53 V. Every node of the benches now has a DC path, and the project benches take idle currents from a
+transient.
+
+M_T wider than the model bins
+-----------------------------
+M_T at 1.5 mm stopped ngspice with "could not find a valid modelname" in a run without the kit's start-up
+file, because without ngbehavior=hsa ngspice bins on the total width, and the bins end at 1.01 mm. With
+hsa it bins on the finger width. The LNA header, a single 2 mm pfet_g5v0d10v5, fails even so, and is two
+repeated 1 mm instances.
+
+Receive tank tuned high
+-----------------------
+With C_RS at 15.5 um square the TX-mode tank resonated at 2.59 GHz. C_RS is now 16.0 um square
+(0.52 pF), just below resonance, so the tank is slightly inductive across the band. That costs about
+0.01 dB of TX loss against exact resonance and gains about 1 dB of isolation.
+
+Floating body settles on the integration method at ss_hot
+---------------------------------------------------------
+In the switch test deck at ss_hot, the body's DC level during the +20 dBm transient came out anywhere
+from -0.14 to +0.32 V as the integration method and step changed, so body_forward_v read 0.17 to 0.44 V.
+With the pw2dn diode replaced by an equal linear capacitor the body stayed at +0.007 V with either method,
+and the junction itself stays at least 2.4 V reverse-biased, so the spread comes from the way the
+simulator integrates the kit's pw2dn model, not from the circuit. The diode stays in the cell and R_B was
+not changed to hide it. The project bench runs trapezoidal integration at a 5 ps step, and its figure at
+each corner is in the README.
+
+Little margin on the deep n-well at ss_cold
+-------------------------------------------
+The deep n-well is bootstrapped through C_W around vddh, so at 2.97 V and +20 dBm its least voltage is
+0.06 V at ss_cold in the switch test deck (0.14 V at ss_hot, 0.58 V at ff_cold). It does not forward-bias
+the substrate junction, but a stronger swing would. A smaller C_W or a higher DC level for the well would
+add margin. tx_compression prints dnw_min_v at every corner.
+
+Probing the body
+----------------
+A 0 V source between the body and R_B moved the TX loss at tt by 0.02 dB in AC, while a 1 Ohm or 1 mOhm
+resistor did not. Body currents are sensed with a small resistor, never a voltage source.
+
+Sequencer outputs unknown at the start of reset
+-----------------------------------------------
+With rst_n low from t = 0, Icarus under d_cosim saw no falling edge, so guard read 0 until the first clock
+edge. rst_n now also forces the power-down levels on the outputs directly, and guard is high about 0.6 ns
+after t = 0.
+
+The co-simulation runs once a deck
+----------------------------------
+An .ac analysis ahead of the sequence transient ran the Icarus simulation for its operating point, and the
+transient then stopped with "This VVP simulation has already run and can not be reused". The final RX gain
+for wake_ns therefore comes from a copy of the front-end in the same transient, held in RX by static levels
+from its own operating point and fed the same tone.
+
+Timestep too small at co-simulation outputs
+-------------------------------------------
+The sequence transient stopped at random clock edges with a timestep near 1e-23 s. An output of the
+co-simulation fell an exact number of 5 ps steps after a breakpoint of the clock source or the bridges,
+which left a gap of about 1e-22 s before the output event. Hysteresis on the input bridges, other bridge
+delays and a longer iteration limit did not help. A step limit of 4.9871 ps, which no bridge delay is a
+whole multiple of, cured it in every trial.
+
+Clock gate in Yosys
+-------------------
+read_slang rejects the sequencer until the kit's blackbox Verilog is read first
+(read_verilog -lib sky130_fd_sc_hd__blackbox.v), since the clock gate is a kit cell.

@@ -1,0 +1,1 @@
+"""Shivra measurements: figures from what the benches' ngspice runs write."""

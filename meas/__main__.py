@@ -1,0 +1,165 @@
+"""Figures of one bench, from the tables its deck wrote: python3 -m meas BENCH [--dir DIR]."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rf
+from .ngdata import DataError, read
+
+FIGURES = {}
+
+
+def bench(function):
+    FIGURES[function.__name__] = function
+    return function
+
+
+def temperature():
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise DataError("SIGNOFF_TEMP is not set, so the source can't be referred to 290 K")
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
+@bench
+def rx_nf(folder):
+    data = read(folder / "noise.txt", "frequency", "inoise_spectrum")
+    nf = rf.noise_figure_db(data["inoise_spectrum"], rf.Z0, temperature())
+    return {"nf_db": rf.worst(rf.in_band(data["frequency"], nf), "max"),
+            "nf_center_db": rf.at(data["frequency"], nf)}
+
+
+@bench
+def rx_s11(folder):
+    data = read(folder / "s11.txt", "frequency", "vport")
+    s11 = rf.db(rf.s11_from_port(data["vport"], 1.0))
+    node = read(folder / "nodeb.txt", "frequency", "ynodeb")
+    capacitance = rf.at(node["frequency"], node["ynodeb"]).imag / (2 * np.pi * rf.CARRIER)
+    return {"s11_db": rf.worst(rf.in_band(data["frequency"], s11), "max"), "nodeb_pf": capacitance * 1e12}
+
+
+@bench
+def rx_stability(folder):
+    first = read(folder / "port1.txt", "frequency", "v1", "v2")
+    second = read(folder / "port2.txt", "frequency", "v1", "v2")
+    if not np.array_equal(first["frequency"], second["frequency"]):
+        raise DataError("the two port runs have different sweeps")
+    s = rf.s_from_runs(first["v1"], first["v2"], second["v1"], second["v2"], 1.0)
+    mu = rf.mu_factor(rf.two_port(first["frequency"], *s))
+    return {"mu_min": rf.worst(mu, "min"), "mu_at_min_ghz": first["frequency"][np.argmin(mu)] / 1e9}
+
+
+@bench
+def tx_il(folder):
+    data = read(folder / "il.txt", "frequency", "vload")
+    loss = -rf.gain_db(data["vload"], 1.0)
+    return {"il_db": rf.worst(rf.in_band(data["frequency"], loss), "max"), "il_center_db": rf.at(data["frequency"], loss)}
+
+
+@bench
+def tx_isolation(folder):
+    data = read(folder / "iso.txt", "frequency", "vgate")
+    isolation = -rf.gain_db(data["vgate"], 1.0)
+    return {"iso_db": rf.worst(rf.in_band(data["frequency"], isolation), "min")}
+
+
+@bench
+def rx_tx_isolation(folder):
+    data = read(folder / "iso.txt", "frequency", "vtx")
+    # the PA-off termination is 50 ohm in parallel with a capacitor, so its power is |v|^2 / 2 Z0
+    isolation = -rf.gain_db(data["vtx"], 1.0)
+    return {"iso_db": rf.worst(rf.in_band(data["frequency"], isolation), "min")}
+
+
+@bench
+def tx_compression(folder):
+    small = read(folder / "small.txt", "frequency", "vload")
+    large = read(folder / "large.txt", "time", "vload", "vemf", "vbody", "vant", "vsd", "vdnw")
+    time = large["time"]
+    last = (time[-1] - 10 / rf.CARRIER, time[-1])
+    small_db = rf.gain_db(rf.at(small["frequency"], small["vload"]), 1.0)
+    emf = rf.tone(time, large["vemf"], start=last[0], stop=last[1])
+    large_db = rf.gain_db(rf.tone(time, large["vload"], start=last[0], stop=last[1]), emf)
+    forward = np.maximum(large["vbody"] - large["vant"], large["vbody"] - large["vsd"])
+    return {"gain_drop_db": small_db - large_db, "gain_small_db": small_db, "gain_large_db": large_db,
+            "body_forward_v": np.max(forward), "dnw_min_v": np.min(large["vdnw"])}
+
+
+def supply(folder):
+    """Mean of vdd, vddh and iref currents together over the last fifth of the run, and the iref pin's peak."""
+    data = read(folder / "supply.txt", "time", "ivdd", "ivddh", "iiref", "viref_pin")
+    time = data["time"]
+    window = time >= time[-1] - 0.2 * (time[-1] - time[0])
+    total = data["ivdd"] + data["ivddh"] + data["iiref"]
+    return np.trapezoid(total[window], time[window]) / (time[window][-1] - time[window][0]), np.max(data["viref_pin"])
+
+
+@bench
+def rx_current(folder):
+    current, _ = supply(folder)
+    return {"idd_ma": current * 1e3}
+
+
+@bench
+def pd_current(folder):
+    current, pin = supply(folder)
+    return {"idd_ua": current * 1e6, "iref_pin_v": pin}
+
+
+@bench
+def sequence(folder):
+    run = read(folder / "sequence.txt", "time", "vout", "vfinal", "vemf", "vgate", "ven", "vtxreq", "vready")
+    time, half = run["time"], 0.5 * np.max(run["ven"])
+    woken = rf.crossing(time, run["ven"], half)
+    to_tx = rf.crossing(time, run["vtxreq"], half)
+    to_rx = rf.crossing(time, run["vtxreq"], half, rising=False, after=to_tx)
+    if None in (woken, to_tx, to_rx):
+        raise DataError("the record lacks the en rise or the tx_req edges")
+    ready = {name: rf.crossing(time, run["vready"], half, after=start)
+             for name, start in (("rx", woken), ("tx", to_tx), ("rx_again", to_rx))}
+    if None in ready.values():
+        raise DataError("ready did not rise after every mode change")
+
+    last = (time[-1] - 40 / rf.CARRIER, time[-1])
+    emf = rf.tone(time, run["vemf"], start=last[0], stop=last[1])
+    # the copy held in RX from its operating point gives the final gain
+    final_gain = rf.tone(time, run["vfinal"], start=last[0], stop=last[1]) / (0.5 * emf)
+    ends, amplitude = rf.envelope(time, run["vout"])
+    first_rx = ends <= to_tx
+    settled = rf.settle_time(ends[first_rx], amplitude[first_rx] / (0.5 * emf), final_gain, 0.5, woken)
+    if settled is None:
+        raise DataError("the RX gain did not settle within 0.5 dB of its final value before tx_req")
+    if ready["rx_again"] > last[0]:
+        raise DataError("the record ends less than 40 cycles after the last ready")
+    gain = rf.gain_db(rf.tone(time, run["vout"], start=last[0], stop=last[1]), emf)
+    return {"wake_ns": (settled - woken) * 1e9, "rx_gain_db": gain, "final_gain_db": rf.db(final_gain),
+            "lna_gate_peak_v": np.max(np.abs(run["vgate"])),
+            "ready_rx_ns": (ready["rx"] - woken) * 1e9, "ready_tx_ns": (ready["tx"] - to_tx) * 1e9,
+            "ready_rx_again_ns": (ready["rx_again"] - to_rx) * 1e9}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas", description=__doc__)
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="the run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    try:
+        figures = FIGURES[args.bench](Path(args.dir))
+    except (DataError, ValueError) as error:
+        print(f"meas {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"meas {args.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {float(value):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* Shivra front-end: switches, LNA, bias and gate drivers with the lumped inductors
+* Leaf cells come from the xschem netlists in build/xschem (make netlist).
+.include ../build/xschem/tx_switch.spice
+.include ../build/xschem/rx_switch.spice
+.include ../build/xschem/lna.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/gate_driver.spice
+
+.subckt frontend ant tx rx_out vdd vddh vss iref tx_on guard bias_en lna_en
+
+* inductors: series R = 2 pi 2.44 GHz L / Q
+.param w0 = 1.5331e10
+.param l_rs = 7.5n l_s = 0.3n l_d = 4n
+* L_RS at Q 5 sets the RX noise and the TX tank loss
+lrs ant rs_loss {l_rs}
+rrs rs_loss nodeb {w0*l_rs/5}
+ls src ls_loss {l_s}
+rls ls_loss vss {w0*l_s/10}
+ld vddl ld_loss {l_d}
+rld ld_loss rx_out {w0*l_d/10}
+
+* switches
+xtx ant tx gate_tx vddh vss tx_switch
+xrx ant nodeb gate_guard vss rx_switch
+
+* LNA and its bias
+xlna nodeb rx_out src vddl vdd vss vbias lna_en bias_en lna
+xbias iref vbias vdd vss bias_en bias
+
+* gate drivers, 1.8 V logic to vddh
+xdrive_tx tx_on gate_tx vdd vddh vss gate_driver
+xdrive_guard guard gate_guard vdd vddh vss gate_driver
+
+* antenna DC return, 10 kohm so the antenna loses little
+xrd ant vss vss sky130_fd_pr__res_high_po W=0.69 L=6 mult=1 m=1
+
+* decoupling, about 36 pF on each supply
+xcd_vdd vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=20 m=20
+xcd_vddh vddh vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=20 m=20
+.ends

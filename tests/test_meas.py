@@ -1,0 +1,261 @@
+import numpy as np
+import pytest
+
+from meas import rf
+from meas.__main__ import main, rx_nf, rx_s11, rx_stability, sequence, tx_compression
+from meas.ngdata import DataError, read
+
+FREQUENCY = np.linspace(1e9, 3e9, 11)
+
+
+def rc_network(r_series=30.0, c_shunt=1e-12, r_shunt=200.0):
+    """S of a series R then shunt C and R between Z0 ports, from ABCD."""
+    w = 2 * np.pi * FREQUENCY
+    y = 1j * w * c_shunt + 1 / r_shunt
+    a, b, c, d = 1 + r_series * y, r_series, y, 1
+    z0 = rf.Z0
+    den = a + b / z0 + c * z0 + d
+    return ((a + b / z0 - c * z0 - d) / den, 2 / den, 2 * (a * d - b * c) / den, (-a + b / z0 - c * z0 + d) / den)
+
+
+def write(path, header, rows):
+    path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+
+
+# S-parameters of known RC networks
+
+def test_rc_two_port_s_parameters(spice):
+    folder = spice("rc_twoport.sp")
+    first, second = read(folder / "port1.txt", "v1", "v2"), read(folder / "port2.txt", "v1", "v2")
+    measured = rf.s_from_runs(first["v1"], first["v2"], second["v1"], second["v2"], 1.0)
+    for got, want in zip(measured, rc_network()):
+        np.testing.assert_allclose(got, want, rtol=1e-5, atol=1e-7)
+
+
+def test_s11_of_rc_load_in_db(spice, tmp_path):
+    folder = spice("rc_twoport.sp")
+    data = read(folder / "s11.txt", "frequency", "vport")
+    want = rc_network()[0]
+    np.testing.assert_allclose(rf.s11_from_port(data["vport"], 1.0), want, rtol=1e-5, atol=1e-7)
+
+
+def test_passive_network_is_stable(spice):
+    figures = rx_stability(spice("rc_twoport.sp"))
+    s11, s21, s12, s22 = rc_network()
+    delta = s11 * s22 - s12 * s21
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    assert figures["mu_min"] == pytest.approx(mu.min(), rel=1e-5)
+    assert figures["mu_min"] > 1
+
+
+def test_negative_resistor_is_unstable(spice):
+    figures = rx_stability(spice("series_negative.sp"))
+    # series Z between ports: S11 = S22 = Z / (Z + 2 Z0), S21 = S12 = 2 Z0 / (Z + 2 Z0)
+    z = -30.0
+    s11, s21 = z / (z + 100), 100 / (z + 100)
+    mu = (1 - s11**2) / (abs(s11 - (s11**2 - s21**2) * s11) + s21**2)
+    assert figures["mu_min"] == pytest.approx(mu, rel=1e-5)
+    assert figures["mu_min"] < 1
+
+
+# noise figure of a resistive pad
+
+def pad_loss_db():
+    """Loss of the T pad between Z0 ports, voltage into Z0 against the incident half EMF."""
+    r1, r2, z0 = 16.67, 66.67, 50.0
+    right = r1 + z0
+    shunt = r2 * right / (r2 + right)
+    vout = shunt / (z0 + r1 + shunt) * z0 / right
+    return 20 * np.log10(0.5 / vout)
+
+
+def test_pad_noise_figure_equals_loss_at_290k(spice, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    figures = rx_nf(spice("pad_noise.sp", temp=16.85))
+    assert figures["nf_db"] == pytest.approx(pad_loss_db(), abs=0.01)
+
+
+def test_hot_pad_is_referred_to_290k(spice, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    figures = rx_nf(spice("pad_noise.sp", temp=125))
+    loss = 10 ** (pad_loss_db() / 10)
+    assert figures["nf_db"] == pytest.approx(10 * np.log10(1 + (loss - 1) * 398.15 / 290), abs=0.01)
+
+
+def test_noise_figure_needs_temperature(spice, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(DataError, match="SIGNOFF_TEMP"):
+        rx_nf(spice("pad_noise.sp"))
+
+
+# envelopes and tones
+
+def settling_record(tau=200e-9, depth=0.3, final=0.05, length=1.5e-6):
+    step = 1 / (rf.CARRIER * 40)
+    time = np.arange(0, length, step)
+    amplitude = final * (1 - depth * np.exp(-time / tau))
+    return time, amplitude * np.sin(2 * np.pi * rf.CARRIER * time)
+
+
+def test_envelope_settles_as_known_exponential():
+    tau, depth, final = 200e-9, 0.3, 0.05
+    time, values = settling_record(tau, depth, final)
+    ends, amplitude = rf.envelope(time, values)
+    settled = rf.settle_time(ends, amplitude, final, 0.5, 0.0)
+    want = tau * np.log(depth / (1 - 10 ** (-0.5 / 20)))
+    assert settled == pytest.approx(want, abs=2e-9)
+
+
+def test_settling_from_above_and_below():
+    time = np.linspace(0, 1e-6, 1001)
+    rising = 1 - 0.5 * np.exp(-time / 1e-7)
+    falling = 1 + 0.5 * np.exp(-time / 1e-7)
+    up, down = rf.settle_time(time, rising, 1.0, 0.5, 0), rf.settle_time(time, falling, 1.0, 0.5, 0)
+    assert up == pytest.approx(1e-7 * np.log(0.5 / (1 - 10 ** (-0.5 / 20))), abs=2e-9)
+    assert down == pytest.approx(1e-7 * np.log(0.5 / (10 ** (0.5 / 20) - 1)), abs=2e-9)
+    assert down != pytest.approx(up, abs=2e-9)
+
+
+def test_never_settled_is_none():
+    time = np.linspace(0, 1e-6, 101)
+    assert rf.settle_time(time, np.full(101, 0.5), 1.0, 0.5, 0) is None
+
+
+def test_tone_amplitude_and_phase_free():
+    time = np.linspace(0, 20 / rf.CARRIER, 4001)
+    values = 0.3 + 1.7 * np.sin(2 * np.pi * rf.CARRIER * time + 0.4) + 0.2 * np.sin(2 * np.pi * 3 * rf.CARRIER * time)
+    assert rf.tone(time, values) == pytest.approx(1.7, rel=1e-3)
+
+
+def test_worst_in_both_orders():
+    for values in ([1.0, 3.0, 2.0], [2.0, 3.0, 1.0]):
+        assert rf.worst(values, "max") == 3.0
+        assert rf.worst(values, "min") == 1.0
+
+
+def test_band_needs_points():
+    with pytest.raises(ValueError, match="points"):
+        rf.in_band([1e9, 2e9], [0, 0])
+
+
+def test_compression_figures(tmp_path):
+    time = np.arange(0, 40e-9, 5e-12)
+    carrier = np.sin(2 * np.pi * rf.CARRIER * time)
+    emf = 6.3246 * carrier
+    load = 0.5 * emf * 10 ** (-1.2 / 20) * 10 ** (-0.7 / 20)
+    write(tmp_path / "small.txt", ["frequency", "vload", "vload"], [[rf.CARRIER, 0.5 * 10 ** (-1.2 / 20), 0.0]])
+    body, ant = 0.2 * carrier, np.zeros_like(time)
+    sd = -0.25 * np.ones_like(time)
+    dnw = 3.3 + 0.1 * carrier
+    write(tmp_path / "large.txt", ["time", "vload", "vemf", "vbody", "vant", "vsd", "vdnw"],
+          np.column_stack([time, load, emf, body, ant, sd, dnw]))
+    figures = tx_compression(tmp_path)
+    assert figures["gain_drop_db"] == pytest.approx(0.7, abs=0.01)
+    assert figures["body_forward_v"] == pytest.approx(0.45, abs=0.01)
+    assert figures["dnw_min_v"] == pytest.approx(3.2, abs=0.01)
+
+
+SEQUENCE_STEP = 1 / (rf.CARRIER * 32)
+T_EN, T_TX, T_RX = 100e-9, 1.2e-6, 1.95e-6
+
+
+def write_sequence(folder, gain, final_gain, ready_after, gate=None):
+    """A sequence record: the tone through gain(time), en and tx_req edges, and ready rising the given
+    times after each of the three requests, falling 60 ns after the next one."""
+    time = np.arange(0, 3e-6, SEQUENCE_STEP)
+    emf = 6.3246e-3 * np.sin(2 * np.pi * rf.CARRIER * time)
+    en = 1.8 * (time > T_EN)
+    tx_req = 1.8 * ((time > T_TX) & (time < T_RX))
+    rx_ready, tx_ready, rx_again = ready_after
+    ready = 1.8 * (((time > T_EN + rx_ready) & (time < T_TX + 60e-9)) | ((time > T_TX + tx_ready) & (time < T_RX + 60e-9))
+                   | (time > T_RX + rx_again))
+    gate = np.zeros_like(time) if gate is None else gate(time)
+    write(folder / "sequence.txt", ["time", "vout", "vfinal", "vemf", "vgate", "ven", "vtxreq", "vready", "vpaen"],
+          np.column_stack([time, 0.5 * gain(time) * emf, 0.5 * final_gain * emf, emf, gate, en, tx_req, ready,
+                           np.zeros_like(time)]))
+
+
+def test_sequence_figures(tmp_path):
+    tau, final_gain = 150e-9, 10.0
+
+    def gain(time):
+        rising = final_gain * (1 - 0.4 * np.exp(-np.clip(time - T_EN, 0, None) / tau)) * (time > T_EN)
+        return np.where((time > T_TX) & (time < T_RX + 0.7e-6), 0.0, rising)
+
+    def gate(time):
+        spike = (time > 1.5e-6) & (time < 1.5e-6 + SEQUENCE_STEP * 3)
+        return 0.5 + 0.01 * np.sin(2 * np.pi * rf.CARRIER * time) - 0.9 * spike
+
+    write_sequence(tmp_path, gain, final_gain, (0.8e-6, 0.5e-6, 0.7e-6), gate)
+    figures = sequence(tmp_path)
+    want = tau * np.log(0.4 / (1 - 10 ** (-0.5 / 20)))
+    assert figures["wake_ns"] == pytest.approx(want * 1e9, abs=3)
+    assert figures["rx_gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["lna_gate_peak_v"] == pytest.approx(0.51, abs=0.01)
+    assert figures["ready_rx_ns"] == pytest.approx(800, abs=1)
+    assert figures["ready_tx_ns"] == pytest.approx(500, abs=1)
+    assert figures["ready_rx_again_ns"] == pytest.approx(700, abs=1)
+
+
+def test_wake_is_against_true_final_gain(tmp_path):
+    """A slow tail that ends after the first RX period must not pass against its own late value."""
+
+    def gain(time):
+        return 10.0 * (1 - 0.3 * np.exp(-np.clip(time - T_EN, 0, None) / 1e-6)) * (time > T_EN)
+
+    write_sequence(tmp_path, gain, 10.0, (0.8e-6, 0.5e-6, 0.75e-6))
+    with pytest.raises(DataError, match="did not settle"):
+        sequence(tmp_path)
+
+
+# missing and garbled ngspice output
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(DataError, match="no such file"):
+        read(tmp_path / "noise.txt")
+
+
+def test_cut_row_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("frequency inoise_spectrum\n1e9 2e-9\n1.1e9\n")
+    with pytest.raises(DataError, match="columns"):
+        read(tmp_path / "noise.txt")
+
+
+def test_garbled_number_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("frequency inoise_spectrum\n1e9 2e-9\n1.1e9 nan\n")
+    with pytest.raises(DataError, match="finite"):
+        read(tmp_path / "noise.txt")
+    (tmp_path / "noise.txt").write_text("frequency inoise_spectrum\n1e9 2e-9\n1.1e9 2.0e-9x\n")
+    with pytest.raises(DataError, match="not a number"):
+        read(tmp_path / "noise.txt")
+
+
+def test_missing_vector_fails(tmp_path):
+    write(tmp_path / "s11.txt", ["frequency", "v1", "v1"], [[2.4e9, 0.5, 0.0], [2.44e9, 0.5, 0.0]])
+    with pytest.raises(DataError, match="no vector vport"):
+        rx_s11(tmp_path)
+
+
+def test_command_fails_with_message(tmp_path, capsys):
+    assert main(["rx_s11", "--dir", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+def test_command_prints_figures(spice, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "16.85")
+    folder = spice("pad_noise.sp", temp=16.85)
+    assert main(["rx_nf", "--dir", str(folder)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["nf_db"]) == pytest.approx(pad_loss_db(), abs=0.01)
+
+
+def test_supply_current_sums_every_pin_after_start(tmp_path):
+    time = np.linspace(0, 400e-9, 4001)
+    start = np.exp(-time / 10e-9)
+    write(tmp_path / "supply.txt", ["time", "ivdd", "ivddh", "iiref", "viref_pin"],
+          np.column_stack([time, 9e-3 + 5e-3 * start, 1e-6 + 1e-3 * start, 50e-6 * np.ones_like(time), 0.6 + start]))
+    from meas.__main__ import pd_current, rx_current
+    assert rx_current(tmp_path)["idd_ma"] == pytest.approx(9.051, abs=1e-3)
+    figures = pd_current(tmp_path)
+    assert figures["idd_ua"] == pytest.approx(9051, rel=1e-4)
+    assert figures["iref_pin_v"] == pytest.approx(1.6, abs=1e-3)

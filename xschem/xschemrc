@@ -1,0 +1,3 @@
+# Shivra xschem set-up: the kit's rc, then this folder for our own cells
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
