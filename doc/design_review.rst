@@ -93,4 +93,6 @@ two cases on the benches (R1, R2). Every finding below changed the plan or the b
        wake_ns reads short and pd_current cannot show the cut.
      - Every bench feeds iref from a kit pfet mirror on its own copy of vdd, whose current falls to zero when
        the pin is cut.
-     - pd_current prints iref_pin_v at every corner; project row iref_pin_cut at most 2.1 V.
+     - pd_current prints iref_pin_v at every corner; project row iref_pin_cut at most 2.1 V. In the
+       pd_current deck at tt (schematic), an ideal 50 uA source in place of the mirror drove the cut pin to
+       143 V within the 400 ns run, where the mirror holds it at 1.80 V.
