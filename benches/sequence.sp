@@ -6,7 +6,7 @@
 .param vdd=1.8 vddh=3.3
 * -40 dBm and +20 dBm available from 50 ohm, as EMF amplitudes
 .param tone_emf=6.3246m pa_emf=6.3246
-.param t_en=100n t_tx=1.15u t_rx=1.85u
+.param t_en=100n t_tx=1.15u t_rx=1.9u
 
 * supplies through the package
 vvdd vdd_source 0 {vdd}
@@ -71,10 +71,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rx_out) v(final_out) v(tone) v(xsh.xfe.xlna.gate) v(en) v(tx_req) v(ready) v(pa_en)
-* The step limit, about 20 points a cycle, is no round number. With 5 ps, a co-simulation output that
+* The step limit, about 41 points a cycle, is no round number. With 5 ps, a co-simulation output that
 * fell an exact number of steps after a breakpoint left a gap of 1e-22 s, and the run stopped with a
 * timestep too small.
-tran 5p 3u 0 19.9871p
+tran 5p 3u 0 9.9871p
 let vout = v(rx_out)
 let vfinal = v(final_out)
 let vemf = v(tone)

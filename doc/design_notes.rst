@@ -55,8 +55,9 @@ from -0.14 to +0.32 V as the integration method and step changed, so body_forwar
 With the pw2dn diode replaced by an equal linear capacitor the body stayed at +0.007 V with either method,
 and the junction itself stays at least 2.4 V reverse-biased, so the spread comes from the way the
 simulator integrates the kit's pw2dn model, not from the circuit. The diode stays in the cell and R_B was
-not changed to hide it. The project bench runs trapezoidal integration at a 5 ps step, and its figure at
-each corner is in the README.
+not changed to hide it. The tx_compression bench (trapezoidal, 5 ps step) reads 0.437 V at ss_hot. At ss_hot
+we also tried R_B 3.4 kOhm (0.359 V, with 0.1 dB more TX loss) and C_W 6 pF (0.436 V). The row stays open
+in signoff/pending with those attempts.
 
 Little margin on the deep n-well at ss_cold
 -------------------------------------------
@@ -95,3 +96,23 @@ Clock gate in Yosys
 -------------------
 read_slang rejects the sequencer until the kit's blackbox Verilog is read first
 (read_verilog -lib sky130_fd_sc_hd__blackbox.v), since the clock gate is a kit cell.
+
+Sequence run time
+-----------------
+The plan allowed about 3 minutes a corner for the 3 us sequence. On the schematic it took 30 minutes at tt
+alone on an idle machine, one ngspice thread. Three things add up. The static RX
+copy doubles the circuit. The +20 dBm burst takes about 65,000 steps per 100 ns, because the pw2dn model
+forces short steps at that swing (the tx_compression deck shows the same). After the burst the step count
+stays near 23,000 per 100 ns, twice that of the first RX period. A trial with a 20 ps step limit and a
+burst shortened to about 60 ns at full power ran longer, not shorter (past 48 minutes at tt against 30
+with 10 ps), so the bench keeps the 10 ps limit. The run is kept at every corner. A faster deck is the next
+work on this bench.
+
+Gain after the burst
+--------------------
+In the sequence run at tt with the 10 ps step limit, the RX gain read after the full sequence was
+23.90 dB, while the static RX copy read 23.19 dB. A trial at ss_hot with the 20 ps limit read 22.72 dB
+against 22.92 dB. In the first RX period the two
+agree within 0.01 dB. After the burst the output also carries broadband components near 0.5 mV (about
+-40 dB from the tone) that are absent before it. The cause is not found yet. Both figures are printed, and
+wake_ns is measured against the static copy.
