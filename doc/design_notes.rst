@@ -105,8 +105,10 @@ copy doubles the circuit. The +20 dBm burst takes about 65,000 steps per 100 ns,
 forces short steps at that swing (the tx_compression deck shows the same). After the burst the step count
 stays near 23,000 per 100 ns, twice that of the first RX period. A trial with a 20 ps step limit and a
 burst shortened to about 60 ns at full power ran longer, not shorter (past 48 minutes at tt against 30
-with 10 ps), so the bench keeps the 10 ps limit. The run is kept at every corner. A faster deck is the next
-work on this bench.
+with 10 ps), so the bench keeps the 10 ps limit. In the CI run of commit 2069a40, with the four
+corners side by side on 8 cores, the sequence took about 35 minutes at tt and ss_cold, 40 at ss_hot and
+more than 55 at ff_cold, so its time limit is now 100 minutes. The run is kept at every corner. A faster
+deck is the next work on this bench.
 
 Gain after the burst
 --------------------
