@@ -80,8 +80,8 @@ rx_current at tt over 8 mismatch samples spans 8.98 to 9.90 mA. The RX current a
 against 11 mA by a stretch row only, since the specification sets that limit at tt. Figures in bold miss
 their limit and are listed in signoff/pending with their attempts. In that CI run the sequence at ff_cold
 was still running at its 60-minute limit, so its figures are missing there, and the run could not end
-SIGNOFF OPEN. The limit of that bench is now 100 minutes, which no run has tried yet. The CI run took about
-62 minutes of wall time on 8 cores, most of it the sequence transient at four corners.
+SIGNOFF OPEN. The limit of that bench is now 100 minutes, which no run has tried yet. The CI run took 3,617 s
+of wall time on 8 cores and exited 1, most of it the sequence transient at four corners.
 
 ## What was not run
 
