@@ -114,7 +114,14 @@ Gain after the burst
 --------------------
 In the sequence run at tt with the 10 ps step limit, the RX gain read after the full sequence was
 23.90 dB, while the static RX copy read 23.19 dB. A trial at ss_hot with the 20 ps limit read 22.72 dB
-against 22.92 dB. In the first RX period the two
-agree within 0.01 dB. After the burst the output also carries broadband components near 0.5 mV (about
+against 22.92 dB. In the first RX period the two agree within 0.01 dB. After the burst the output also carries broadband components near 0.5 mV (about
 -40 dB from the tone) that are absent before it. The cause is not found yet. Both figures are printed, and
 wake_ns is measured against the static copy.
+
+LNA gate peak at ss_hot
+-----------------------
+In the CI run of commit 2069a40 (schematic), the LNA gate peaked at 1.035 V at ss_hot during the +20 dBm
+burst, against the project's 1.0 V row (0.933 V at tt, 0.981 V at ss_cold). The gate keeps its 0.83 V bias
+in TX, since the bias stays on for a fast return to RX, and the burst adds about 0.20 V through the guard.
+tx_isolation at ss_hot is 24.0 dB. This is not fixed yet. A wider M_RP fits within the 0.3 pF node B budget
+(0.19 pF now) and would add isolation.
