@@ -31,3 +31,10 @@ xbond board ant bondwire
 xmixer rx_out mixer
 
 xfe ant tx rx_out vdd vddh 0 iref tx_on guard bias_en lna_en frontend
+
+* The kit's well junctions carry a series resistance of 9e-10 ohm, which joins an inner node by about 1e12 S
+* and drowns the floating body's own conductances in round-off. Zero removes that node and keeps the junction.
+.control
+altermod xfe.xd_pw:diodeint rs=0
+altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+.endc

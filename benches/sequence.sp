@@ -68,6 +68,11 @@ xfinal final_ant final_tx final_out final_vdd final_vddh 0 final_iref final_off 
 
 .control
 set num_threads=1
+* well junctions without the kit's 9e-10 ohm series resistance, as in block.sp
+altermod xsh.xfe.xd_pw:diodeint rs=0
+altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xfinal.xd_pw:diodeint rs=0
+altermod xfinal.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 set wr_singlescale
 set wr_vecnames
 save v(rx_out) v(final_out) v(tone) v(xsh.xfe.xlna.gate) v(en) v(tx_req) v(ready) v(pa_en)

@@ -20,7 +20,10 @@ ld vddl ld_loss {l_d}
 rld ld_loss rx_out {w0*l_d/10}
 
 * switches
-xtx ant tx gate_tx vddh vss tx_switch
+xtx ant tx gate_tx vddh vss tx_body tx_dnw tx_switch
+* well junctions of M_T's p-well and deep n-well, which extraction doesn't give: areas of the drawn wells
+xd_pw tx_body tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=2800 perim=220
+xd_sub vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=3500 perim=244
 xrx ant nodeb gate_guard vss rx_switch
 
 * LNA and its bias

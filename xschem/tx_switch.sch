@@ -9,6 +9,9 @@ C {iopin.sym} 0 -360 0 0 {name=p2 lab=tx}
 C {ipin.sym} 0 -320 0 0 {name=p3 lab=gate}
 C {iopin.sym} 0 -280 0 0 {name=p4 lab=vddh}
 C {iopin.sym} 0 -240 0 0 {name=p5 lab=vss}
+C {iopin.sym} 0 -200 0 0 {name=p6 lab=body}
+C {iopin.sym} 0 -160 0 0 {name=p7 lab=dnw}
+T {body and deep n-well ports carry the well junctions, which are placed beside the cell} -20 -120 0 0 0.25 0.25 {}
 T {Floating-body TX series switch in p-well over deep n-well} -20 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M_T L=0.5 W=1500 nf=150 ad=375 as=380 pd=1575 ps=1596 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l6 sig_type=std_logic lab=ant}
@@ -20,38 +23,30 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C_S model=cap_mim_m3_1 W=70 
 C {lab_pin.sym} 200 220 0 0 {name=l10 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 200 280 0 0 {name=l11 sig_type=std_logic lab=tx}
 T {10 pF, AC coupling at tx} 260 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R_G W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R_G W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 500 30 0 0 {name=l13 sig_type=std_logic lab=g}
 C {lab_pin.sym} 480 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {20 kOhm, far above 1/(wC_G)} 560 40 0 0 0.25 0.25 {}
+T {5 kOhm, 200 x 1/(wC_G), 15 ns} 560 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 500 250 0 0 {name=R_DS W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 220 0 0 {name=l15 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 500 280 0 0 {name=l16 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 480 250 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {20 kOhm, both sides at 0 V} 560 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R_B W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R_B W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l18 sig_type=std_logic lab=body}
 C {lab_pin.sym} 800 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {10 kOhm, body floats at RF} 860 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=R_W W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+T {5 kOhm, >= 1.8 kOhm at low res} 860 40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=R_W W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 220 0 0 {name=l21 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 800 280 0 0 {name=l22 sig_type=std_logic lab=dnw}
 C {lab_pin.sym} 780 250 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {20 kOhm, deep n-well DC bias} 860 290 0 0 0.25 0.25 {}
+T {5 kOhm, 230 x 1/(wC_W)} 860 290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_W model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l24 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 1100 30 0 0 {name=l25 sig_type=std_logic lab=dnw}
 T {3 pF, deep n-well follows ant} 1160 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/diode.sym} 1100 250 0 0 {name=D_PW model=model__parasitic__diode_pw2dn area=2800 perim=220 spiceprefix=X}
-C {lab_pin.sym} 1100 280 0 0 {name=l26 sig_type=std_logic lab=body}
-C {lab_pin.sym} 1100 220 0 0 {name=l27 sig_type=std_logic lab=dnw}
-T {p-well 40 x 70 um} 1160 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/diode.sym} 1400 250 0 0 {name=D_SUB model=model__parasitic__diode_ps2dn area=3500 perim=244 spiceprefix=X}
-C {lab_pin.sym} 1400 280 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1400 220 0 0 {name=l29 sig_type=std_logic lab=dnw}
-T {deep n-well 46 x 76 um} 1460 290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C_WA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 0 {name=l30 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 1400 30 0 0 {name=l31 sig_type=std_logic lab=vss}
