@@ -88,6 +88,24 @@ def tx_compression(folder):
             "body_forward_v": np.max(forward), "dnw_min_v": np.min(large["vdnw"])}
 
 
+@bench
+def gate_drive(folder):
+    data = read(folder / "gates.txt", "time", "vcontrol", "vswitch", "vseries", "vshunt", "vhigh")
+    time, half = data["time"], 0.5 * np.max(data["vcontrol"])
+    on = rf.crossing(time, data["vcontrol"], half)
+    off = rf.crossing(time, data["vcontrol"], half, rising=False, after=on)
+    if None in (on, off):
+        raise DataError("the record lacks the control edges")
+    # each gate within 1 % of vddh of the level it holds at the end of each half
+    tolerance = 0.01 * np.min(data["vhigh"])
+    settle = {name: max(rf.level_settle_time(time, data[name], tolerance, on, off) - on,
+                        rf.level_settle_time(time, data[name], tolerance, off, time[-1]) - off)
+              for name in ("vswitch", "vseries", "vshunt")}
+    high = min(rf.at_time(time, data[name], off) / rf.at_time(time, data["vhigh"], off) for name in settle)
+    return {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle["vseries"], settle["vshunt"]) * 1e9,
+            "high_fraction": high}
+
+
 def supply(folder):
     """Mean of vdd, vddh and iref currents together over the last fifth of the run, and the iref pin's peak."""
     data = read(folder / "supply.txt", "time", "ivdd", "ivddh", "iiref", "viref_pin")
@@ -111,7 +129,9 @@ def pd_current(folder):
 
 @bench
 def sequence(folder):
-    run = read(folder / "sequence.txt", "time", "vout", "vfinal", "vemf", "vgate", "ven", "vtxreq", "vready")
+    run = read(folder / "sequence.txt", "time", "vout", "vemf", "vgate", "ven", "vtxreq", "vready")
+    static = read(folder / "final.txt", "time", "vout", "vemf")
+    static_ac = read(folder / "final_ac.txt", "frequency", "vout")
     time, half = run["time"], 0.5 * np.max(run["ven"])
     woken = rf.crossing(time, run["ven"], half)
     to_tx = rf.crossing(time, run["vtxreq"], half)
@@ -124,21 +144,30 @@ def sequence(folder):
         raise DataError("ready did not rise after every mode change")
 
     last = (time[-1] - 40 / rf.CARRIER, time[-1])
+    if ready["rx_again"] > last[0]:
+        raise DataError("the record ends less than 40 cycles after the last ready")
     emf = rf.tone(time, run["vemf"], start=last[0], stop=last[1])
-    # the copy held in RX from its operating point gives the final gain
-    final_gain = rf.tone(time, run["vfinal"], start=last[0], stop=last[1]) / (0.5 * emf)
+    # the final gain is the static RX front-end's over its last 40 cycles; its .ac gain (unit EMF) is printed beside
+    static_last = (static["time"][-1] - 40 / rf.CARRIER, static["time"][-1])
+    final_gain = (rf.tone(static["time"], static["vout"], start=static_last[0], stop=static_last[1])
+                  / (0.5 * rf.tone(static["time"], static["vemf"], start=static_last[0], stop=static_last[1])))
+    ac_gain = np.abs(rf.at(static_ac["frequency"], static_ac["vout"])) / 0.5
     ends, amplitude = rf.envelope(time, run["vout"])
     first_rx = ends <= to_tx
     settled = rf.settle_time(ends[first_rx], amplitude[first_rx] / (0.5 * emf), final_gain, 0.5, woken)
     if settled is None:
         raise DataError("the RX gain did not settle within 0.5 dB of its final value before tx_req")
-    if ready["rx_again"] > last[0]:
-        raise DataError("the record ends less than 40 cycles after the last ready")
     gain = rf.gain_db(rf.tone(time, run["vout"], start=last[0], stop=last[1]), emf)
+
+    # accepted time steps per 100 ns in each mode, where the run time goes
+    periods = {"pd": (time[0], woken), "rx": (woken, to_tx), "tx": (to_tx, to_rx), "rx_again": (to_rx, time[-1])}
+    steps = {f"steps_{name}": 1e-7 * np.count_nonzero((time > start) & (time <= stop)) / (stop - start)
+             for name, (start, stop) in periods.items()}
     return {"wake_ns": (settled - woken) * 1e9, "rx_gain_db": gain, "final_gain_db": rf.db(final_gain),
+            "gain_offset_db": gain - rf.db(final_gain), "final_gain_ac_db": rf.db(ac_gain),
             "lna_gate_peak_v": np.max(np.abs(run["vgate"])),
             "ready_rx_ns": (ready["rx"] - woken) * 1e9, "ready_tx_ns": (ready["tx"] - to_tx) * 1e9,
-            "ready_rx_again_ns": (ready["rx_again"] - to_rx) * 1e9}
+            "ready_rx_again_ns": (ready["rx_again"] - to_rx) * 1e9, **steps}
 
 
 def main(argv=None):

@@ -138,6 +138,26 @@ def settle_time(time, amplitude, final, band_db, start):
     return time[after][outside[-1] + 1]
 
 
+def at_time(time, values, when):
+    """The waveform's value just before a time, which the record must hold."""
+    time = np.asarray(time)
+    before = np.nonzero(time <= when)[0]
+    if len(before) == 0:
+        raise ValueError(f"the record starts after {when:g} s")
+    return np.asarray(values)[before[-1]]
+
+
+def level_settle_time(time, values, tolerance, start, stop):
+    """First time after start from which the waveform stays within tolerance of its value at stop, up to stop."""
+    time, values = np.asarray(time), np.asarray(values)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise ValueError("the window holds fewer than two points")
+    time, values = time[window], values[window]
+    outside = np.nonzero(np.abs(values - values[-1]) > tolerance)[0]
+    return time[0] if len(outside) == 0 else time[min(outside[-1] + 1, len(time) - 1)]
+
+
 def crossing(time, values, level, rising=True, after=None):
     """First time the waveform crosses level in the given sense, after a time; None if never."""
     time, values = np.asarray(time), np.asarray(values)

@@ -1,10 +1,4 @@
 * Shivra front-end: switches, LNA, bias and gate drivers with the lumped inductors
-* Leaf cells come from the xschem netlists in build/xschem (make netlist).
-.include ../build/xschem/tx_switch.spice
-.include ../build/xschem/rx_switch.spice
-.include ../build/xschem/lna.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/gate_driver.spice
 
 .subckt frontend ant tx rx_out vdd vddh vss iref tx_on guard bias_en lna_en
 

@@ -9,10 +9,11 @@ aseq [clk_d rst_n_d en_d tx_req_d] [tx_on_d guard_d bias_en_d lna_en_d pa_en_d r
 aseq_out [tx_on_d guard_d bias_en_d lna_en_d pa_en_d ready_d]
 + [tx_on_l guard_l bias_en_l lna_en_l pa_en_l ready_l] seq_out
 
+* The compiled RTL is linked into the run folder by the bench.
 * The bridges carry fixed 1.8 V levels, so the deck needs no supply parameter. The kit buffers
 * behind them restore the vdd level of each corner.
 .model seq_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=300p
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["sequencer.vvp"] delay=300p
 .model seq_out dac_bridge out_low=0 out_high=1.8 out_undef=0.9 input_load=1f t_rise=100p t_fall=100p
 
 * Output buffers

@@ -161,7 +161,8 @@ T_EN, T_TX, T_RX = 100e-9, 1.2e-6, 1.95e-6
 
 def write_sequence(folder, gain, final_gain, ready_after, gate=None):
     """A sequence record: the tone through gain(time), en and tx_req edges, and ready rising the given
-    times after each of the three requests, falling 60 ns after the next one."""
+    times after each of the three requests, falling 60 ns after the next one; and the static front-end's
+    .ac gain, final_gain, beside it."""
     time = np.arange(0, 3e-6, SEQUENCE_STEP)
     emf = 6.3246e-3 * np.sin(2 * np.pi * rf.CARRIER * time)
     en = 1.8 * (time > T_EN)
@@ -170,9 +171,12 @@ def write_sequence(folder, gain, final_gain, ready_after, gate=None):
     ready = 1.8 * (((time > T_EN + rx_ready) & (time < T_TX + 60e-9)) | ((time > T_TX + tx_ready) & (time < T_RX + 60e-9))
                    | (time > T_RX + rx_again))
     gate = np.zeros_like(time) if gate is None else gate(time)
-    write(folder / "sequence.txt", ["time", "vout", "vfinal", "vemf", "vgate", "ven", "vtxreq", "vready", "vpaen"],
-          np.column_stack([time, 0.5 * gain(time) * emf, 0.5 * final_gain * emf, emf, gate, en, tx_req, ready,
-                           np.zeros_like(time)]))
+    write(folder / "sequence.txt", ["time", "vout", "vemf", "vgate", "ven", "vtxreq", "vready", "vpaen"],
+          np.column_stack([time, 0.5 * gain(time) * emf, emf, gate, en, tx_req, ready, np.zeros_like(time)]))
+    static = time[time < 50e-9]
+    write(folder / "final.txt", ["time", "vout", "vemf"],
+          np.column_stack([static, 0.5 * final_gain * emf[:len(static)], emf[:len(static)]]))
+    write(folder / "final_ac.txt", ["frequency", "vout", "vout"], [[rf.CARRIER, 0.0, -0.5 * final_gain * 1.04]])
 
 
 def test_sequence_figures(tmp_path):
@@ -195,6 +199,27 @@ def test_sequence_figures(tmp_path):
     assert figures["ready_rx_ns"] == pytest.approx(800, abs=1)
     assert figures["ready_tx_ns"] == pytest.approx(500, abs=1)
     assert figures["ready_rx_again_ns"] == pytest.approx(700, abs=1)
+    assert figures["final_gain_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["gain_offset_db"] == pytest.approx(0.0, abs=0.01)
+    assert figures["final_gain_ac_db"] == pytest.approx(20.0 + rf.db(1.04), abs=1e-6)
+    assert figures["steps_rx"] == pytest.approx(1e-7 / SEQUENCE_STEP, rel=0.01)
+
+
+def test_gain_after_the_sequence_against_static_gain(tmp_path):
+    """A transient gain 0.3 dB above the static copy's prints as +0.3 dB, in both orders."""
+    for gain_db, final_db in ((20.3, 20.0), (20.0, 20.3)):
+        write_sequence(tmp_path, lambda time: 10 ** (gain_db / 20) * (time > T_EN), 10 ** (final_db / 20),
+                       (0.8e-6, 0.5e-6, 0.7e-6))
+        figures = sequence(tmp_path)
+        assert figures["final_gain_db"] == pytest.approx(final_db, abs=0.01)
+        assert figures["gain_offset_db"] == pytest.approx(gain_db - final_db, abs=0.01)
+
+
+def test_sequence_needs_static_gain(tmp_path):
+    write_sequence(tmp_path, lambda time: 10.0 * (time > T_EN), 10.0, (0.8e-6, 0.5e-6, 0.7e-6))
+    (tmp_path / "final.txt").unlink()
+    with pytest.raises(DataError, match="no such file"):
+        sequence(tmp_path)
 
 
 def test_wake_is_against_true_final_gain(tmp_path):
@@ -259,3 +284,38 @@ def test_supply_current_sums_every_pin_after_start(tmp_path):
     figures = pd_current(tmp_path)
     assert figures["idd_ua"] == pytest.approx(9051, rel=1e-4)
     assert figures["iref_pin_v"] == pytest.approx(1.6, abs=1e-3)
+
+
+# gate settling
+
+def write_gates(folder, tau_on, tau_off, guard_tau=2e-9):
+    """Gates that follow the control's edges at 20 ns and 220 ns as exponentials towards 3.3 V and 0 V."""
+    time = np.arange(0, 420e-9, 50e-12)
+    control = 1.8 * ((time > 20e-9) & (time < 220e-9))
+
+    def gate(rise, fall):
+        up = 3.3 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / rise)) * (time >= 20e-9)
+        top = 3.3 * (1 - np.exp(-200e-9 / rise))
+        return np.where(time < 220e-9, up, top * np.exp(-(time - 220e-9) / fall))
+
+    write(folder / "gates.txt", ["time", "vcontrol", "vswitch", "vseries", "vshunt", "vhigh"],
+          np.column_stack([time, control, gate(tau_on, tau_off), gate(guard_tau, guard_tau),
+                           gate(guard_tau, 3 * guard_tau), 3.3 * np.ones_like(time)]))
+
+
+def test_gate_settling_is_the_slower_edge(tmp_path):
+    from meas.__main__ import gate_drive
+    # within 1 % of vddh: tau ln(100), on whichever edge is slower, in both orders
+    for tau_on, tau_off in ((15e-9, 10e-9), (10e-9, 15e-9)):
+        write_gates(tmp_path, tau_on, tau_off)
+        figures = gate_drive(tmp_path)
+        assert figures["tx_settle_ns"] == pytest.approx(15 * np.log(100), abs=0.2)
+        assert figures["guard_settle_ns"] == pytest.approx(6 * np.log(100), abs=0.2)
+        assert figures["high_fraction"] == pytest.approx(1.0, abs=1e-4)
+
+
+def test_gate_settling_needs_every_gate(tmp_path):
+    from meas.__main__ import gate_drive
+    write(tmp_path / "gates.txt", ["time", "vcontrol", "vswitch"], [[0, 0, 0], [1e-9, 1.8, 3.3]])
+    with pytest.raises(DataError, match="no vector vseries"):
+        gate_drive(tmp_path)

@@ -1,0 +1,142 @@
+"""Large-signal benches at half their step limit and with Gear integration, beside the sign-off setting.
+
+python3 benches/convergence.py [--corners tt ss_hot ...] [--benches tx_compression sequence]
+Each bench first runs as in sign-off (signoff sim); the script then reruns that run's deck twice with the
+step and the step limit halved, and with method=gear, and prints each figure of the three runs and the
+largest difference. The tables go to build/convergence/.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/shivra.toml"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+TEMPERATURES = {"tt": "27", "ss_hot": "125", "ss_cold": "-40", "ff_cold": "-40"}
+# the deck that holds the transient in each bench's run folder
+TRANSIENT = {"tx_compression": "run.sp", "sequence": "sequence_tran.sp"}
+TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def seconds(text):
+    return float(text[:-1]) * SUFFIX[text[-1]] if text[-1] in SUFFIX else float(text)
+
+
+def half_step(deck):
+    match = TRAN.search(deck)
+    if match is None:
+        raise SystemExit("convergence: no tran line of four fields in the deck")
+    step, stop, start, limit = match.groups()
+    line = f"tran {seconds(step) / 2:.6g} {stop} {start} {seconds(limit) / 2:.6g}"
+    return deck[:match.start()] + line + deck[match.end():]
+
+
+def gear(deck):
+    match = TRAN.search(deck)
+    if match is None:
+        raise SystemExit("convergence: no tran line of four fields in the deck")
+    return deck[:match.start()] + "option method=gear\n" + deck[match.start():]
+
+
+def inline_body(folder, base):
+    """The sequence wrapper includes its body from benches/ and its corner from the sign-off run; point both
+    into this folder, so that the body can be edited."""
+    wrapper = (folder / TRANSIENT["sequence"]).read_text().replace(str(base), str(folder))
+    body_path = ROOT / "benches" / "sequence_tran.sp"
+    body = re.sub(r"^\.include (?!/)(\S+)", lambda m: f".include {(body_path.parent / m.group(1)).resolve()}",
+                  body_path.read_text(), flags=re.MULTILINE)
+    (folder / "body.sp").write_text(body)
+    (folder / TRANSIENT["sequence"]).write_text(wrapper.replace(str(body_path), str(folder / "body.sp")))
+    return folder / "body.sp"
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+
+
+def run_variant(bench, corner, base, variant, edit):
+    folder = ROOT / "build" / "convergence" / bench / corner / variant
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(base, folder, symlinks=True)
+    deck = inline_body(folder, base) if bench == "sequence" else folder / TRANSIENT[bench]
+    deck.write_text(edit(deck.read_text()))
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
+                       SIGNOFF_TEMP=TEMPERATURES[corner])
+    for output in ("large.txt", "sequence.txt"):
+        (folder / output).unlink(missing_ok=True)
+    log = folder / "convergence.log"
+    with log.open("w") as handle:
+        done = subprocess.run(["ngspice", "-b", TRANSIENT[bench]], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=environment, timeout=3600)
+    if done.returncode != 0 or re.search(r"error|timestep too small", log.read_text(), re.IGNORECASE):
+        raise SystemExit(f"convergence: ngspice failed on {bench} {corner} {variant}; see {log}")
+    measured = subprocess.run([sys.executable, "-m", "meas", bench, "--dir", str(folder)], cwd=ROOT, env=environment,
+                              capture_output=True, text=True)
+    if measured.returncode != 0:
+        raise SystemExit(f"convergence: meas {bench} failed on {corner} {variant}: {measured.stderr.strip()}")
+    return figures(measured.stdout)
+
+
+def signoff_folder(bench):
+    return ROOT / "build" / "convergence" / f"signoff_{bench}"
+
+
+def run_bench(bench, corners):
+    """The sign-off run of one bench at the corners, as signoff sim prints it: {corner: {figure: value}}."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--out", str(signoff_folder(bench))]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    # signoff sim prints "BENCH CORNER: name=value, ..."
+    runs = {}
+    for corner in corners:
+        line = next((l for l in done.stdout.splitlines() if l.startswith(f"{bench} {corner}: ")), "")
+        runs[corner] = {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+        if not runs[corner]:
+            raise SystemExit(f"convergence: signoff sim {bench} gave no figures at {corner}:\n{done.stdout}{done.stderr}")
+    return runs
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corners", nargs="+", default=CORNERS)
+    parser.add_argument("--benches", nargs="+", default=list(TRANSIENT))
+    args = parser.parse_args()
+    results = {}
+    for bench in args.benches:
+        signoff = run_bench(bench, args.corners)
+        jobs = [(corner, variant, edit) for corner in args.corners for variant, edit in (("half", half_step), ("gear", gear))]
+
+        def variant_run(job):
+            corner, variant, edit = job
+            base = signoff_folder(bench) / "spec" / bench / corner
+            return run_variant(bench, corner, base, variant, edit)
+
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            variants = dict(zip([(c, v) for c, v, _ in jobs], pool.map(variant_run, jobs)))
+        for corner in args.corners:
+            results[bench, corner] = {"signoff": signoff[corner], "half": variants[corner, "half"],
+                                      "gear": variants[corner, "gear"]}
+
+    lines = ["| Bench | Corner | Figure | Sign-off | Half step | Gear | Largest difference |",
+             "|---|---|---|---|---|---|---|"]
+    for (bench, corner), runs in results.items():
+        for name, value in runs["signoff"].items():
+            others = [runs[variant].get(name) for variant in ("half", "gear")]
+            if None in others:
+                raise SystemExit(f"convergence: {name} missing from a variant of {bench} at {corner}")
+            spread = max(abs(other - value) for other in others)
+            lines.append(f"| {bench} | {corner} | {name} | {value:.4g} | {others[0]:.4g} | {others[1]:.4g} | {spread:.3g} |")
+    table = "\n".join(lines) + "\n"
+    (ROOT / "build" / "convergence").mkdir(parents=True, exist_ok=True)
+    (ROOT / "build" / "convergence" / "table.md").write_text(table)
+    print(table, end="")
+
+
+if __name__ == "__main__":
+    main()

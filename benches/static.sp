@@ -1,0 +1,27 @@
+* Front-end with supplies, reference and mixer, without its leaf cells or its control levels
+.include fixtures.sp
+.include ../spice/frontend.sp
+
+* supplies through the package
+vvdd vdd_source 0 {vdd}
+vvddh vddh_source 0 {vddh}
+xfeed_vdd vdd_source vdd feed
+xfeed_vddh vddh_source vddh feed
+
+* reference from its own copy of vdd, measured at the pin
+vref_supply ref_supply 0 {vdd}
+xref iref_source ref_supply reference
+viref iref_source iref 0
+
+* package and mixer
+xbond board ant bondwire
+xmixer rx_out mixer
+
+xfe ant tx rx_out vdd vddh 0 iref tx_on guard bias_en lna_en frontend
+
+* The kit's well junctions carry a series resistance of 9e-10 ohm, which joins an inner node by about 1e12 S
+* and drowns the floating body's own conductances in round-off. Zero removes that node and keeps the junction.
+.control
+altermod xfe.xd_pw:diodeint rs=0
+altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+.endc
