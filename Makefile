@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/shivra.toml
 
-.PHONY: all netlist rtl test sequence signoff clean
+.PHONY: all netlist rtl test sequence signoff convergence crossings clean
 all: netlist rtl
 
 netlist: $(NETLISTS)
@@ -32,6 +32,17 @@ sequence: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# outside CI: the large-signal benches at half the step and with Gear
+convergence: all
+	python3 benches/convergence.py
+
+# outside CI: each block's shortest bench at the crossings of the ranges
+CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low_rc,ff_cold_high_rc
+CROSSING_BENCHES := tx_il tx_isolation rx_s11 rx_nf rx_stability rx_current gate_drive
+crossings: all
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
+	cat $(BUILD)/crossings/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

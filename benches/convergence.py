@@ -126,7 +126,8 @@ def main():
     lines = ["| Bench | Corner | Figure | Sign-off | Half step | Gear | Largest difference |",
              "|---|---|---|---|---|---|---|"]
     for (bench, corner), runs in results.items():
-        for name, value in runs["signoff"].items():
+        # step counts follow the step limit by design, so they are not compared
+        for name, value in ((n, v) for n, v in runs["signoff"].items() if not n.startswith("steps_")):
             others = [runs[variant].get(name) for variant in ("half", "gear")]
             if None in others:
                 raise SystemExit(f"convergence: {name} missing from a variant of {bench} at {corner}")
