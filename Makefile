@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/shivra.toml
 
 .PHONY: all netlist rtl test sequence signoff clean
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,10 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 include rtl/rtl.mk
+include $(wildcard layout/*.mk)
+
+.PHONY: layout
+layout: $(LAYOUTS)
 
 # measurement code against known networks, and garbled input
 test:

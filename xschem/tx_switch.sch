@@ -13,12 +13,12 @@ C {iopin.sym} 0 -200 0 0 {name=p6 lab=body}
 C {iopin.sym} 0 -160 0 0 {name=p7 lab=dnw}
 T {body and deep n-well ports carry the well junctions, which are placed beside the cell} -20 -120 0 0 0.25 0.25 {}
 T {Floating-body TX series switch in p-well over deep n-well} -20 -480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M_T L=0.5 W=1500 nf=150 ad=375 as=380 pd=1575 ps=1596 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=M_T L=0.5 W=1500 nf=150 ad=217.5 as=217.5 pd=1543.5 ps=1543.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l6 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 180 0 0 0 {name=l7 sig_type=std_logic lab=g}
 C {lab_pin.sym} 220 30 0 0 {name=l8 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 220 0 0 0 {name=l9 sig_type=std_logic lab=body}
-T {3 Ohm at ss_hot, 10 um fingers} 260 40 0 0 0.25 0.25 {}
+T {3 Ohm at ss_hot, six rows of 25 fingers of 10 um, junctions as extracted} 260 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C_S model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 220 0 0 {name=l10 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 200 280 0 0 {name=l11 sig_type=std_logic lab=tx}
@@ -47,11 +47,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_W model=cap_mim_m3_1 W=38 L
 C {lab_pin.sym} 1100 -30 0 0 {name=l24 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 1100 30 0 0 {name=l25 sig_type=std_logic lab=dnw}
 T {3 pF, deep n-well follows ant} 1160 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C_WA model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l30 sig_type=std_logic lab=ant}
-C {lab_pin.sym} 1400 30 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {wire load estimate, 40 fF} 1460 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C_WS model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 0 {name=l32 sig_type=std_logic lab=sd}
-C {lab_pin.sym} 1700 30 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {wire load estimate, 40 fF} 1760 40 0 0 0.25 0.25 {}

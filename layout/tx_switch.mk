@@ -1,0 +1,12 @@
+LAYOUTS += build/layout/tx_switch.gds
+
+# Magic with the kit's device generators; a script error leaves no GDS behind
+build/layout/tx_switch.gds: layout/tx_switch.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/tx_switch.tcl \
+	  </dev/null >$(@D)/tx_switch.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout for tx_switch, see $(@D)/tx_switch.log"; exit 1; }
+
+doc/tx_switch_layout.png: build/layout/tx_switch.gds layout/tx_switch_png.py
+	klayout -zz -r layout/tx_switch_png.py -rd gds=$< -rd png=$@
