@@ -60,6 +60,13 @@ def tx_il(folder):
 
 
 @bench
+def tx_switch_il(folder):
+    data = read(folder / "il.txt", "frequency", "vload")
+    loss = -rf.gain_db(data["vload"], 1.0)
+    return {"il_db": rf.at(data["frequency"], loss), "il_band_db": rf.worst(rf.in_band(data["frequency"], loss), "max")}
+
+
+@bench
 def tx_isolation(folder):
     data = read(folder / "iso.txt", "frequency", "vgate")
     isolation = -rf.gain_db(data["vgate"], 1.0)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import rf
-from meas.__main__ import main, rx_nf, rx_s11, rx_stability, sequence, tx_compression
+from meas.__main__ import main, rx_nf, rx_s11, rx_stability, sequence, tx_compression, tx_switch_il
 from meas.ngdata import DataError, read
 
 FREQUENCY = np.linspace(1e9, 3e9, 11)
@@ -56,6 +56,51 @@ def test_negative_resistor_is_unstable(spice):
     mu = (1 - s11**2) / (abs(s11 - (s11**2 - s21**2) * s11) + s21**2)
     assert figures["mu_min"] == pytest.approx(mu, rel=1e-5)
     assert figures["mu_min"] < 1
+
+
+# insertion loss of a known series network
+
+def series_loss_db(frequency, r_series=30.0, c_series=2e-12):
+    """Loss of a series R and C between Z0 ports: S21 = 2 Z0 / (2 Z0 + Z)."""
+    z = r_series + 1 / (2j * np.pi * frequency * c_series)
+    return -20 * np.log10(abs(2 * rf.Z0 / (2 * rf.Z0 + z)))
+
+
+def test_series_network_insertion_loss(spice):
+    figures = tx_switch_il(spice("series_loss.sp"))
+    assert figures["il_db"] == pytest.approx(series_loss_db(2.44e9), abs=0.01)
+    # the capacitor's reactance falls with frequency, so the worst loss is at the low band edge
+    assert figures["il_band_db"] == pytest.approx(series_loss_db(2.40e9), abs=0.01)
+    assert figures["il_band_db"] > figures["il_db"]
+
+
+def test_switch_loss_worst_in_both_orders(tmp_path):
+    frequency = np.linspace(2.38e9, 2.5e9, 61)
+    ramp = (frequency - 2.38e9) / 0.12e9
+    # rising loss is worst at 2.484 GHz, falling loss at 2.40 GHz
+    for loss, worst in ((0.5 + ramp, 0.5 + 0.104 / 0.12), (1.5 - ramp, 1.5 - 0.02 / 0.12)):
+        vload = 0.5 * 10 ** (-loss / 20)
+        write(tmp_path / "il.txt", ["frequency", "vload", "vload"],
+              np.column_stack([frequency, vload, np.zeros_like(vload)]))
+        figures = tx_switch_il(tmp_path)
+        assert figures["il_db"] == pytest.approx(1.0, abs=1e-6)
+        assert figures["il_band_db"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_switch_loss_needs_the_carrier(tmp_path):
+    frequency = np.linspace(2.38e9, 2.5e9, 60)
+    write(tmp_path / "il.txt", ["frequency", "vload", "vload"],
+          np.column_stack([frequency, np.full(60, 0.45), np.zeros(60)]))
+    with pytest.raises(ValueError, match="no point"):
+        tx_switch_il(tmp_path)
+
+
+def test_switch_loss_garbled_input_fails(tmp_path, capsys):
+    assert main(["tx_switch_il", "--dir", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+    write(tmp_path / "il.txt", ["frequency", "vant", "vant"], [[2.40e9, 0.45, 0.0], [2.44e9, 0.45, 0.0]])
+    with pytest.raises(DataError, match="no vector vload"):
+        tx_switch_il(tmp_path)
 
 
 # noise figure of a resistive pad
