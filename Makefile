@@ -1,4 +1,4 @@
-# Shivra build: leaf netlists, sequencer for d_cosim, tests and sign-off
+# Shivra build: leaf netlists, sequencer for d_cosim, layouts, tests and sign-off
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
@@ -8,8 +8,8 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/shivra.toml
 
-.PHONY: all netlist rtl test sequence signoff clean
-all: netlist rtl
+.PHONY: all netlist rtl layout test sequence signoff clean
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -21,6 +21,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
 include rtl/rtl.mk
+include $(wildcard layout/*.mk)
+
+layout: $(LAYOUTS)
 
 # measurement code against known networks, and garbled input
 test:

@@ -67,6 +67,14 @@ def tx_isolation(folder):
 
 
 @bench
+def rx_switch_isolation(folder):
+    data = read(folder / "iso.txt", "frequency", "vnodeb")
+    isolation = -rf.gain_db(data["vnodeb"], 1.0)
+    return {"iso_db": rf.worst(rf.in_band(data["frequency"], isolation), "min"),
+            "iso_center_db": rf.at(data["frequency"], isolation)}
+
+
+@bench
 def rx_tx_isolation(folder):
     data = read(folder / "iso.txt", "frequency", "vtx")
     # the PA-off termination is 50 ohm in parallel with a capacitor, so its power is |v|^2 / 2 Z0

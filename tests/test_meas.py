@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import rf
-from meas.__main__ import main, rx_nf, rx_s11, rx_stability, sequence, tx_compression
+from meas.__main__ import main, rx_nf, rx_s11, rx_stability, rx_switch_isolation, sequence, tx_compression
 from meas.ngdata import DataError, read
 
 FREQUENCY = np.linspace(1e9, 3e9, 11)
@@ -86,6 +86,35 @@ def test_noise_figure_needs_temperature(spice, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(DataError, match="SIGNOFF_TEMP"):
         rx_nf(spice("pad_noise.sp"))
+
+
+# isolation of the rx_switch alone
+
+def series_isolation_db(series):
+    """A series impedance between 50 ohm source and load: load voltage against the incident half EMF."""
+    return -rf.db(rf.Z0 / (2 * rf.Z0 + series) / 0.5)
+
+
+def test_switch_isolation_worst_at_top_of_band(spice):
+    # a series capacitor passes more as frequency rises, so the worst point is 2.484 GHz, not 2.5 GHz
+    figures = rx_switch_isolation(spice("series_capacitor_isolation.sp"))
+    reactance = 1 / (1j * 2 * np.pi * 2.484e9 * 0.2e-12)
+    assert figures["iso_db"] == pytest.approx(series_isolation_db(reactance), abs=0.01)
+    assert figures["iso_center_db"] == pytest.approx(series_isolation_db(1 / (1j * 2 * np.pi * 2.44e9 * 0.2e-12)), abs=0.01)
+
+
+def test_switch_isolation_worst_at_bottom_of_band(spice):
+    # a series inductor passes less as frequency rises, so the worst point is 2.40 GHz, not 2.38 GHz
+    figures = rx_switch_isolation(spice("series_inductor_isolation.sp"))
+    assert figures["iso_db"] == pytest.approx(series_isolation_db(1j * 2 * np.pi * 2.40e9 * 20e-9), abs=0.01)
+
+
+def test_switch_isolation_needs_node_b(tmp_path):
+    write(tmp_path / "iso.txt", ["frequency", "vgate", "vgate"], [[2.4e9, 0.1, 0.0], [2.44e9, 0.1, 0.0]])
+    with pytest.raises(DataError, match="no vector vnodeb"):
+        rx_switch_isolation(tmp_path)
+    with pytest.raises(DataError, match="no such file"):
+        rx_switch_isolation(tmp_path / "missing")
 
 
 # envelopes and tones
