@@ -1,4 +1,4 @@
-# Shivra build: leaf netlists, sequencer for d_cosim, tests and sign-off
+# Shivra build: leaf netlists, sequencer for d_cosim, layouts, tests and sign-off
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
