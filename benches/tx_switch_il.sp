@@ -1,13 +1,17 @@
 * tx_switch_il: TX insertion loss of tx_switch alone, PA port to antenna pad between 50 ohm ports
 .include fixtures.sp
+.include ../build/xschem/gate_driver.spice
 
-.param vddh=3.3
+.param vdd=1.8 vddh=3.3
 
-* vddh through the package, TX gate level through 100 ohm as the gate driver gives it
+* supplies through the package; the TX gate from its own gate driver, tx_on high through 100 ohm
+vvdd vdd_source 0 {vdd}
 vvddh vddh_source 0 {vddh}
-xfeed vddh_source vddh feed
-vgate gate_level 0 {vddh}
-rgate gate_level gate 100
+xfeed_vdd vdd_source vdd feed
+xfeed_vddh vddh_source vddh feed
+vtx_on tx_level 0 {vdd}
+rtx_on tx_level tx_on 100
+xdrive tx_on gate vdd vddh 0 gate_driver
 
 xtx ant tx gate vddh 0 body dnw tx_switch
 
