@@ -179,6 +179,13 @@ via1 [expr {-$shunt_half}] [expr {$bottom - 0.13}] $shunt_half [expr {$bottom + 
 via2 [expr {-$shunt_half}] [expr {$bottom - 0.14}] $shunt_half [expr {$bottom + 0.14}]
 
 # ports
+# inner nets that the benches probe or that the netlist should name
+box 11.6um 12.0um 11.9um 12.3um
+label gate_series c metal1
+box 26.1um 8.0um 26.3um 8.2um
+label gate_shunt c metal1
+box -15.0um 24.4um -14.8um 24.6um
+label mid c metal3
 pin ant metal4 -1.0 [expr {$cap_y - 1.0}] 1.0 [expr {$cap_y + 1.0}]
 pin nodeb metal3 -2.0 [expr {$series_y - 4.0}] 2.0 [expr {$series_y - 3.0}]
 pin gate metal2 [expr {$left_end}] 15.32 [expr {$left_end + 1.0}] 15.68

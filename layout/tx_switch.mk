@@ -10,3 +10,11 @@ build/layout/tx_switch.gds: layout/tx_switch.tcl
 
 doc/tx_switch_layout.png: build/layout/tx_switch.gds layout/tx_switch_png.py
 	klayout -zz -r layout/tx_switch_png.py -rd gds=$< -rd png=$@
+
+# capacitance extraction with merged fingers, which the whole-circuit configuration simulates
+LAYOUTS += build/layout/tx_switch.spice
+build/layout/tx_switch.spice: build/layout/tx_switch.gds layout/extract.tcl
+	rm -f $@
+	CELL=tx_switch magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/extract.tcl \
+	  </dev/null >build/layout/tx_switch.extract.log 2>&1
+	@test -s $@ || { echo "magic extracted no netlist for tx_switch, see build/layout/tx_switch.extract.log"; exit 1; }

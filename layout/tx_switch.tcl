@@ -182,16 +182,18 @@ shape via2 -9.6 30.2 -8.7 32.8
 shape m2 -9.8 30.0 -3.6 33.0
 shape via1 -3.98 30.2 -3.72 32.8
 
-# ports, and sd for the benches' probes
+# ports in the schematic's order, and sd and g for the benches' probes
 pin ant m4 -50.0 30.0 -48.0 36.0
 pin tx m3 99.0 30.0 100.9 36.0
 pin gate m2 -1.0 -33.0 -0.5 -32.0
-pin body m2 3.0 -33.0 3.4 -32.0
 pin vddh m2 6.95 -33.0 7.4 -32.0
-pin dnw m2 9.8 -33.0 10.25 -32.0
 pin vss m2 12.8 -33.0 13.25 -32.0
+pin body m2 3.0 -33.0 3.4 -32.0
+pin dnw m2 9.8 -33.0 10.25 -32.0
 box 23.0um 30.0um 25.0um 32.0um
 label sd c m3
+box -0.95um 5.0um -0.65um 5.3um
+label g c m1
 
 # one flat cell
 flatten tx_switch
