@@ -23,8 +23,13 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 include rtl/rtl.mk
 include $(wildcard layout/*.mk)
 
-.PHONY: layout
+.PHONY: layout pictures
 layout: $(LAYOUTS)
+
+# the committed pictures of the drawn cells, outside CI
+pictures: doc/tx_switch_layout.png doc/rx_switch_layout.png
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
 # measurement code against known networks, and garbled input
 test:

@@ -8,9 +8,6 @@ build/layout/tx_switch.gds: layout/tx_switch.tcl
 	  </dev/null >$(@D)/tx_switch.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout for tx_switch, see $(@D)/tx_switch.log"; exit 1; }
 
-doc/tx_switch_layout.png: build/layout/tx_switch.gds layout/tx_switch_png.py
-	klayout -zz -r layout/tx_switch_png.py -rd gds=$< -rd png=$@
-
 # capacitance extraction with merged fingers, which the whole-circuit configuration simulates
 LAYOUTS += build/layout/tx_switch.spice
 build/layout/tx_switch.spice: build/layout/tx_switch.gds layout/extract.tcl

@@ -1,4 +1,4 @@
-# Picture of the tx_switch layout for the docs: klayout -zz -r layout/tx_switch_png.py -rd gds=GDS -rd png=PNG
+# Picture of a drawn cell for the docs (make pictures): klayout -zz -r layout/png.py -rd gds=GDS -rd png=PNG
 import os
 
 import pya
