@@ -81,9 +81,11 @@ two cases on the benches (R1, R2). Every finding below changed the plan or the b
      - wake_ns taken against the gain at the end of the first RX period passes with a slow bias tail. With a
        relative gain of 1 - 0.3 exp(-t / 1 us) the 0.5 dB band is entered at 0.87 us against the gain at
        1.4 us, but only at 1.68 us against the true final gain.
-     - The final gain is the .ac gain at 2.44 GHz of a copy of the front-end held in RX by static levels in
-       the same deck, at the same corner. The envelope of the first RX period must enter and stay in the
-       0.5 dB band around it.
+     - The final gain is the transient gain, over its last 40 cycles, of a static copy of the front-end held
+       in RX by fixed control levels and fed the same tone, in the second deck of the sequence bench at the
+       same corner (the co-simulation runs once a deck, so the copy has a deck of its own). Its .ac gain is
+       printed beside it as final_gain_ac_db. The envelope of the first RX period must enter and stay in the
+       0.5 dB band around the final gain.
      - tests/test_meas.py (test_wake_is_against_true_final_gain) fails the figure on that exact tail;
        sequence bench at every corner.
    * - R2
