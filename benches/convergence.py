@@ -21,6 +21,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 TEMPERATURES = {"tt": "27", "ss_hot": "125", "ss_cold": "-40", "ff_cold": "-40"}
 # the deck that holds the transient in each bench's run folder
 TRANSIENT = {"tx_compression": "run.sp", "sequence": "sequence_tran.sp"}
+SEQUENCE_DECKS = ["sequence_static.sp", "sequence_tran.sp"]
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
@@ -45,16 +46,17 @@ def gear(deck):
     return deck[:match.start()] + "option method=gear\n" + deck[match.start():]
 
 
-def inline_body(folder, base):
-    """The sequence wrapper includes its body from benches/ and its corner from the sign-off run; point both
+def inline_body(folder, base, deck):
+    """A sequence wrapper includes its body from benches/ and its corner from the sign-off run; point both
     into this folder, so that the body can be edited."""
-    wrapper = (folder / TRANSIENT["sequence"]).read_text().replace(str(base), str(folder))
-    body_path = ROOT / "benches" / "sequence_tran.sp"
+    wrapper = (folder / deck).read_text().replace(str(base), str(folder))
+    body_path = ROOT / "benches" / deck
     body = re.sub(r"^\.include (?!/)(\S+)", lambda m: f".include {(body_path.parent / m.group(1)).resolve()}",
                   body_path.read_text(), flags=re.MULTILINE)
-    (folder / "body.sp").write_text(body)
-    (folder / TRANSIENT["sequence"]).write_text(wrapper.replace(str(body_path), str(folder / "body.sp")))
-    return folder / "body.sp"
+    body_copy = folder / f"body_{deck}"
+    body_copy.write_text(body)
+    (folder / deck).write_text(wrapper.replace(str(body_path), str(body_copy)))
+    return body_copy
 
 
 def figures(text):
@@ -65,18 +67,21 @@ def run_variant(bench, corner, base, variant, edit):
     folder = ROOT / "build" / "convergence" / bench / corner / variant
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(base, folder, symlinks=True)
-    deck = inline_body(folder, base) if bench == "sequence" else folder / TRANSIENT[bench]
-    deck.write_text(edit(deck.read_text()))
+    # the sequence bench has two decks, the co-simulated transient and the static RX copy: both are rerun
+    decks = SEQUENCE_DECKS if bench == "sequence" else [TRANSIENT[bench]]
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
                        SIGNOFF_TEMP=TEMPERATURES[corner])
-    for output in ("large.txt", "sequence.txt"):
+    for output in ("large.txt", "sequence.txt", "final.txt", "final_ac.txt"):
         (folder / output).unlink(missing_ok=True)
-    log = folder / "convergence.log"
-    with log.open("w") as handle:
-        done = subprocess.run(["ngspice", "-b", TRANSIENT[bench]], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=environment, timeout=3600)
-    if done.returncode != 0 or re.search(r"error|timestep too small", log.read_text(), re.IGNORECASE):
-        raise SystemExit(f"convergence: ngspice failed on {bench} {corner} {variant}; see {log}")
+    for name in decks:
+        deck = inline_body(folder, base, name) if bench == "sequence" else folder / name
+        deck.write_text(edit(deck.read_text()))
+        log = folder / f"convergence_{name}.log"
+        with log.open("w") as handle:
+            done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                  env=environment, timeout=3600)
+        if done.returncode != 0 or re.search(r"error|timestep too small", log.read_text(), re.IGNORECASE):
+            raise SystemExit(f"convergence: ngspice failed on {bench} {corner} {variant}; see {log}")
     measured = subprocess.run([sys.executable, "-m", "meas", bench, "--dir", str(folder)], cwd=ROOT, env=environment,
                               capture_output=True, text=True)
     if measured.returncode != 0:
@@ -106,6 +111,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", nargs="+", default=CORNERS)
     parser.add_argument("--benches", nargs="+", default=list(TRANSIENT))
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     args = parser.parse_args()
     results = {}
     for bench in args.benches:
@@ -117,7 +123,7 @@ def main():
             base = signoff_folder(bench) / "spec" / bench / corner
             return run_variant(bench, corner, base, variant, edit)
 
-        with ThreadPoolExecutor(max_workers=4) as pool:
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             variants = dict(zip([(c, v) for c, v, _ in jobs], pool.map(variant_run, jobs)))
         for corner in args.corners:
             results[bench, corner] = {"signoff": signoff[corner], "half": variants[corner, "half"],

@@ -51,9 +51,13 @@ xsh ant tx rx_out vdd vddh 0 iref clk rst_n en tx_req pa_en ready shivra
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* well junctions without the kit's 9e-10 ohm series resistance, as in static.sp
+* well junctions without the kit's 9e-10 ohm series resistance, their capacitance from the extraction, as in static.sp
 altermod xsh.xfe.xd_pw:diodeint rs=0
+altermod xsh.xfe.xd_pw:diodeint cj=0
+altermod xsh.xfe.xd_pw:diodeint cjsw=0
 altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
+altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0
 save v(rx_out) v(tone) v(xsh.xfe.xlna.gate) v(en) v(tx_req) v(ready) v(pa_en)
 * The step limit, about 55 points a cycle, is no round number. With 5 ps, a co-simulation output that
 * fell an exact number of steps after a breakpoint left a gap of 1e-22 s, and the run stopped with a

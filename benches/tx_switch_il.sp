@@ -24,13 +24,18 @@ vpa source 0 dc 0 ac 1
 rpa source tx 50
 rant ant 0 50
 
-* The kit's 9e-10 ohm series resistance of these junctions drowns the floating body in round-off (see block.sp).
+* The kit's 9e-10 ohm series resistance of these junctions drowns the floating body in round-off, and their
+* capacitance is already in the extracted cell (see static.sp); altermod takes one parameter a line.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 altermod xd_pw:diodeint rs=0
+altermod xd_pw:diodeint cj=0
+altermod xd_pw:diodeint cjsw=0
 altermod xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
+altermod xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0
 ac lin 61 2.38e9 2.5e9
 let vload = v(ant)
 wrdata il.txt vload

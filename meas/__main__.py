@@ -111,10 +111,11 @@ def gate_drive(folder):
     off = rf.crossing(time, data["vcontrol"], half, rising=False, after=on)
     if None in (on, off):
         raise DataError("the record lacks the control edges")
-    # each gate within 1 % of vddh of the level it holds at the end of each half
+    # each gate within 1 % of vddh of the level that its driver should give: vddh after the rising control
+    # edge, 0 V after the falling one; a gate that never gets there reads the whole half
     tolerance = 0.01 * np.min(data["vhigh"])
-    settle = {name: max(rf.level_settle_time(time, data[name], tolerance, on, off) - on,
-                        rf.level_settle_time(time, data[name], tolerance, off, time[-1]) - off)
+    settle = {name: max(rf.level_settle_time(time, data[name], data["vhigh"], tolerance, on, off) - on,
+                        rf.level_settle_time(time, data[name], 0.0, tolerance, off, time[-1]) - off)
               for name in ("vswitch", "vseries", "vshunt")}
     high = min(rf.at_time(time, data[name], off) / rf.at_time(time, data["vhigh"], off) for name in settle)
     return {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle["vseries"], settle["vshunt"]) * 1e9,

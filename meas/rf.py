@@ -147,15 +147,19 @@ def at_time(time, values, when):
     return np.asarray(values)[before[-1]]
 
 
-def level_settle_time(time, values, tolerance, start, stop):
-    """First time after start from which the waveform stays within tolerance of its value at stop, up to stop."""
+def level_settle_time(time, values, target, tolerance, start, stop):
+    """First time after start from which the waveform stays within tolerance of target (a number or a waveform
+    on the same time points) up to stop. A waveform that is outside at stop never settled, and reads stop."""
     time, values = np.asarray(time), np.asarray(values)
+    target = np.broadcast_to(np.asarray(target, dtype=float), values.shape)
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise ValueError("the window holds fewer than two points")
-    time, values = time[window], values[window]
-    outside = np.nonzero(np.abs(values - values[-1]) > tolerance)[0]
-    return time[0] if len(outside) == 0 else time[min(outside[-1] + 1, len(time) - 1)]
+    time, error = time[window], np.abs(values[window] - target[window])
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) == 0:
+        return time[0]
+    return time[min(outside[-1] + 1, len(time) - 1)]
 
 
 def crossing(time, values, level, rising=True, after=None):

@@ -15,8 +15,9 @@ rld ld_loss rx_out {w0*l_d/10}
 
 * switches
 xtx ant tx gate_tx vddh vss tx_body tx_dnw tx_switch
-* well junctions of M_T's p-well and deep n-well, which extraction doesn't give; area (um2) and perimeter (um)
-* are those of the drawn p-well inside the n-well ring and of the drawn deep n-well in layout/tx_switch.tcl
+* well junctions of M_T's p-well and deep n-well, as diodes, which extraction doesn't give; area (um2) and
+* perimeter (um) are those of the drawn p-well inside the n-well ring and of the drawn deep n-well in
+* layout/tx_switch.tcl. The benches keep their currents and take their capacitance from the extraction.
 xd_pw tx_body tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=1794.06 perim=192.64
 xd_sub vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2010.8 perim=201.44
 xrx ant nodeb gate_guard vss rx_switch

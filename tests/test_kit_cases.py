@@ -63,3 +63,16 @@ def test_off_switch_reads_differently_in_ac_at_zero_bias(tmp_path):
     assert abs(ac - transient) > 0.2
     ac, transient = phases(tmp_path, 0.5)
     assert abs(ac - transient) < 0.02
+
+
+def test_altermod_takes_only_its_first_parameter(tmp_path):
+    # why every deck writes one altermod line for each parameter of the well junctions
+    deck = kit_case(tmp_path, "altermod_first_parameter.sp")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    values = dict(re.findall(r"^(kit|one_line|cj_alone|cjsw_too) (\S+)$", done.stdout, re.MULTILINE))
+    assert len(values) == 4, done.stdout + done.stderr
+    farads = {name: float(value) for name, value in values.items()}
+    assert farads["kit"] == pytest.approx(418.5, rel=0.01)
+    assert farads["one_line"] == pytest.approx(farads["kit"], rel=1e-6)
+    assert farads["cj_alone"] < 0.2 * farads["kit"]
+    assert abs(farads["cjsw_too"]) < 1e-3

@@ -388,6 +388,22 @@ def test_gate_settling_is_the_slower_edge(tmp_path):
         assert figures["high_fraction"] == pytest.approx(1.0, abs=1e-4)
 
 
+def test_gate_settling_is_to_the_driven_level(tmp_path):
+    from meas.__main__ import gate_drive
+    # a gate that rises only to 1.62 V, or never moves, settles quickly to its own level but never to vddh:
+    # it reads the whole 200 ns half
+    time = np.linspace(0, 420e-9, 8401)
+    control = np.where((time > 20e-9) & (time < 220e-9), 1.8, 0.0)
+    good = np.where(time < 220e-9, 3.3 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 10e-9)) * (time >= 20e-9),
+                    3.3 * np.exp(-(time - 220e-9) / 10e-9))
+    for stuck in (good * 1.62 / 3.3, np.zeros_like(time)):
+        write(tmp_path / "gates.txt", ["time", "vcontrol", "vswitch", "vseries", "vshunt", "vhigh"],
+              np.column_stack([time, control, stuck, good, good, 3.3 * np.ones_like(time)]))
+        figures = gate_drive(tmp_path)
+        assert figures["tx_settle_ns"] == pytest.approx(200, abs=0.1)
+        assert figures["guard_settle_ns"] == pytest.approx(10 * np.log(100), abs=0.2)
+
+
 def test_gate_settling_needs_every_gate(tmp_path):
     from meas.__main__ import gate_drive
     write(tmp_path / "gates.txt", ["time", "vcontrol", "vswitch"], [[0, 0, 0], [1e-9, 1.8, 3.3]])
