@@ -7,7 +7,7 @@
 module sequencer #(
     parameter int unsigned N_BIAS  = 8,   // planned bias start-up of 250 ns
     parameter int unsigned N_GUARD = 2,   // guard gates settle near 10 ns at ss_hot
-    parameter int unsigned N_GAP   = 3,   // M_T gate within 1 % of its level in 75 ns at ss_hot
+    parameter int unsigned N_GAP   = 3,   // M_T gate within 1 % of its level in 81 ns at ss_hot (gate_drive, extracted tx_switch)
     parameter int unsigned N_PA    = 2,   // PA ramp of 50 ns
     parameter int unsigned N_LNA   = 10   // planned LNA settling of 300 ns at ss_cold
 ) (

@@ -27,7 +27,7 @@ C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R_G W=0.35 L=4 model=res_high_p
 C {lab_pin.sym} 500 -30 0 0 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 500 30 0 0 {name=l13 sig_type=std_logic lab=g}
 C {lab_pin.sym} 480 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {5 kOhm, 200 x 1/(wC_G), 15 ns} 560 40 0 0 0.25 0.25 {}
+T {5 kOhm (5.9 at ss_hot), 200 x 1/(wC_G), tau near 18 ns with the driver} 560 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 500 250 0 0 {name=R_DS W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 220 0 0 {name=l15 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 500 280 0 0 {name=l16 sig_type=std_logic lab=sd}
