@@ -22,8 +22,8 @@ xd_sub vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2010.8 perim=
 xrx ant nodeb gate_guard vss rx_switch
 
 * LNA and its bias
-xlna nodeb rx_out src vddl vdd vss vbias lna_en bias_en lna
-xbias iref vbias vdd vss bias_en bias
+xlna nodeb rx_out src vddl vdd vss vbias vcascode bias_en lna
+xbias iref vbias vcascode vdd vss bias_en lna_en bias
 
 * gate drivers, 1.8 V logic to vddh
 xdrive_tx tx_on gate_tx vdd vddh vss gate_driver

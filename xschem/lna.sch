@@ -11,7 +11,7 @@ C {iopin.sym} 0 -280 0 0 {name=p4 lab=vddl}
 C {iopin.sym} 0 -240 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 0 -200 0 0 {name=p6 lab=vss}
 C {ipin.sym} 0 -160 0 0 {name=p7 lab=vbias}
-C {ipin.sym} 0 -120 0 0 {name=p8 lab=lna_en}
+C {ipin.sym} 0 -120 0 0 {name=p8 lab=vcascode}
 C {ipin.sym} 0 -80 0 0 {name=p9 lab=bias_en}
 T {Inductively degenerated cascode LNA} -20 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C_C model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l10 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1480 0 0 0 {name=l11 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1520 30 0 0 {name=l12 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 1520 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {as M1, holds M1 drain near 0.9 V} 1550 50 0 0 0.25 0.25 {}
+T {as M1, gate from the bias} 1550 50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R_CG W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 270 0 0 {name=l14 sig_type=std_logic lab=lna_en}
+C {lab_pin.sym} 300 270 0 0 {name=l14 sig_type=std_logic lab=vcascode}
 C {lab_pin.sym} 300 330 0 0 {name=l15 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 280 300 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {5 kOhm cascode gate feed} 350 350 0 0 0.25 0.25 {}
+T {5 kOhm feed from the bias} 350 350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C_CG model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 0 {name=l17 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 700 330 0 0 {name=l18 sig_type=std_logic lab=vss}
