@@ -53,6 +53,13 @@ def rx_stability(folder):
 
 
 @bench
+def rx_gain(folder):
+    data = read(folder / "gain.txt", "frequency", "vout")
+    gain = rf.gain_db(data["vout"], 1.0)
+    return {"gain_db": rf.at(data["frequency"], gain), "gain_band_db": rf.worst(rf.in_band(data["frequency"], gain), "min")}
+
+
+@bench
 def tx_il(folder):
     data = read(folder / "il.txt", "frequency", "vload")
     loss = -rf.gain_db(data["vload"], 1.0)
@@ -122,23 +129,26 @@ def gate_drive(folder):
 
 
 def supply(folder):
-    """Mean of vdd, vddh and iref currents together over the last fifth of the run, and the iref pin's peak."""
-    data = read(folder / "supply.txt", "time", "ivdd", "ivddh", "iiref", "viref_pin")
+    """Means over the last fifth of the run of vdd, vddh and iref currents together and of M1's current, and the iref pin's peak."""
+    data = read(folder / "supply.txt", "time", "ivdd", "ivddh", "iiref", "viref_pin", "im1")
     time = data["time"]
     window = time >= time[-1] - 0.2 * (time[-1] - time[0])
-    total = data["ivdd"] + data["ivddh"] + data["iiref"]
-    return np.trapezoid(total[window], time[window]) / (time[window][-1] - time[window][0]), np.max(data["viref_pin"])
+
+    def mean(values):
+        return np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
+
+    return mean(data["ivdd"] + data["ivddh"] + data["iiref"]), mean(data["im1"]), np.max(data["viref_pin"])
 
 
 @bench
 def rx_current(folder):
-    current, _ = supply(folder)
-    return {"idd_ma": current * 1e3}
+    current, m1, _ = supply(folder)
+    return {"idd_ma": current * 1e3, "m1_ma": m1 * 1e3}
 
 
 @bench
 def pd_current(folder):
-    current, pin = supply(folder)
+    current, _, pin = supply(folder)
     return {"idd_ua": current * 1e6, "iref_pin_v": pin}
 
 

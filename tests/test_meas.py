@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import rf
-from meas.__main__ import main, rx_nf, rx_s11, rx_stability, rx_switch_isolation, sequence, tx_compression, tx_switch_il
+from meas.__main__ import main, rx_gain, rx_nf, rx_s11, rx_stability, rx_switch_isolation, sequence, tx_compression, tx_switch_il
 from meas.ngdata import DataError, read
 
 FREQUENCY = np.linspace(1e9, 3e9, 11)
@@ -101,6 +101,35 @@ def test_switch_loss_garbled_input_fails(tmp_path, capsys):
     write(tmp_path / "il.txt", ["frequency", "vant", "vant"], [[2.40e9, 0.45, 0.0], [2.44e9, 0.45, 0.0]])
     with pytest.raises(DataError, match="no vector vload"):
         tx_switch_il(tmp_path)
+
+
+# RX gain of a known series network
+
+def test_series_network_gain(spice):
+    figures = rx_gain(spice("series_gain.sp"))
+    assert figures["gain_db"] == pytest.approx(-series_loss_db(2.44e9), abs=0.01)
+    # the capacitor passes least at the low band edge
+    assert figures["gain_band_db"] == pytest.approx(-series_loss_db(2.40e9), abs=0.01)
+
+
+def test_gain_worst_in_both_orders(tmp_path):
+    frequency = np.linspace(2.38e9, 2.5e9, 61)
+    ramp = (frequency - 2.38e9) / 0.12e9
+    # rising gain is least at 2.40 GHz, falling gain at 2.484 GHz
+    for gain, least in ((20 + ramp, 20 + 0.02 / 0.12), (24 - ramp, 24 - 0.104 / 0.12)):
+        vout = 0.5 * 10 ** (gain / 20)
+        write(tmp_path / "gain.txt", ["frequency", "vout", "vout"], np.column_stack([frequency, np.zeros_like(vout), vout]))
+        figures = rx_gain(tmp_path)
+        assert figures["gain_db"] == pytest.approx(gain[30], abs=1e-6)
+        assert figures["gain_band_db"] == pytest.approx(least, abs=1e-6)
+
+
+def test_gain_garbled_input_fails(tmp_path, capsys):
+    assert main(["rx_gain", "--dir", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+    write(tmp_path / "gain.txt", ["frequency", "vload", "vload"], [[2.40e9, 5.0, 0.0], [2.44e9, 5.0, 0.0]])
+    with pytest.raises(DataError, match="no vector vout"):
+        rx_gain(tmp_path)
 
 
 # noise figure of a resistive pad
@@ -351,10 +380,13 @@ def test_command_prints_figures(spice, capsys, monkeypatch):
 def test_supply_current_sums_every_pin_after_start(tmp_path):
     time = np.linspace(0, 400e-9, 4001)
     start = np.exp(-time / 10e-9)
-    write(tmp_path / "supply.txt", ["time", "ivdd", "ivddh", "iiref", "viref_pin"],
-          np.column_stack([time, 9e-3 + 5e-3 * start, 1e-6 + 1e-3 * start, 50e-6 * np.ones_like(time), 0.6 + start]))
+    write(tmp_path / "supply.txt", ["time", "ivdd", "ivddh", "iiref", "viref_pin", "im1"],
+          np.column_stack([time, 9e-3 + 5e-3 * start, 1e-6 + 1e-3 * start, 50e-6 * np.ones_like(time), 0.6 + start,
+                           8.5e-3 + 4e-3 * start]))
     from meas.__main__ import pd_current, rx_current
-    assert rx_current(tmp_path)["idd_ma"] == pytest.approx(9.051, abs=1e-3)
+    figures = rx_current(tmp_path)
+    assert figures["idd_ma"] == pytest.approx(9.051, abs=1e-3)
+    assert figures["m1_ma"] == pytest.approx(8.5, abs=1e-3)
     figures = pd_current(tmp_path)
     assert figures["idd_ua"] == pytest.approx(9051, rel=1e-4)
     assert figures["iref_pin_v"] == pytest.approx(1.6, abs=1e-3)
