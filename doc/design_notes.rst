@@ -4,6 +4,117 @@ Design notes
 Each note is a failure met while the first cut was built, with its cause and the fix. Figures are from
 schematic simulations at the corner named, in block test decks unless the note names a project bench.
 
+Bias
+----
+The bias is a cascode mirror fed from the bench's reference current. iref (50 uA) is sunk by the diode
+M_NR and copied 1:1 by M_NM into the low-Vt pfet diode M_PD. Its mirror M_PM sends 7.5 x iref (375 uA)
+into the replica stack, which is M_R (M1 over 24, with the same 4 um fingers) under the cascode M_RC (M2
+over 24 and one finger more). M_R's gate is tied to the top of the stack, so vbias settles at the gate
+voltage that makes M_R carry 375 uA with its drain where M1's drain is. C_F filters vbias, and R_B in the
+LNA takes it to M1's gate, so M1 carries 24 x 375 uA, about 9 mA.
+
+The gates of M_RC and M2 come from two equal branches of 2 x iref each. Each is a pfet copy into one M2
+finger (M_CT, M_LT) at M2's current density above 4.5 kOhm (R_CB, R_LB), so both cascode gates sit one M2
+gate-source voltage above about 0.45 V, and M1's drain and M_R's drain both sit near 0.45 V at every
+corner. M_RC has one finger more than M2 over 24 because M2's drain sits about 1 V higher, and M2's
+drain-induced barrier lowering would otherwise leave M_R's drain 60 mV below M1's at ff_cold. The LNA's
+branch is separate, so lna_en can cut M2 in TX while the replica and vbias keep running.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Node
+     - Cut by
+     - Level when cut
+   * - iref
+     - bias_en low: M_ENR and M_ENM under the nfet diode and its copy
+     - the pin rises to the reference's supply
+   * - pfet mirror
+     - bias_en low: M_PDS, M_PMS and M_PCS in the sources, M_PU on the gates
+     - pgate at vdd
+   * - vbias, replica cascode gate
+     - bias_en low: M_VP and M_VC
+     - 0 V
+   * - vcascode (M2 gate)
+     - lna_en low: M_PLS in the source, M_LD to ground
+     - 0 V
+
+Every branch takes its current from iref through the mirrors and no branch feeds itself, so the bias has
+one operating point and needs no start-up circuit. Its start-up after bias_en is part of the sequence
+bench's wake_ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Direction
+     - Use
+   * - iref
+     - in
+     - reference current, sunk only while bias_en is high
+   * - vbias
+     - out
+     - M1's gate bias, through R_B in the LNA
+   * - vcascode
+     - out
+     - M2's gate bias, through R_CG in the LNA, 0 V while lna_en is low
+   * - vdd, vss
+     - supply
+     -
+   * - bias_en
+     - in
+     - turns the whole bias on
+   * - lna_en
+     - in
+     - turns the M2 gate branch on
+
+The LNA has no lna_en port any more. Its cascode gate takes vcascode from the bias.
+
+M1's drain current in RX is rx_current.m1_ma, the current through the source inductor, from
+`signoff sim signoff/shivra.toml rx_current --corner X` on the schematics of the LNA and the bias with the
+extracted switches. The project row lna_current holds it within 10 % of the 9.0 mA design value. The plain
+mirror of the first cut is beside it, from its block test deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - Corner
+     - M1, cascode mirror (mA)
+     - Against tt
+     - M1, plain mirror (mA)
+   * - tt
+     - 8.90
+     -
+     - 9.0
+   * - ss_hot
+     - 8.75
+     - -1.7 %
+     -
+   * - ss_cold
+     - 8.41
+     - -5.5 %
+     - 7.2
+   * - ff_cold
+     - 9.33
+     - +4.8 %
+     - 10.8
+
+Over 8 mismatch samples at tt, M1 takes 8.43 to 9.37 mA and the whole RX current 9.11 to 10.07 mA. Most
+of the corner error left is in the copies of iref, not in the replica. In that run, the replica carries
+383 uA at tt, 364 uA at ss_cold and 393 uA at ff_cold, because M_NM's drain sits at vdd less M_PD's
+gate-source voltage, not at the iref pin's voltage, and M_PM's drain moves with vdd in the same way.
+M_NR and M_NM at L 2 um moved M1 by less than 0.5 % at any corner, so they stay at 1 um.
+
+Two failures were met on the way. With R_CB and R_LB at 6 kOhm, the cascode gates sat so close to vdd at
+ss_cold that the pfet copies M_PC and M_PL went into triode and gave 79 uA instead of 100 uA. At 4.5 kOhm
+they give 90 uA there, and M1's drain at 0.45 V still leaves M1 and M_R in saturation. The second
+failure was in our own copies of the bench decks. Run by plain ngspice without the kit's start-up file,
+they binned the devices on their total width instead of their finger width (ngbehavior=hsa) and read M1
+0.13 mA low at ff_cold. Every figure here comes from signoff sim, whose runs set hsa.
+
 Bias reference collapsed at the slow corner
 -------------------------------------------
 The first bias put the bias_en switch between the iref pin and the reference diode. At ss and 1.62 V its
@@ -13,13 +124,13 @@ reference holds 49 uA at every corner.
 
 LNA current follows the supply
 ------------------------------
-M1 at L 0.15 um changes its current by about 5 % for each 0.1 V on its drain. The diode replica in the
-bias sits at its own gate voltage, while M1's drain sits at lna_en less the cascode's gate-source
-voltage, which moves with vdd. The current is 7.2 mA at ss_cold and 10.8 mA at ff_cold against 9.0 mA at
-tt. This is not fixed. A stacked cascode replica would need its diode node above vdd less M2's gate-source
-voltage, and stacked diodes at the iref pin leave the reference mirror too little headroom at 1.62 V, so
-the first cut uses long-channel mirrors without a cascode. The bias is therefore a plain mirror, not the
-cascode mirror of the plan, and it is listed in signoff/pending.
+M1 at L 0.15 um changes its current by about 5 % for each 0.1 V on its drain. In the first cut the diode
+replica in the bias sat at its own gate voltage, while M1's drain sat at lna_en less the cascode's
+gate-source voltage, which moves with vdd. The current was 7.2 mA at ss_cold and 10.8 mA at ff_cold
+against 9.0 mA at tt. A stacked replica with both diodes at the iref pin left the reference mirror too
+little headroom at 1.62 V. The fix is the cascode mirror described under Bias: the replica is cascoded
+by a scaled copy of M2 with its gate tied to M2's, and its diode connection goes from the top of that
+stack to the replica's gate, so the replica's drain follows M1's drain rather than vdd.
 
 RX two-port close to the stability edge at 10 GHz
 -------------------------------------------------
