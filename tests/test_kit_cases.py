@@ -76,3 +76,14 @@ def test_altermod_takes_only_its_first_parameter(tmp_path):
     assert farads["one_line"] == pytest.approx(farads["kit"], rel=1e-6)
     assert farads["cj_alone"] < 0.2 * farads["kit"]
     assert abs(farads["cjsw_too"]) < 1e-3
+
+
+def test_kit_junction_beside_extraction_counts_the_well_twice(tmp_path):
+    # why the benches take the well junctions' capacitance from the extraction alone (cj=0, cjsw=0)
+    deck = kit_case(tmp_path, "well_junction_double_count.sp")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = re.findall(r"= (\S+)", done.stdout)
+    assert len(found) >= 2, done.stdout + done.stderr
+    alone, beside = float(found[-2]), float(found[-1])
+    assert alone == pytest.approx(418.5, rel=0.01)
+    assert beside - alone == pytest.approx(226.05, rel=0.01)
