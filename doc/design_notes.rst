@@ -15,10 +15,11 @@ LNA takes it to M1's gate, so M1 carries 24 x 375 uA, about 9 mA.
 
 The gates of M_RC and M2 come from two equal branches of 2 x iref each. Each is a pfet copy into one M2
 finger (M_CT, M_LT) at M2's current density above 4.5 kOhm (R_CB, R_LB), so both cascode gates sit one M2
-gate-source voltage above about 0.45 V, and M1's drain and M_R's drain both sit near 0.45 V at every
-corner. M_RC has one finger more than M2 over 24 because M2's drain sits about 1 V higher, and M2's
-drain-induced barrier lowering would otherwise leave M_R's drain 60 mV below M1's at ff_cold. The LNA's
-branch is separate, so lna_en can cut M2 in TX while the replica and vbias keep running.
+gate-source voltage above about 0.45 V, and M1's drain and M_R's drain both sit between 0.38 and 0.45 V,
+28 mV apart at tt and 46 mV at ff_cold. M_RC has one finger more than M2 over 24 because M2's drain sits
+about 1 V higher, and M2's drain-induced barrier lowering would otherwise leave M_R's drain 60 mV below
+M1's at ff_cold. The LNA's branch is separate, so lna_en can cut M2 in TX while the replica and vbias keep
+running.
 
 .. list-table::
    :header-rows: 1
@@ -102,11 +103,25 @@ mirror of the first cut is beside it, from its block test deck.
      - +4.8 %
      - 10.8
 
-Over 8 mismatch samples at tt, M1 takes 8.43 to 9.37 mA and the whole RX current 9.11 to 10.07 mA. Most
-of the corner error left is in the copies of iref, not in the replica. In that run, the replica carries
+Most of the corner error left is in the copies of iref, not in the replica. In that run, the replica carries
 383 uA at tt, 364 uA at ss_cold and 393 uA at ff_cold, because M_NM's drain sits at vdd less M_PD's
 gate-source voltage, not at the iref pin's voltage, and M_PM's drain moves with vdd in the same way.
 M_NR and M_NM at L 2 um moved M1 by less than 0.5 % at any corner, so they stay at 1 um.
+
+The 10 % band of lna_current is a band for process, supply and temperature, judged on each corner's
+nominal run. Mismatch is a separate spread. Over 8 samples at tt M1 takes 8.72 to 9.41 mA and the whole RX
+current 9.41 to 10.11 mA (`signoff sim signoff/shivra.toml rx_current --corner tt`). Over 30 samples the
+sigma is 0.36 to 0.41 mA, 4.0 to 4.5 % of M1's current, and added to the corner offsets it takes M1
+outside the 10 % band in 8 of 30 samples at ss_cold (7.57 mA at worst) and 1 of 30 at ff_cold (10.05 mA),
+in the bias review's run. A 1 mV threshold shift of M1, M_R, M_NR or M_NM moves M1 by about 0.9 %, and
+M_R, at M1 over 24, has the smallest area, so it sets most of the spread. A replica at M1 over 12 would,
+by those sensitivities, cut the sigma by about a fifth for 0.4 mA more supply; it was not simulated. We
+keep M1 over 24: the figures that M1's current serves hold under mismatch with margin. The RX gain at 2.44
+GHz spreads by a sigma of 0.09 dB, and its least over 8 samples is 21.50 dB at ss_hot against 16 dB (rows
+rx_gain_mismatch at tt and rx_gain_corners_mismatch at every corner), and the RX current stays within the
+specification's 11 mA at tt (row rx_current, 8 samples). M1's current also follows iref one to one (8.07
+mA at 45 uA, 9.72 mA at 55 uA at tt), so lna_current holds for the 50 uA that the specification gives
+iref.
 
 Two failures were met on the way. With R_CB and R_LB at 6 kOhm, the cascode gates sat so close to vdd at
 ss_cold that the pfet copies M_PC and M_PL went into triode and gave 79 uA instead of 100 uA. At 4.5 kOhm
@@ -155,27 +170,57 @@ repeated 1 mm instances.
 
 Receive tank tuned high
 -----------------------
-With C_RS at 15.5 um square the TX-mode tank resonated at 2.59 GHz. C_RS is now 16.0 um square
-(0.52 pF), just below resonance, so the tank is slightly inductive across the band. That costs about
-0.01 dB of TX loss against exact resonance and gains about 1 dB of isolation.
+With C_RS at 15.5 um square the TX-mode tank resonated at 2.59 GHz on the schematic. C_RS went to 16.0 um
+square, just below resonance. When M_RP grew to 220 um for the LNA gate peak (below), the tank was retuned
+at ss_hot with C_RS at 15.5 um. The drawn rx_switch adds about 21 fF across C_RS in its extraction, so the
+drawn C_RS is 15.0 um square (0.46 pF with the wiring).
 
-Floating body settles on the integration method at ss_hot
+Well junctions ill-conditioned by their series resistance
 ---------------------------------------------------------
-In the switch test deck at ss_hot, the body's DC level during the +20 dBm transient came out anywhere
-from -0.14 to +0.32 V as the integration method and step changed, so body_forward_v read 0.17 to 0.44 V.
-With the pw2dn diode replaced by an equal linear capacitor the body stayed at +0.007 V with either method,
-and the junction itself stays at least 2.4 V reverse-biased, so the spread comes from the way the
-simulator integrates the kit's pw2dn model, not from the circuit. The diode stays in the cell and R_B was
-not changed to hide it. The tx_compression bench (trapezoidal, 5 ps step) reads 0.437 V at ss_hot. At ss_hot
-we also tried R_B 3.4 kOhm (0.359 V, with 0.1 dB more TX loss) and C_W 6 pF (0.436 V). The row stays open
-in signoff/pending with those attempts.
+In the first cut, body_forward_v at ss_hot came out anywhere from 0.17 to 0.44 V as the integration method
+and step changed, and the body's mean sat 0.27 V above the antenna's for the whole run, which would need
+about 25 uA into R_B that no reverse-biased junction gives. The kit's combined models give the pw2dn and
+ps2dn diodes a series resistance of 9e-10 Ohm before area scaling. A deck of nothing but the pw2dn
+junction, reverse-biased at 3 V behind 10 kOhm (tests/cases/pw2dn_reverse.sp), stops its operating point
+on a singular matrix at the anode, at 27 C as at 125 C. In a transient that resistance and the junction's
+capacitance make a mode near 1e-21 s. The trapezoidal rule does not damp a mode so much faster than its
+step: it flips sign on every step and never decays, which is what moved with the method.
 
-Little margin on the deep n-well at ss_cold
--------------------------------------------
-The deep n-well is bootstrapped through C_W around vddh, so at 2.97 V and +20 dBm its least voltage is
-0.06 V at ss_cold in the switch test deck (0.14 V at ss_hot, 0.58 V at ff_cold). It does not forward-bias
-the substrate junction, but a stronger swing would. A smaller C_W or a higher DC level for the well would
-add margin. tx_compression prints dnw_min_v at every corner.
+The fix keeps the junctions' physics and drops only that resistance. The diodes sit beside the drawn cell
+in spice/frontend.sp, on the body and deep n-well ports, with the areas and perimeters of the drawn wells,
+and every deck sets rs=0 on both models by altermod. Their currents (saturation current, ideality,
+breakdown) stay the kit's. Their capacitance comes from the extraction alone (next note). With rs=0 the
+same minimal deck converges with the anode near 30 nV (tests/test_kit_cases.py). body_forward_v now holds
+with half the step and with Gear (doc/run_tables.rst, convergence), and the row is met at every corner.
+
+In the sequence bench at tt on this design, the kit's junctions as given (series resistance and
+capacitance) read the RX gain after the burst 0.091 dB above the static copy's, and the TX period took
+16,360 steps per 100 ns against 13,391 in the first RX period. With rs=0 alone (capacitance kept) the
+offset is 0.004 dB and every period takes 13,39x steps. Both are `signoff sim signoff/shivra.toml sequence
+--corner tt` on copies of the project with those altermod lines removed.
+
+One altermod line a parameter
+-----------------------------
+ngspice's altermod sets only the first parameter of a line and says nothing of the rest. A line
+`altermod xd:diodeint rs=0 cj=0` left the pw2dn junction of tx_switch at its full 418 fF
+(tests/cases/altermod_first_parameter.sp, run by tests/test_kit_cases.py). Every deck writes one line for
+each parameter.
+
+Well capacitance counted twice
+------------------------------
+Magic's extraction of tx_switch already gives the p-well to deep n-well capacitance (226 fF, pwell over
+dnwell) and the deep n-well to substrate capacitance (293 fF). The kit's diodes beside the cell added their
+own 418 fF and more on top (tests/cases/well_junction_double_count.sp). The benches now set cj=0 and
+cjsw=0 on both junction models, so the wells' capacitance is the drawn one and the diodes carry only their
+currents.
+
+Little margin on the deep n-well
+--------------------------------
+The deep n-well is bootstrapped through C_W around vddh, so it swings with the antenna. In the first cut
+its least voltage at 2.97 V and +20 dBm was 0.06 V at ss_cold (switch test deck). With R_W at 5 kOhm and
+the drawn well capacitances, tx_compression reads dnw_min_v of 0.518 V at tt, 0.213 at ss_hot, 0.166 at
+ss_cold and 0.854 at ff_cold (the sign-off runs of `make convergence` on commit d173657, extracted
+tx_switch). It does not forward-bias the substrate junction; a stronger swing would.
 
 Probing the body
 ----------------
@@ -191,17 +236,18 @@ after t = 0.
 The co-simulation runs once a deck
 ----------------------------------
 An .ac analysis ahead of the sequence transient ran the Icarus simulation for its operating point, and the
-transient then stopped with "This VVP simulation has already run and can not be reused". The final RX gain
-for wake_ns therefore comes from a copy of the front-end in the same transient, held in RX by static levels
-from its own operating point and fed the same tone.
+transient then stopped with "This VVP simulation has already run and can not be reused". The sequence is
+therefore a command bench (benches/sequence.sh) of two decks: sequence_static.sp holds the static RX
+front-end with its .ac and a 50 ns transient of the same tone, and sequence_tran.sp the whole macro with
+the sequencer through PD, RX, TX and RX again.
 
 Timestep too small at co-simulation outputs
 -------------------------------------------
 The sequence transient stopped at random clock edges with a timestep near 1e-23 s. An output of the
-co-simulation fell an exact number of 5 ps steps after a breakpoint of the clock source or the bridges,
-which left a gap of about 1e-22 s before the output event. Hysteresis on the input bridges, other bridge
-delays and a longer iteration limit did not help. A step limit of 4.9871 ps, which no bridge delay is a
-whole multiple of, cured it in every trial.
+co-simulation fell an exact number of steps after a breakpoint of the clock source or the bridges, which
+left a gap of about 1e-22 s before the output event. Hysteresis on the input bridges, other bridge delays
+and a longer iteration limit did not help. A step limit that no bridge delay is a whole multiple of cured
+it: 4.9871 ps, then 9.9871 ps, and now 7.4903 ps, about 55 points a carrier cycle.
 
 Clock gate in Yosys
 -------------------
@@ -210,29 +256,108 @@ read_slang rejects the sequencer until the kit's blackbox Verilog is read first
 
 Sequence run time
 -----------------
-The plan allowed about 3 minutes a corner for the 3 us sequence. On the schematic it took 30 minutes at tt
-alone on an idle machine, one ngspice thread. Three things add up. The static RX
-copy doubles the circuit. The +20 dBm burst takes about 65,000 steps per 100 ns, because the pw2dn model
-forces short steps at that swing (the tx_compression deck shows the same). After the burst the step count
-stays near 23,000 per 100 ns, twice that of the first RX period. A trial with a 20 ps step limit and a
-burst shortened to about 60 ns at full power ran longer, not shorter (past 48 minutes at tt against 30
-with 10 ps), so the bench keeps the 10 ps limit. In the CI run of commit 2069a40, with the four
-corners side by side on 8 cores, the sequence took about 35 minutes at tt and ss_cold, 40 at ss_hot and
-more than 55 at ff_cold, so its time limit is now 100 minutes. The run is kept at every corner. A faster
-deck is the next work on this bench.
+The plan allowed about 3 minutes a corner for the sequence. The first cut's bench took 30 minutes at tt on
+an idle machine and 35 to 55 minutes a corner in CI. Counting accepted steps per 100 ns in each period of
+the record showed where the time went: about 65,000 during the +20 dBm burst, 23,000 after it, 11,000 to
+13,000 before it. Four changes brought it to minutes.
+
+- The static RX copy left the transient for a deck of its own (above), which halves the circuit.
+- The well junctions lost the series resistance that made the stiff mode (above). Every period of the
+  record now takes about 13,400 steps per 100 ns, the step limit's own count.
+- R_G, R_B and R_W went to 5 kOhm, about 200 times 1/(wC) of their nodes instead of about a thousand
+  times (R_B stays above the specification's 1.8 kOhm at low resistors). M_T's gate then settles in
+  81 ns at ss_hot (gate_drive, extracted), N_GAP is 3 cycles, and the record is 1.9 us.
+- The whole-circuit benches take the switches from layout/extract.tcl, which is Magic's extraction with
+  each transistor's parallel fingers merged into one instance (M=150 for M_T). Signoff's own extraction,
+  finger by finger, took 72 s for 200 ns of the record against 20.6 s merged, which would have been about
+  690 s a corner. The figures of both agree (doc/run_tables.rst).
+
+The bench's time at each corner in CI is in doc/run_tables.rst.
 
 Gain after the burst
 --------------------
-In the sequence run at tt with the 10 ps step limit, the RX gain read after the full sequence was
-23.90 dB, while the static RX copy read 23.19 dB. A trial at ss_hot with the 20 ps limit read 22.72 dB
-against 22.92 dB. In the first RX period the two agree within 0.01 dB. After the burst the output also carries broadband components near 0.5 mV (about
--40 dB from the tone) that are absent before it. The cause is not found yet. Both figures are printed, and
-wake_ns is measured against the static copy.
+In the first cut's sequence at ss_cold the RX gain after PD-RX-TX-RX was 0.49 dB above the static copy's
+(0.7 dB at tt), and the step count doubled when M_T turned on and stayed doubled. Both came from the stiff
+mode of the well junctions' series resistance: on this design at tt the kit's junctions as given read
+0.091 dB and 16,360 steps per 100 ns in TX, and with rs=0 alone 0.004 dB and 13,394 steps (runs in the
+note on the well junctions). The first cut also had R_B at 10 kOhm, R_G and R_W at 20 kOhm and the static
+copy in the same transient; we did not rerun those one by one. The PA port carries nothing after pa_en
+falls: the bench's PA envelope ramps to zero in 50 ns through a slew model. In the sign-off runs of `make
+convergence` on commit d173657 the two gains agree within 0.011 dB at every corner.
+
+Off switches at 0 V read differently in .ac
+-------------------------------------------
+The static copy's .ac gain (final_gain_ac_db) sits below its transient gain by up to 0.4 dB at ss_hot and
+by 0.1 dB at tt. In RX both ends of M_T and of the guard switches sit at 0 V. There BSIM4 swaps drain and
+source on every half cycle of a transient, while .ac linearises at the symmetric point, and an off 5 V
+nfet's phase at 2.44 GHz differs by about half a degree between the two; at 0.5 V they agree
+(tests/cases/off_switch_zero_bias.sp, run by tests/test_kit_cases.py). wake_ns is judged against the
+static copy's transient gain, with the same step limit as the sequence, and the .ac gain is printed beside
+it.
 
 LNA gate peak at ss_hot
 -----------------------
-In the CI run of commit 2069a40 (schematic), the LNA gate peaked at 1.035 V at ss_hot during the +20 dBm
-burst, against the project's 1.0 V row (0.933 V at tt, 0.981 V at ss_cold). The gate keeps its 0.83 V bias
-in TX, since the bias stays on for a fast return to RX, and the burst adds about 0.20 V through the guard.
-tx_isolation at ss_hot is 24.0 dB. This is not fixed yet. A wider M_RP fits within the 0.3 pF node B budget
-(0.19 pF now) and would add isolation.
+In the first cut the LNA gate peaked at 1.035 V at ss_hot during the +20 dBm burst, against the project's
+1.0 V row. The gate keeps its 0.83 V bias in TX, since the bias stays on for a fast return to RX, and the
+burst added about 0.20 V through the guard, with 24.0 dB of TX isolation. M_RP went from 100 to 220 um,
+which gave 30.3 dB of isolation at ss_hot on the schematic and put node B's off capacitance at 0.27 pF,
+within its 0.3 pF budget. The peak is now 0.946 V at ss_hot (the sign-off runs of `make convergence` on
+commit d173657, extracted switches).
+
+TX isolation in RX mode after drawing
+-------------------------------------
+The stretch row tx_isolation_rx (antenna to the PA-off termination in RX, at least 12 dB) read 11.3 dB at
+ss_hot on the schematic with wire-load estimates. The drawn tx_switch adds the coupling of its interleaved
+ant and sd strips, and the extracted cell reads 8.88 dB at ss_hot and 10.04 dB at tt. Three attempts, each
+`signoff sim signoff/shivra.toml rx_tx_isolation` and `tx_il` on the extracted cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - Isolation ss_hot (dB)
+     - Isolation tt (dB)
+     - tx_il ss_hot (dB)
+     - rx_s11 ss_hot (dB)
+   * - metal2 of each strip only in its own half of the row, so that ant and sd strips never face in
+       metal2 (kept; 110 fF off the extracted ant to sd capacitance)
+     - 8.88
+     - 10.04
+     - 1.143
+     - -16.8
+   * - M_T in 5 rows, 1.25 mm
+     - 9.92
+     - 11.12
+     - 1.169
+     -
+   * - M_T in 4 rows, 1.0 mm
+     - 11.32
+     - 12.57
+     - 1.214
+     -
+   * - M_T in 3 rows, 0.75 mm
+     - 13.30
+     - 14.59
+     - 1.298
+     - -11.2
+
+Only M_T at 0.75 mm meets the stretch row, and it takes TX loss to within 0.2 dB of its 1.5 dB limit at
+ss_hot and detunes the RX match that M_T's off capacitance is part of. The row gates nothing, so M_T stays
+at 1.5 mm and the figure stays in signoff/pending.
+
+Gate settling against its own level
+-----------------------------------
+gate_settle_tx first measured the time for M_T's gate to come within 1 % of vddh of its own final value.
+A gate driver wired to the 1.8 V supply settles as fast to 1.8 V, so the row passed with M_T half on. The
+measurement now settles the gate to vddh after the rising control edge and to 0 V after the falling one,
+and a gate that never gets there reads the whole 200 ns half. The planted fault
+tests/faults/gate_driver_on_vdd.patch is that wiring, and gate_settle_tx catches it.
+
+Mismatch of merged fingers
+--------------------------
+The extraction merges each transistor's parallel fingers into one instance, so a mismatch run gives the
+whole of M_T, M_RS or M_RP one draw at the spread of a single finger. That overstates the switches'
+mismatch by about the square root of their finger count. No row of the switches depends on matching; the
+mismatch rows are on the bias, the LNA current and the gate drivers, which are simulated from their
+schematics.

@@ -3,7 +3,16 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had only the specification and the plan. They
 worked concrete cases through it and reported only faults they could show. A second reading of the plan added
-two cases on the benches (R1, R2). Every finding below changed the plan or the benches; no limit was eased.
+two cases on the benches (R1, R2). The second cut changed the architecture: the gate, body and well
+networks at 5 kOhm with N_GAP at 3 cycles, the sequence bench split into two decks, both switches drawn
+and simulated from their extraction with merged fingers, and the cascode mirror bias. Fresh reviewers who
+had only the specification and the change reviewed it (A rows for the switches, the gate networks and the
+benches, B rows for the bias). The bias review also found sound, each with its case in tests/cases
+(bias_*.sp through bias_review.toml): one operating point under a 1 us vdd ramp at ss_cold and ff_cold, M1
+within 2 % 130 to 139 ns after lna_en with the sequencer's timing and no overshoot, no impedance peak at
+vbias or vcascode from 1 kHz to 10 GHz, and M1 below 20 nA with lna_en low. S rows are faults found while the sequence bench was made fast and its
+large-signal figures were checked at half the step and with Gear. Every finding below changed the design,
+the benches or the documents; no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +107,100 @@ two cases on the benches (R1, R2). Every finding below changed the plan or the b
      - pd_current prints iref_pin_v at every corner; project row iref_pin_cut at most 2.1 V. In the
        pd_current deck at tt (schematic), an ideal 50 uA source in place of the mirror drove the cut pin to
        143 V within the 400 ns run, where the mirror holds it at 1.80 V.
+   * - A1
+     - high
+     - gate_settle_tx measured the time to 1 % of the gate's own final value. With M_T's gate driver on
+       vdd instead of vddh the gate settles to 1.8 V as fast, so gate_settle_tx passed with M_T half on, and tx_il, which has its own
+       driver, passed too.
+     - The gate must settle to vddh after the rising edge and to 0 V after the falling one; a gate that
+       never gets there reads the whole 200 ns half.
+     - tests/test_meas.py (a gate that never reaches vddh); planted fault tests/faults/gate_driver_on_vdd.patch,
+       caught by gate_settle_tx in signoff run's faults check.
+   * - A2
+     - medium
+     - The kit's pw2dn and ps2dn diodes beside the drawn cell added their junction capacitance (418 fF for the
+       p-well at 2.97 V) on top of the 226 fF and 293 fF that Magic's extraction already gives for the same
+       wells.
+     - Both junction models take cj=0 and cjsw=0 by altermod in every deck, one line a parameter, so the
+       capacitance is the drawn one and the diodes keep their currents.
+     - tests/test_kit_cases.py runs tests/cases/well_junction_double_count.sp and
+       tests/cases/altermod_first_parameter.sp.
+   * - A3
+     - medium
+     - The static copy's .ac gain sits up to 0.41 dB below its transient gain at ss_hot (0.10 dB at tt), so
+       wake_ns against the .ac gain would move with the analysis.
+     - The final gain is the static copy's transient gain with the sequence's step limit; the .ac gain is
+       printed beside it. The cause, off switches at 0 V drain and source, is kept as a case.
+     - tests/test_kit_cases.py runs tests/cases/off_switch_zero_bias.sp; sequence prints final_gain_db and
+       final_gain_ac_db at every corner.
+   * - A4
+     - low
+     - signoff/pending and doc/design_notes.rst still named the plain mirror, the old C_RS and the body
+       figure that moved with the method.
+     - Both rewritten for the drawn design.
+     - signoff run flags a pending row under which nothing fails; doc/design_notes.rst names the run of
+       each figure.
+   * - A5
+     - low
+     - The merged-finger extraction gives each switch one mismatch draw at a single finger's spread, about
+       the square root of its finger count too wide.
+     - Written down; no row of the switches depends on matching, and the mismatch rows are on the bias, the
+       LNA current and the gate drivers, from their schematics.
+     - doc/design_notes.rst, Mismatch of merged fingers.
+   * - A6
+     - low
+     - The convergence script reran only the sequence's transient deck, so the final gain of its half-step
+       and Gear runs came from the sign-off setting.
+     - benches/convergence.py reruns both decks of the sequence.
+     - make convergence; table in doc/run_tables.rst.
+   * - A7
+     - low
+     - Comments beside N_GAP and R_G gave time constants of the schematic before drawing.
+     - Both name the measured 81 ns at ss_hot (gate_drive, extracted tx_switch).
+     - gate_drive prints tx_settle_ns at every corner against the row gate_settle_tx.
+   * - S1
+     - high
+     - The sequence took 35 to 55 minutes a corner in CI. Steps per 100 ns: about 65,000 in the burst and
+       23,000 after it, against 11,000 to 13,000 before it.
+     - Static copy in a deck of its own, well junctions without the kit's series resistance, gate, body and
+       well resistors at 5 kOhm with a 1.9 us record, merged fingers in the extraction.
+     - sequence prints steps_pd, steps_rx, steps_tx and steps_rx_again; the bench's time limit is 8 minutes,
+       and CI prints each run's wall time (benches/run_times.py), recorded in doc/run_tables.rst.
+   * - S2
+     - high
+     - After PD-RX-TX-RX the RX gain read 0.49 dB (ss_cold) to 0.7 dB (tt) above the static copy's, and the
+       step count doubled when M_T turned on.
+     - The kit's 9e-10 Ohm series resistance of the well junctions made a mode near 1e-21 s that the
+       trapezoidal rule does not damp; every deck sets rs=0 on both junction models.
+     - sequence prints gain_offset_db at every corner; tests/test_kit_cases.py runs
+       tests/cases/pw2dn_reverse.sp as the kit gives it (singular matrix) and with rs=0 (converges).
+   * - S3
+     - medium
+     - body_forward_v at ss_hot read 0.17 to 0.44 V as the method and step changed, and tx_compression read
+       it over 40 ns with the PA switched on at full swing.
+     - The same fix as S2; tx_compression ramps the PA in 3 ns and runs 110 ns, five time constants of the
+       body and well networks.
+     - make convergence: tx_compression and sequence at half the step and with Gear at every corner, table
+       in doc/run_tables.rst.
+   * - B1
+     - medium
+     - lna_current holds M1 within 10 % of 9.0 mA on each corner's nominal run, but mismatch spreads M1 by a
+       sigma of 4.0 to 4.5 %. Over 30 fixed-seed samples M1 leaves the band in 8 at ss_cold (7.57 mA) and 1
+       at ff_cold (10.05 mA): `signoff sim tests/cases/bias_review.toml rx_current --corner ss_cold`.
+     - The band stays a band for process, supply and temperature. Mismatch is judged on the figures M1's
+       current serves: the RX gain under mismatch at every corner against 16 dB (new row
+       rx_gain_corners_mismatch), beside rx_gain_mismatch at tt and rx_current at tt. The spread and its
+       sources are written in the design notes.
+     - signoff run: rows rx_gain_corners_mismatch, rx_gain_mismatch and rx_current, 8 samples each.
+   * - B2
+     - low
+     - M1's current follows iref one to one: 8.07 mA at 45 uA and 9.72 mA at 55 uA at tt
+       (tests/cases/bias_op.sp through tests/cases/bias_review.toml).
+     - The design notes say that lna_current holds for the specification's 50 uA.
+     - doc/design_notes.rst, Bias.
+   * - B3
+     - low
+     - The notes gave mismatch spreads of an older run, both mirror drains "near 0.45 V" (0.380 V against
+       0.426 V at ff_cold), and the LNA gate peak of the first cut.
+     - Notes rewritten from this cut's runs, each naming its command.
+     - doc/design_notes.rst; sequence prints lna_gate_peak_v at every corner.
