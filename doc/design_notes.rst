@@ -272,7 +272,8 @@ the record showed where the time went: about 65,000 during the +20 dBm burst, 23
   finger by finger, took 72 s for 200 ns of the record against 20.6 s merged, which would have been about
   690 s a corner. The figures of both agree (doc/run_tables.rst).
 
-The bench's time at each corner in CI is in doc/run_tables.rst.
+In the CI run of commit b8dc934 the sequence took 130 to 134 s a corner, with the four corners side
+by side on 8 cores; doc/run_tables.rst has every bench's time.
 
 Gain after the burst
 --------------------

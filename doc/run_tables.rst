@@ -7,7 +7,109 @@ extracted tx_switch and rx_switch.
 
 Run times in CI
 ---------------
-{run_times}
+The CI run of commit b8dc934 (`.ci/run` on a clean clone, 8 cores) took 210 s of wall time in all. Each
+cell is the wall time of one bench run at that corner, as benches/run_times.py reads it from the run's
+folder after each configuration, and for mismatch the sum over its samples with their count. The corners
+of one bench run side by side, so these are times on a shared machine with one ngspice thread a run. The
+sequence, the longest bench, takes 130 to 134 s a corner against its 8-minute limit. The last two rows
+are from signoff/tx_switch.toml and signoff/rx_switch.toml; the other rows from signoff/shivra.toml, where
+ff_cold_temp_125 is pd_current's run at 125 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_cold_temp_125
+   * - gate_drive
+     - 3 s
+     - 3 s, 8 samples 24 s
+     - 3 s, 8 samples 26 s
+     - 3 s
+     -
+   * - pd_current
+     - 2 s
+     - 2 s
+     - 2 s
+     - 2 s
+     - 2 s
+   * - rx_current
+     - 2 s, 8 samples 14 s
+     - 2 s
+     - 2 s
+     - 2 s
+     -
+   * - rx_gain
+     - 8 samples 7 s
+     - 8 samples 7 s
+     - 8 samples 7 s
+     - 8 samples 7 s
+     -
+   * - rx_nf
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+   * - rx_s11
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+   * - rx_stability
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+   * - rx_tx_isolation
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+   * - sequence
+     - 133 s
+     - 134 s
+     - 130 s
+     - 130 s
+     -
+   * - tx_compression
+     - 9 s
+     - 9 s
+     - 8 s
+     - 9 s
+     -
+   * - tx_il
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+   * - tx_isolation
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+   * - tx_switch_il
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+   * - rx_switch_isolation
+     - 1 s
+     - 1 s
+     - 1 s
+     - 1 s
+     -
+
 
 Step convergence
 ----------------

@@ -20,7 +20,46 @@ tells the PA when it may drive.
 
 ## Results
 
-{RESULTS}
+Every row of signoff/shivra.toml at every corner, from the CI run of commit b8dc934 (`.ci/run` on a clean
+clone, 210 s of wall time on 8 cores, every configuration SIGNOFF OPEN or PASS). The view is the same for
+every figure: tx_switch and rx_switch from the capacitance extraction of their layouts with merged
+fingers, the LNA, the bias and the gate drivers from their schematics. Each figure is the worst in band at
+that corner. Figures in bold miss a stretch row; every binding row and every project row is met.
+
+| Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| rx_nf.nf_db (dB) | at most 6.5 | extracted switches | 4.16 | 5.49 | 3.44 | 3.30 |
+| rx_s11.s11_db (dB) | at most -7 | extracted switches | -20.2 | -16.8 | -20.2 | -21.6 |
+| rx_s11.nodeb_pf, off rx_switch at node B (pF) | budget 0.3 | extracted switches | 0.261 | 0.265 | 0.264 | 0.248 |
+| rx_stability.mu_min, 0.1 to 10 GHz | at least 1.0 | extracted switches | 1.216 | 1.226 | 1.224 | 1.220 |
+| tx_il.il_db (dB) | at most 1.5 | extracted switches | 1.00 | 1.14 | 1.00 | 0.94 |
+| tx_isolation.iso_db, TX port to LNA gate (dB) | at least 20 | extracted switches | 34.3 | 30.1 | 35.8 | 36.4 |
+| tx_compression.gain_drop_db at +20 dBm (dB) | at most 1.0 | extracted switches | 0.010 | 0.021 | 0.013 | 0.005 |
+| tx_compression.body_forward_v (V), project row | at most 0.3 | extracted switches | 0.114 | 0.136 | 0.102 | 0.109 |
+| tx_compression.dnw_min_v (V) | printed | extracted switches | 0.518 | 0.213 | 0.166 | 0.854 |
+| rx_tx_isolation.iso_db (dB), stretch | at least 12 | extracted switches | **10.04** | **8.88** | **9.95** | **10.88** |
+| rx_current.idd_ma (mA) | at most 11 at tt | extracted switches | 9.58 | 9.40 | 9.05 | 10.03 |
+| rx_current.m1_ma, M1's current (mA), project row | 8.1 to 9.9 | extracted switches | 8.90 | 8.75 | 8.41 | 9.33 |
+| pd_current.idd_ua at 125 C (uA), stretch | at most 1 at ff | extracted switches |  |  |  | 0.038 |
+| pd_current.iref_pin_v in PD (V), project row | at most 2.1 | extracted switches | 1.80 | 1.62 | 1.62 | 1.98 |
+| gate_drive.tx_settle_ns (ns), project row | at most 93.75 | extracted switches | 69.3 | 81.0 | 72.3 | 59.7 |
+| gate_drive.guard_settle_ns (ns), project row | at most 62.5 | extracted switches | 12.1 | 14.4 | 12.8 | 10.2 |
+| sequence.wake_ns (ns) | at most 1000 | extracted switches | 474 | 496 | 486 | 461 |
+| sequence.rx_gain_db (dB), after PD-RX-TX-RX | at least 20 at tt, 16 | extracted switches | 22.09 | 21.98 | 23.06 | 21.99 |
+| sequence.final_gain_db, static RX front-end (dB) | printed | extracted switches | 22.09 | 21.97 | 23.06 | 21.99 |
+| sequence.final_gain_ac_db, its .ac gain (dB) | printed | extracted switches | 21.99 | 21.56 | 23.06 | 21.98 |
+| sequence.lna_gate_peak_v (V), project row | at most 1.0 | extracted switches | 0.904 | 0.946 | 0.950 | 0.886 |
+| sequence.ready_rx_ns / ready_tx_ns / ready_rx_again_ns | printed | extracted switches | 691 / 257 / 613 | 691 / 257 / 613 | 691 / 257 / 613 | 691 / 257 / 613 |
+
+Under mismatch (8 fixed-seed samples a corner) the RX current at tt spans 9.41 to 10.11 mA against the
+specification's 11 mA, the RX gain from .ac spans 21.50 to 23.26 dB over all four corners, M_T's gate settles
+in 69.9 to 82.1 ns and the guard gates in 12.7 to 14.5 ns at ss_hot and ss_cold. Both drawn switches pass
+DRC, LVS and their own rows in signoff/tx_switch.toml (insertion loss of the extracted cell 0.39 to
+0.46 dB against 1.5 dB) and signoff/rx_switch.toml (isolation 22.5 to 28.5 dB against 20 dB), and the three
+planted faults are caught. shivra stays SIGNOFF OPEN only for the parts listed in signoff/pending: the
+Verilog-A model and the sequencer's bench, reset test and flow.
+
+![tx_switch layout](doc/tx_switch_layout.png) ![rx_switch layout](doc/rx_switch_layout.png)
 
 ## Ports
 
