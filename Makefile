@@ -1,4 +1,4 @@
-# Shivra build: leaf netlists, sequencer for d_cosim, layouts, tests and sign-off
+# Shivra build: leaf netlists, sequencer for d_cosim, layouts, tests, the sequencer's flow and sign-off
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/shivra.toml
 
-.PHONY: all netlist rtl layout test sequence signoff convergence crossings clean
+.PHONY: all netlist rtl layout test sequence flow signoff convergence crossings clean
 all: netlist rtl layout
 
 netlist: $(NETLISTS)
@@ -38,6 +38,10 @@ test:
 # the main job: the whole macro through its sequencer at typical
 sequence: all
 	signoff sim $(CONFIG) sequence --corner tt
+
+# the sequencer through the stock OpenROAD flow, its timing at each corner and its leakage (build/flow)
+flow:
+	flow/run.sh
 
 signoff: all
 	signoff run $(CONFIG)

@@ -362,3 +362,25 @@ whole of M_T, M_RS or M_RP one draw at the spread of a single finger. That overs
 mismatch by about the square root of their finger count. No row of the switches depends on matching; the
 mismatch rows are on the bias, the LNA current and the gate drivers, which are simulated from their
 schematics.
+
+Unknown test in Icarus read every bit as unknown
+------------------------------------------------
+The first cut of the reset test counted every output of every case as unknown, with the outputs at 0 and
+1. Icarus 13 gives $isunknown of a bit select with a variable index (outputs[5 - index]) the answer for
+the whole vector. The test now copies the bit into a variable of its own and asks about that.
+
+Reset held from t = 0 with the clock stopped
+--------------------------------------------
+A power-up case with rst_n low from t = 0, with no edge, and the clock stopped read six unknown outputs
+from the release at 170 ns to the first clock edge at 312 ns. The RTL's flops are always_ff blocks on
+negedge rst_n, and a level present before t = 0 never triggers them. The kit's flop model resets on the
+level (a sky130_fd_sc_hd__dfrtp_1 with RESET_B low from t = 0 and no clock reads Q = 0 in Icarus,
+tests/cases/flop_reset_level.sv), and so does the silicon, so the unknown is the RTL simulation's own. The test keeps rst_n low from t = 0 with the
+clock running, as the co-simulation drives it, and in the cases with a stopped or unknown clock rst_n falls
+from unknown at 2 ns.
+
+Slow corner of the flow
+-----------------------
+The first cut of the flow used sky130_fd_sc_hd__ss_100C_1v60 as its slow corner. At 1.60 V the kit's
+cold library is slower. On that routed design the setup slack read 2.75 ns at 100 C and 2.28 ns at -40 C.
+The slow corner is now sky130_fd_sc_hd__ss_n40C_1v60, and the flow repairs against it.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf
+from . import flow, rf
 from .ngdata import DataError, read
 
 FIGURES = {}
@@ -194,6 +194,39 @@ def sequence(folder):
             "lna_gate_peak_v": np.max(np.abs(run["vgate"])),
             "ready_rx_ns": (ready["rx"] - woken) * 1e9, "ready_tx_ns": (ready["tx"] - to_tx) * 1e9,
             "ready_rx_again_ns": (ready["rx_again"] - to_rx) * 1e9, **steps}
+
+
+@bench
+def sequencer_flow(folder):
+    orfs = [folder / "orfs" / kind / "sky130hd" / "sequencer" / "base" for kind in ("logs", "reports", "results")]
+    logs, reports, results = orfs
+    drc, antenna = flow.route_violations(logs / "5_2_route.log", reports / "5_route_drc.rpt")
+    layout = flow.klayout_violations(reports / "6_drc_count.rpt")
+    corners, setup, hold = flow.worst_timing(sorted(folder.glob("timing_*.txt")))
+    if missing := [name for name in ("slow", "fast") if name not in corners]:
+        raise DataError(f"{folder}: corner {', '.join(missing)} was not timed")
+
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
+    libraries = [path for path in sorted(kit.glob("sky130_fd_sc_hd__*.lib")) if "ccsnoise" not in path.name]
+    counts = flow.netlist_cells(results / "6_final.v")
+    library, temperature, total, totals = flow.leakage(counts, libraries)
+    cells, cell_area = flow.area(counts, kit / "sky130_fd_sc_hd__tt_025C_1v80.lib")
+
+    for corner, (name, corner_setup, corner_hold, electrical) in corners.items():
+        print(f"timing at {corner} on {name}: setup slack {corner_setup:.3f} ns, hold slack {corner_hold:.3f} ns, "
+              f"{electrical} slew, capacitance or fanout violations")
+    for name, value in totals.items():
+        print(f"leakage on {name.name}: {value:.3f} nW")
+    print(f"leakage_nw is the largest at the hottest sky130_fd_sc_hd Liberty, {library.name} ({temperature:g} C), "
+          f"summed over the {cells} cells of the routed netlist")
+    figures = {"violations": drc + antenna + layout, "route_drc_violations": drc, "antenna_violations": antenna,
+               "klayout_drc_violations": layout, "setup_slack_ns": setup, "hold_slack_ns": hold}
+    for corner, (_, corner_setup, corner_hold, electrical) in corners.items():
+        figures[f"setup_slack_{corner}_ns"] = corner_setup
+        figures[f"hold_slack_{corner}_ns"] = corner_hold
+        figures[f"electrical_violations_{corner}"] = electrical
+    figures.update({"cells": cells, "area_um2": cell_area, "leakage_nw": total})
+    return figures
 
 
 def main(argv=None):

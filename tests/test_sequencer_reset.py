@@ -1,0 +1,92 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from conftest import CASES, ROOT
+
+OUTPUT_FORCE = "rst_n ? mode_q : mode_outputs(POWER_DOWN);"
+MODE_RESET = "            mode_q <= mode_outputs(POWER_DOWN);\n        end else begin"
+TRANSMIT_ENTRY = "else if (count_done)  state_next = TRANSMIT;"
+
+
+def run_bench(tmp_path, rtl_change=None, testbench_change=None, path=None):
+    """The reset bench on a copy of the project's RTL, with one change of text, as a fresh project root."""
+    for name in ("rtl/sequencer.sv", "rtl/sequencer_reset_tb.sv", "benches/sequencer_reset.sh"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    for name, change in (("rtl/sequencer.sv", rtl_change), ("rtl/sequencer_reset_tb.sv", testbench_change)):
+        if change:
+            text = (tmp_path / name).read_text()
+            assert text.count(change[0]) == 1, f"{change[0]!r} is not once in {name}"
+            (tmp_path / name).write_text(text.replace(*change))
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    if path is not None:
+        environment["PATH"] = path
+    done = subprocess.run(["bash", "benches/sequencer_reset.sh"], cwd=tmp_path, env=environment,
+                          capture_output=True, text=True, timeout=120)
+    figures = dict(re.findall(r"^(\w+) = (\d+)$", done.stdout, re.M))
+    return done, {name: int(value) for name, value in figures.items()}
+
+
+def test_clean_design_resets_every_state(tmp_path):
+    done, figures = run_bench(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["unknown_outputs"] == 0 and figures["wrong_levels"] == 0
+    states = re.findall(r"^state (\w+): reset$", done.stdout, re.M)
+    assert len(states) == 10 and len(set(states)) == 10
+    assert "POWER_DOWN" in states and "SWITCH_OFF" in states
+
+
+def test_outputs_left_to_the_registers_in_reset_are_unknown(tmp_path):
+    done, figures = run_bench(tmp_path, rtl_change=(OUTPUT_FORCE, "mode_q;"))
+    assert done.returncode == 0, done.stderr
+    assert figures["unknown_outputs"] > 0
+
+
+def test_output_register_left_out_of_reset_is_caught(tmp_path):
+    done, figures = run_bench(tmp_path, rtl_change=(MODE_RESET, "        end else begin"))
+    assert done.returncode == 0, done.stderr
+    assert figures["unknown_outputs"] > 0 and figures["wrong_levels"] > 0
+    assert re.search(r"FAIL reset in TRANSMIT .*: pa_en is 1 .* just after release", done.stdout)
+
+
+def test_state_never_reached_fails(tmp_path):
+    done, _ = run_bench(tmp_path, rtl_change=(TRANSMIT_ENTRY, "else if (count_done)  state_next = SWITCH_ON;"))
+    assert done.returncode != 0
+    assert "never reached" in done.stdout + done.stderr
+
+
+def test_missing_count_line_fails(tmp_path):
+    done, _ = run_bench(tmp_path, testbench_change=('$display("unknown_outputs = %0d", unknown_outputs);', ""))
+    assert done.returncode != 0
+    assert "no unknown_outputs line" in done.stderr
+
+
+def test_rtl_that_does_not_compile_fails(tmp_path):
+    done, _ = run_bench(tmp_path, rtl_change=("endmodule", "endmodul"))
+    assert done.returncode != 0
+    assert "iverilog failed" in done.stderr
+
+
+def test_missing_icarus_fails(tmp_path):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    for name in ("bash", "mkdir", "cat", "grep", "vvp"):
+        os.symlink(shutil.which(name), tools / name)
+    done, _ = run_bench(tmp_path, path=str(tools))
+    assert done.returncode != 0
+    assert "iverilog failed" in done.stderr
+
+
+def test_kit_flop_resets_on_a_level_held_from_the_start(tmp_path):
+    verilog = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "flop_reset_level",
+                               "-o", str(tmp_path / "flop.vvp"), "-l", str(verilog / "primitives.v"),
+                               "-l", str(verilog / "sky130_fd_sc_hd.v"), str(CASES / "flop_reset_level.sv")],
+                              capture_output=True, text=True, timeout=60)
+    assert compiled.returncode == 0, compiled.stderr
+    done = subprocess.run(["vvp", "-n", str(tmp_path / "flop.vvp")], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "q in reset = 0" in done.stdout and "q after release = 0" in done.stdout
