@@ -14,7 +14,9 @@ set chip_outputs [get_ports {pa_en ready}]
 set_drive 0.1 [concat [get_ports clk] $inputs]
 set_input_transition 0.2 [concat [get_ports clk] $inputs]
 
-# Gate drivers and bias enables with their routes, and a kit inverter in the chip's logic
+# Loads
+# tx_on and guard drive a level shifter's input gates (about 25 fF) and every control line has the
+# route estimate of the macro's netlist (about 35 fF). pa_en and ready drive a kit inverter.
 set_load 0.06 $drivers
 set_load 0.01 $chip_outputs
 
