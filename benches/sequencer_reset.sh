@@ -23,6 +23,6 @@ if [ "$status" -ne 0 ]; then
   echo "sequencer_reset: vvp failed with status $status; see $work/reset.log" >&2
   exit 1
 fi
-for figure in cases wrong_levels unknown_outputs; do
+for figure in cases wrong_levels unknown_outputs listed_misses; do
   grep -qE "^$figure = [0-9]+$" reset.log || { echo "sequencer_reset: no $figure line in $work/reset.log" >&2; exit 1; }
 done

@@ -371,13 +371,14 @@ the whole vector. The test now copies the bit into a variable of its own and ask
 
 Reset held from t = 0 with the clock stopped
 --------------------------------------------
-A power-up case with rst_n low from t = 0, with no edge, and the clock stopped read six unknown outputs
+A power-up case with rst_n low from t = 0, with no edge, and the clock stopped reads six unknown outputs
 from the release at 170 ns to the first clock edge at 312 ns. The RTL's flops are always_ff blocks on
 negedge rst_n, and a level present before t = 0 never triggers them. The kit's flop model resets on the
 level (a sky130_fd_sc_hd__dfrtp_1 with RESET_B low from t = 0 and no clock reads Q = 0 in Icarus,
-tests/cases/flop_reset_level.sv), and so does the silicon, so the unknown is the RTL simulation's own. The test keeps rst_n low from t = 0 with the
-clock running, as the co-simulation drives it, and in the cases with a stopped or unknown clock rst_n falls
-from unknown at 2 ns.
+tests/cases/flop_reset_level.sv), and so does the silicon, so the unknown is the RTL simulation's own.
+The reset test keeps the case and counts it apart as a listed miss (listed_misses = 6), which gates
+nothing and is listed in signoff/pending. The other stopped-clock cases take rst_n falling from unknown
+at 2 ns, and rst_n low from t = 0 is also run with the clock running, as the co-simulation drives it.
 
 Slow corner of the flow
 -----------------------

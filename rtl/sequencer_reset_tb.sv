@@ -6,12 +6,14 @@ module sequencer_reset_tb;
     localparam realtime PERIOD = 31.25;
     localparam realtime SAMPLE = 0.5;
     localparam int unsigned AFTER_RELEASE = 40;
-    localparam int unsigned POWER_UP_CASES = 6;
+    localparam int unsigned POWER_UP_CASES = 7;
+    localparam int unsigned LISTED_CASE = 6;
     localparam logic [5:0] POWER_DOWN_LEVELS = 6'b010000;
 
     int unsigned unknown_outputs = 0;
     int unsigned wrong_levels = 0;
     int unsigned cases = 0;
+    int unsigned listed_misses = 0;
 
     function automatic string output_name(input int unsigned index);
         case (index)
@@ -30,7 +32,7 @@ module sequencer_reset_tb;
     // state, the outputs must also sit at the power-down levels.
     task automatic check_outputs(input string label, input logic [5:0] outputs, input logic reset_asserted,
                                  input bit holding, inout bit [11:0] unknown_seen, inout bit [5:0] wrong_seen,
-                                 inout realtime last_unknown);
+                                 inout realtime last_unknown, input bit listed);
         int unsigned window;
         logic level;
         window = reset_asserted ? 0 : 1;
@@ -39,7 +41,16 @@ module sequencer_reset_tb;
             level = outputs[5 - index];
             if ($isunknown(level)) begin
                 last_unknown = $realtime;
-                if (!unknown_seen[window * 6 + index]) begin
+                if (!unknown_seen[window * 6 + index] && listed) begin
+                    unknown_seen[window * 6 + index] = 1'b1;
+                    listed_misses++;
+                    if (window == 0)
+                        $display("MISS (listed) %s: %s is %b at %.3f ns, reset asserted", label,
+                                 output_name(index), level, $realtime);
+                    else
+                        $display("MISS (listed) %s: %s is %b at %.3f ns, after release", label,
+                                 output_name(index), level, $realtime);
+                end else if (!unknown_seen[window * 6 + index]) begin
                     unknown_seen[window * 6 + index] = 1'b1;
                     unknown_outputs++;
                     if (window == 0)
@@ -66,13 +77,13 @@ module sequencer_reset_tb;
 
     // Power-up cases
     // Each case has its own sequencer, so every one of them starts from unknown flops at t = 0.
-    // en and tx_req stay unknown until 150 ns and rst_n is released at 170 ns. rst_n is low from
-    // the start, with no edge, only with the clock running, as in the co-simulation. A level held
-    // from t = 0 reaches no always block, so with a stopped clock the RTL's flops would stay
-    // unknown where the kit's flop models and the silicon reset; there rst_n falls from unknown.
+    // en and tx_req stay unknown until 150 ns and rst_n is released at 170 ns. A level held from
+    // t = 0 reaches no always block, so with a stopped clock the RTL's flops stay unknown where the
+    // kit's flop models and the silicon reset. That case is kept as a listed miss, counted apart;
+    // the other stopped-clock cases take rst_n falling from unknown.
     for (genvar number = 0; number < POWER_UP_CASES; number++) begin : power_up
         logic clk = (number == 3) ? 1'b1 : 1'b0;
-        logic rst_n = (number == 0) ? 1'b0 : 1'bx;
+        logic rst_n = (number == 0 || number == LISTED_CASE) ? 1'b0 : 1'bx;
         logic en = 1'bx;
         logic tx_req = 1'bx;
         logic [5:0] outputs;
@@ -103,6 +114,7 @@ module sequencer_reset_tb;
                 2: label = "power-up, clock stopped low, rst_n unknown then low";
                 3: label = "power-up, clock stopped high, rst_n unknown then low";
                 4: label = "power-up, clock unknown, rst_n unknown then low";
+                LISTED_CASE: label = "power-up, clock stopped low, rst_n low from the start";
                 default: label = "power-up, clock running, en and tx_req high at release";
             endcase
             if (number == 4) clk = 1'bx;
@@ -146,7 +158,8 @@ module sequencer_reset_tb;
             #0.013;
             while (!done) begin
                 if (checking)
-                    check_outputs(label, outputs, rst_n !== 1'b1, holding, unknown_seen, wrong_seen, last_unknown);
+                    check_outputs(label, outputs, rst_n !== 1'b1, holding, unknown_seen, wrong_seen, last_unknown,
+                                  number == LISTED_CASE);
                 #(SAMPLE);
             end
         end
@@ -185,7 +198,7 @@ module sequencer_reset_tb;
         #0.013;
         while (!walk_done) begin
             if (checking)
-                check_outputs(label, outputs, rst_n !== 1'b1, holding, unknown_seen, wrong_seen, last_unknown);
+                check_outputs(label, outputs, rst_n !== 1'b1, holding, unknown_seen, wrong_seen, last_unknown, 1'b0);
             #(SAMPLE);
         end
     end
@@ -322,7 +335,7 @@ module sequencer_reset_tb;
         end
         walk_done = 1'b1;
         wait (power_up[0].done && power_up[1].done && power_up[2].done && power_up[3].done &&
-              power_up[4].done && power_up[5].done);
+              power_up[4].done && power_up[5].done && power_up[LISTED_CASE].done);
         cases += POWER_UP_CASES;
 
         missing = 1'b0;
@@ -337,6 +350,7 @@ module sequencer_reset_tb;
         $display("cases = %0d", cases);
         $display("wrong_levels = %0d", wrong_levels);
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("listed_misses = %0d", listed_misses);
         if (missing) $fatal(1, "some states were never reached, so they were not reset");
         $finish;
     end
