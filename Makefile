@@ -8,8 +8,8 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/shivra.toml
 
-.PHONY: all netlist rtl layout test sequence signoff convergence crossings clean
-all: netlist rtl layout
+.PHONY: all netlist rtl layout model test sequence signoff convergence crossings sweeps plots clean
+all: netlist rtl layout model
 
 netlist: $(NETLISTS)
 
@@ -19,6 +19,12 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(abspath $(@D)) $*.sch >/dev/null
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# the Verilog-A model for ngspice
+model: $(BUILD)/model/shivra.osdi
+$(BUILD)/model/shivra.osdi: model/shivra.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 include rtl/rtl.mk
 include $(wildcard layout/*.mk)
@@ -52,6 +58,14 @@ CROSSING_BENCHES := tx_il tx_isolation rx_s11 rx_nf rx_gain rx_stability rx_curr
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 	cat $(BUILD)/crossings/spec/table.md
+
+# outside CI: the model fitted at each corner by its bench, then its band and compression sweeps
+sweeps: all
+	python3 benches/model_sweeps.py
+
+# the committed plots of the sweeps, outside CI, from the tables of make sweeps
+plots:
+	python3 model/plots.py
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,26 @@
+* Gate driver edges: tx_on and guard step together from logic through 100 ohm, bias and LNA off as in TX
+.include static.sp
+.param t_on=20n t_off=220n
+
+vtx_on tx_on_level 0 pwl(0 0 {t_on} 0 {t_on+200p} {vdd} {t_off} {vdd} {t_off+200p} 0)
+vguard guard_level 0 pwl(0 0 {t_on} 0 {t_on+200p} {vdd} {t_off} {vdd} {t_off+200p} 0)
+rtx_on tx_on_level tx_on 100
+rguard guard_level guard 100
+rbias_en bias_en 0 100
+rlna_en lna_en 0 100
+rant board 0 50
+xpa tx pa_off
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(tx_on) v(xfe.xtx.g) v(xfe.xrx.gate_series) v(xfe.xrx.gate_shunt) v(vddh)
+tran 50p 420n 0 50p
+let vcontrol = v(tx_on)
+let vswitch = v(xfe.xtx.g)
+let vseries = v(xfe.xrx.gate_series)
+let vshunt = v(xfe.xrx.gate_shunt)
+let vhigh = v(vddh)
+wrdata gates.txt vcontrol vswitch vseries vshunt vhigh
+.endc

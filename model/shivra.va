@@ -1,0 +1,125 @@
+// Shivra front-end model: both RF paths and the mode controls
+`include "disciplines.vams"
+`include "constants.vams"
+
+module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_state, guard_state, rx_state);
+  inout ant, tx, rx_out, vss;
+  input tx_on, guard, bias_en, lna_en;
+  output tx_state, guard_state, rx_state;
+  electrical ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_state, guard_state, rx_state;
+
+  // sd: between Cs and M_T; nodeb: after L_RS; gate and src: M1
+  electrical sd, rs_loss, nodeb, gate, src, ls_loss, ld_loss;
+  electrical tx_lag, guard_lag, bias_lag, lna_lag;
+
+  // Defaults are the fit at tt. The time constants are the tt design values, each a 1 % settling time over
+  // ln 100: M_T's gate 69 ns, the guard gates 12 ns, the bias 250 ns and the LNA 300 ns.
+
+  // controls
+  (* type="instance" *) parameter real vdd = 1.8 from (0:inf);
+  (* type="instance" *) parameter real threshold_width = 0.05 from (0:0.5);
+  (* type="instance" *) parameter real tau_tx = 14.98n from (0:inf);
+  (* type="instance" *) parameter real tau_guard = 2.606n from (0:inf);
+  (* type="instance" *) parameter real tau_bias = 54.29n from (0:inf);
+  (* type="instance" *) parameter real tau_lna = 65.14n from (0:inf);
+
+  // lumped inductors, series loss at their Q at 2.44 GHz
+  (* type="instance" *) parameter real l_rs = 7.5n from (0:inf);
+  (* type="instance" *) parameter real q_rs = 5 from (0:inf);
+  (* type="instance" *) parameter real l_s = 0.3n from (0:inf);
+  (* type="instance" *) parameter real q_s = 10 from (0:inf);
+  (* type="instance" *) parameter real l_d = 4n from (0:inf);
+  (* type="instance" *) parameter real q_d = 10 from (0:inf);
+  (* type="instance" *) parameter real f_q = 2.44G from (0:inf);
+
+  // TX path: Cs, M_T on and off, its DC holder R_DS, Rapp compression of the channel
+  (* type="instance" *) parameter real c_s = 6.07p from (0:inf);
+  (* type="instance" *) parameter real r_on = 3.60 from (0:inf);
+  (* type="instance" *) parameter real c_off = 0.676p from [0:inf);
+  (* type="instance" *) parameter real r_ds = 20k from (0:inf);
+  (* type="instance" *) parameter real v_sat = 0.615 from (0:inf);
+  (* type="instance" *) parameter real rapp = 16 from [1:inf);
+
+  // antenna node: wells, R_D and wiring
+  (* type="instance" *) parameter real c_ant = 0.449p from [0:inf);
+  (* type="instance" *) parameter real r_d = 10k from (0:inf);
+
+  // guard: C_RS across L_RS through M_RS, M_RP at node B
+  (* type="instance" *) parameter real c_rs = 0.496p from [0:inf);
+  (* type="instance" *) parameter real r_rp = 13.9 from (0:inf);
+  (* type="instance" *) parameter real c_b = 0.337p from [0:inf);
+
+  // LNA: Cc, M1 with its gate bias resistor, load R_L and C_out with L_D
+  (* type="instance" *) parameter real c_c = 1.985p from (0:inf);
+  (* type="instance" *) parameter real r_bias = 10k from (0:inf);
+  (* type="instance" *) parameter real c_gs = 0.560p from (0:inf);
+  (* type="instance" *) parameter real gm = 77.9m from [0:inf);
+  (* type="instance" *) parameter real gamma = 1.77 from [0:inf);
+  (* type="instance" *) parameter real r_l = 143 from (0:inf);
+  (* type="instance" *) parameter real c_out = 0.795p from [0:inf);
+
+  real target_tx, target_guard, target_bias, target_lna;
+  real s_tx, s_guard, s_rx;
+  real v_ch, i_ch;
+  real r_rs, r_s, r_dl;
+
+  analog begin
+    r_rs = `M_TWO_PI * f_q * l_rs / q_rs;
+    r_s = `M_TWO_PI * f_q * l_s / q_s;
+    r_dl = `M_TWO_PI * f_q * l_d / q_d;
+
+    // logic threshold at vdd/2, then a first-order lag
+    target_tx = 0.5 * (1 + tanh((V(tx_on, vss) - 0.5 * vdd) / (threshold_width * vdd)));
+    target_guard = 0.5 * (1 + tanh((V(guard, vss) - 0.5 * vdd) / (threshold_width * vdd)));
+    target_bias = 0.5 * (1 + tanh((V(bias_en, vss) - 0.5 * vdd) / (threshold_width * vdd)));
+    target_lna = 0.5 * (1 + tanh((V(lna_en, vss) - 0.5 * vdd) / (threshold_width * vdd)));
+    I(tx_lag, vss) <+ V(tx_lag, vss) - target_tx + ddt(tau_tx * V(tx_lag, vss));
+    I(guard_lag, vss) <+ V(guard_lag, vss) - target_guard + ddt(tau_guard * V(guard_lag, vss));
+    I(bias_lag, vss) <+ V(bias_lag, vss) - target_bias + ddt(tau_bias * V(bias_lag, vss));
+    I(lna_lag, vss) <+ V(lna_lag, vss) - target_lna + ddt(tau_lna * V(lna_lag, vss));
+
+    // the RF paths blend between the modes by these states, which the monitors show
+    s_tx = V(tx_lag, vss);
+    s_guard = V(guard_lag, vss);
+    s_rx = V(bias_lag, vss) * V(lna_lag, vss);
+    V(tx_state, vss) <+ s_tx;
+    V(guard_state, vss) <+ s_guard;
+    V(rx_state, vss) <+ s_rx;
+
+    // TX path. M_T's channel current saturates at v_sat / r_on, with a knee as sharp as rapp (Rapp's law),
+    // which sets the TX compression.
+    I(tx, sd) <+ ddt(c_s * V(tx, sd));
+    v_ch = V(sd, ant);
+    i_ch = v_ch / r_on / pow(1 + pow(abs(v_ch) / v_sat, 2 * rapp), 0.5 / rapp);
+    I(sd, ant) <+ s_tx * i_ch;
+    I(sd, ant) <+ white_noise(4 * `P_K * $temperature * s_tx / r_on, "channel");
+    I(sd, ant) <+ ddt(c_off * V(sd, ant));
+    I(sd, ant) <+ V(sd, ant) / r_ds + white_noise(4 * `P_K * $temperature / r_ds, "r_ds");
+
+    // antenna node
+    I(ant, vss) <+ ddt(c_ant * V(ant, vss));
+    I(ant, vss) <+ V(ant, vss) / r_d + white_noise(4 * `P_K * $temperature / r_d, "r_d");
+
+    // L_RS, and the guard's tank and shunt
+    I(ant, rs_loss) <+ V(ant, rs_loss) / r_rs + white_noise(4 * `P_K * $temperature / r_rs, "l_rs");
+    V(rs_loss, nodeb) <+ l_rs * ddt(I(rs_loss, nodeb));
+    I(ant, nodeb) <+ ddt(s_guard * c_rs * V(ant, nodeb));
+    I(nodeb, vss) <+ s_guard * V(nodeb, vss) / r_rp + white_noise(4 * `P_K * $temperature * s_guard / r_rp, "m_rp");
+    I(nodeb, vss) <+ ddt(c_b * V(nodeb, vss));
+
+    // LNA input, inductively degenerated
+    I(nodeb, gate) <+ ddt(c_c * V(nodeb, gate));
+    I(gate, vss) <+ V(gate, vss) / r_bias + white_noise(4 * `P_K * $temperature / r_bias, "r_bias");
+    I(gate, src) <+ ddt(c_gs * V(gate, src));
+    V(src, ls_loss) <+ l_s * ddt(I(src, ls_loss));
+    I(ls_loss, vss) <+ V(ls_loss, vss) / r_s + white_noise(4 * `P_K * $temperature / r_s, "l_s");
+
+    // M1 through its cascode into the load, with channel noise
+    I(rx_out, src) <+ s_rx * gm * V(gate, src);
+    I(rx_out, src) <+ white_noise(4 * `P_K * $temperature * gamma * s_rx * gm, "m1");
+    I(rx_out, vss) <+ V(rx_out, vss) / r_l + white_noise(4 * `P_K * $temperature / r_l, "r_l");
+    I(rx_out, vss) <+ ddt(c_out * V(rx_out, vss));
+    V(rx_out, ld_loss) <+ l_d * ddt(I(rx_out, ld_loss));
+    I(ld_loss, vss) <+ V(ld_loss, vss) / r_dl + white_noise(4 * `P_K * $temperature / r_dl, "l_d");
+  end
+endmodule
