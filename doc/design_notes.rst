@@ -249,6 +249,15 @@ left a gap of about 1e-22 s before the output event. Hysteresis on the input bri
 and a longer iteration limit did not help. A step limit that no bridge delay is a whole multiple of cured
 it: 4.9871 ps, then 9.9871 ps, and now 7.4903 ps, about 55 points a carrier cycle.
 
+Transient that never ended
+--------------------------
+The model bench's TX transient at +32 dBm at tt ran for 15 minutes without ending, while the same deck with its
+EMF written to nine digits instead of seven took 9 s. Stopped at 60, 100 or 109 ns it took 5 to 9 s, and only
+the stop at 110 ns hung. The step limit of 5 ps divides 110 ns, so the last accepted point can fall a hair short
+of the stop time, and ngspice then retries a vanishing last step without end. The model bench's transients now
+take a step limit of 4.9871 ps, like the sequence's, and the drop at +32 dBm reads 0.878 dB either way.
+tx_compression keeps its 5 ps at +20 dBm, where no run has hung.
+
 Clock gate in Yosys
 -------------------
 read_slang rejects the sequencer until the kit's blackbox Verilog is read first

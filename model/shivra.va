@@ -38,7 +38,7 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_stat
   (* type="instance" *) parameter real c_off = 0.676p from [0:inf);
   (* type="instance" *) parameter real r_ds = 20k from (0:inf);
   (* type="instance" *) parameter real v_sat = 0.615 from (0:inf);
-  (* type="instance" *) parameter real rapp = 16 from [1:inf);
+  (* type="instance" *) parameter real rapp = 25 from [1:inf);
 
   // antenna node: wells, R_D and wiring
   (* type="instance" *) parameter real c_ant = 0.449p from [0:inf);

@@ -1,0 +1,326 @@
+Verilog-A model
+===============
+
+The model shivra_model stands for the whole front-end in benches that are too long for transistors: the
+compression and band sweeps here, and the sequencer's bench. It is a small circuit in the shape of the real one,
+with one element for each part that matters at 2.44 GHz, and its values are fitted at each corner from that
+corner's transistor runs. OpenVAF compiles model/shivra.va into build/model/shivra.osdi (`make model`, part of
+`make all`), and the sign-off configuration loads it into every ngspice run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Use
+   * - ant, tx, rx_out
+     - inout
+     - the macro's RF pins, antenna pad, PA port and LNA output, referred to vss
+   * - vss
+     - inout
+     - ground of the model
+   * - tx_on, guard, bias_en, lna_en
+     - in
+     - control voltages at logic levels, 0 to vdd; they draw no current
+   * - tx_state, guard_state, rx_state
+     - out
+     - monitors from 0 to 1 V: how far M_T is on, how far M_RS and M_RP are on, and the fraction of the RX gain
+       reached
+
+Equations
+---------
+Each control passes a tanh step at vdd/2, a twentieth of vdd wide, and then a first-order lag with its own time
+constant. The lags give tx_state, guard_state and the states of the bias and of the LNA, and rx_state is the
+product of the last two. Every RF element that a mode changes is scaled by its state, so the paths blend
+smoothly between the modes.
+
+In the TX path, the PA port reaches the channel through Cs. The channel conducts tx_state / r_on in TX, and its
+current follows Rapp's law: it saturates at v_sat / r_on, with a knee whose sharpness is rapp. This is the only
+nonlinear element of the model and it sets the TX compression. C_off lies across the channel, so an off M_T
+still couples the antenna to the PA port in RX. R_DS holds both sides at the same DC level.
+
+The antenna node has C_ant (the wells, the pad side of the switches and the wiring) and R_D. L_RS, with its series
+loss at Q 5, leads to node B. In TX the guard puts C_RS across L_RS, which makes the parallel tank, and r_rp from
+node B to vss, which is M_RP. Node B carries C_B, the off switches and wiring.
+
+The LNA is the textbook inductively degenerated stage. C_C couples node B to M1's gate, which has R_B to its bias
+and C_gs to the source, and the source returns through L_S. M1's drain current, rx_state gm v_gs, flows into the
+load, which is R_L, C_out and L_D in parallel. The degeneration gives the real part of the input impedance, as in
+the circuit, and the model has no resistor standing in for it.
+
+The resistors and the inductors' losses have thermal noise at the simulation temperature. M1's channel has
+4 k T gamma gm. The noise figure comes from ngspice's .noise of the model, as for the transistors.
+
+The inductors are fixed at the values and Q of the lumped models in the front-end netlist. C_C is fixed at the
+drawn 31.5 um square of MIM (1.985 pF). When it was fitted too, it traded with C_gs and gm and went to the edge of
+its range at ff_cold (60 pF) with no better fit.
+
+Fit
+---
+The model bench (`signoff sim signoff/shivra.toml model --corner X`) makes its own transistor runs at the
+corner, with the extracted switches and the other blocks from their schematics, and the same bench models as
+every other bench:
+
+- .ac of RX mode (S11, gain, antenna to the PA port) and its .noise, 1 to 5 GHz in 4 MHz steps;
+- .ac of TX mode (TX gain to the antenna, TX port to the LNA gate), on the same sweep;
+- the gate drivers' edges, as in gate_drive;
+- bias_en and then lna_en, with no RF, for the bias and LNA time constants;
+- TX transients of 110 ns at +20 dBm and from +28 dBm in 2 dB steps until the gain has dropped 1 dB, then the
+  level between the last two.
+
+The small-signal values come from one least-squares fit of the model's network to all five responses over the
+whole sweep, with the band 2.3 to 2.6 GHz weighted twenty times. The fit runs on a numpy copy of the model's
+equations, which the tests hold to the compiled model within 1e-5. gamma is then the least-squares match of the
+input noise over the band. Each time constant is the 1 % settling time over ln 100: M_T's gate for tau_tx, the
+guard gates for tau_guard, vbias for tau_bias and M1's current for tau_lna. For the compression, the compiled
+model is swept at v_sat = 1 V for each rapp of a grid (1 to 25). Every voltage of the model scales with v_sat,
+so v_sat moves the model's 1 dB point onto the transistors' exactly, and rapp is the grid value whose shifted
+curve lies closest to the transistors' drops. Finally the compiled model runs over the same sweep in both modes
+and over -10 to +40 dBm, and the bench prints its figures beside the transistors'.
+
+Nothing is carried between corners. A failed run, a fit that does not converge, a noise fit that would need a
+negative gamma, or a TX path that does not compress by +40 dBm stops the bench with an error.
+
+Fitted parameters
+-----------------
+From `signoff sim signoff/shivra.toml model --corner X --out build/runs/model_X` on commit 866befe. Values
+marked fixed are the same at every corner. The model's defaults are the fit at tt, with the design's time
+constants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 38 12 12 12 12
+
+   * - Parameter
+     - Part
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - c_s (pF)
+     - Cs, as seen in series with M_T
+     - 6.07
+     - 5.99
+     - 6.55
+     - 6.09
+   * - r_on (Ohm)
+     - M_T on
+     - 3.60
+     - 4.94
+     - 3.36
+     - 3.37
+   * - c_off (pF)
+     - M_T off
+     - 0.676
+     - 0.756
+     - 0.667
+     - 0.639
+   * - v_sat (V)
+     - M_T's channel saturation
+     - 0.615
+     - 0.774
+     - 0.554
+     - 0.614
+   * - rapp
+     - sharpness of its knee
+     - 25
+     - 25
+     - 25
+     - 25
+   * - c_ant (pF)
+     - antenna node
+     - 0.449
+     - 0.466
+     - 0.462
+     - 0.428
+   * - c_rs (pF)
+     - C_RS through M_RS
+     - 0.496
+     - 0.547
+     - 0.540
+     - 0.443
+   * - r_rp (Ohm)
+     - M_RP on
+     - 13.9
+     - 27.7
+     - 12.8
+     - 8.3
+   * - c_b (pF)
+     - node B
+     - 0.337
+     - 0.347
+     - 0.350
+     - 0.331
+   * - c_gs (pF)
+     - M1
+     - 0.560
+     - 0.633
+     - 0.564
+     - 0.499
+   * - gm (mS)
+     - M1
+     - 77.9
+     - 69.0
+     - 85.4
+     - 83.2
+   * - gamma
+     - M1's channel noise
+     - 1.77
+     - 1.68
+     - 1.73
+     - 1.94
+   * - r_l (Ohm)
+     - LNA load
+     - 143
+     - 173
+     - 155
+     - 122
+   * - c_out (pF)
+     - LNA output
+     - 0.795
+     - 0.851
+     - 0.853
+     - 0.747
+   * - tau_tx (ns)
+     - M_T's gate
+     - 15.0
+     - 17.6
+     - 15.7
+     - 13.0
+   * - tau_guard (ns)
+     - guard gates
+     - 2.62
+     - 3.12
+     - 2.77
+     - 2.21
+   * - tau_bias (ns)
+     - vbias after bias_en
+     - 21.0
+     - 24.1
+     - 23.2
+     - 18.3
+   * - tau_lna (ns)
+     - M1's current after lna_en
+     - 35.3
+     - 32.5
+     - 34.1
+     - 33.0
+   * - fixed
+     - L_RS 7.5 nH Q 5, L_S 0.3 nH Q 10, L_D 4 nH Q 10, C_C 1.985 pF, R_DS 20 kOhm, R_D and R_B 10 kOhm
+     -
+     -
+     -
+     -
+
+The fitted values are those of the model's few elements, so some are effective values. c_s comes out near
+6 pF against the drawn 9.8 pF, and r_rp and c_rs absorb M_RS's resistance, which the model leaves out. The
+time constants of the bias and the LNA are shorter than the design's allowances for them (250 ns and 300 ns to
+settle), which include margin.
+
+Figures at each corner
+----------------------
+The same runs. Each figure is the model's, with the transistors' from the bench's own runs in brackets, and
+each band figure is the worst across 2.40 to 2.484 GHz. The run time is the wall time of one corner, with two
+corners run side by side on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - rx_gain_error_db at 2.44 GHz (row at most 0.5)
+     - 0.026
+     - 0.031
+     - 0.029
+     - 0.020
+   * - rx_gain_min_db (row at least 16)
+     - 21.89 (21.90)
+     - 21.36 (21.40)
+     - 22.90 (22.93)
+     - 21.92 (21.92)
+   * - p1db_dbm (row at least +20)
+     - 32.24 (32.23)
+     - 31.73 (31.73)
+     - 31.83 (31.84)
+     - 32.77 (32.77)
+   * - gain drop at +20 dBm (dB)
+     - 0.000 (0.010)
+     - 0.000 (0.021)
+     - 0.000 (0.013)
+     - 0.000 (0.005)
+   * - nf_db
+     - 4.17 (4.16)
+     - 5.50 (5.49)
+     - 3.45 (3.44)
+     - 3.30 (3.30)
+   * - s11_db
+     - -20.6 (-20.2)
+     - -17.1 (-16.8)
+     - -20.6 (-20.2)
+     - -21.7 (-21.6)
+   * - tx_il_db
+     - 0.990 (0.996)
+     - 1.137 (1.143)
+     - 0.992 (0.997)
+     - 0.936 (0.941)
+   * - tx_isolation_db, TX port to LNA gate
+     - 34.1 (34.3)
+     - 30.2 (30.1)
+     - 35.9 (35.8)
+     - 36.1 (36.4)
+   * - rx_tx_isolation_db, antenna to PA port
+     - 10.02 (10.04)
+     - 8.84 (8.88)
+     - 9.91 (9.95)
+     - 10.86 (10.88)
+   * - run time of the bench
+     - 66 s
+     - 57 s
+     - 57 s
+     - 65 s
+
+About 45 s of each run are the transistors' TX transients. The fit, the rapp grid and the model's own runs take
+about 10 s.
+
+Sweeps
+------
+`make sweeps` (benches/model_sweeps.py) runs the model bench through signoff sim at each corner, then sweeps the
+model with that corner's fit: 1 to 5 GHz in both modes, and the TX power from -10 to +40 dBm at 2.44 GHz. It
+writes the tables to build/sweeps/ and prints them. `make plots` (model/plots.py, on matplotlib) draws the
+pictures below from those tables. Both were run on commit 866befe, and every corner was swept with no failure.
+
+.. image:: model_rx.png
+.. image:: model_tx.png
+.. image:: model_compression.png
+
+In band the model follows the transistors within 0.08 dB of RX gain, 0.01 dB of noise figure and TX loss,
+0.41 dB of S11 and of TX isolation, and 0.07 dB of the antenna to PA-port isolation, at every corner. Away from
+the band it drifts. At 5 GHz the model's RX gain is up to 2.9 dB high and its noise figure up to 2.9 dB low
+(ss_hot). Its TX isolation is up to 2.4 to 4.0 dB low out of band (near 1.5 GHz at ss_hot, near 4 GHz at the
+other corners), which errs on the safe side.
+
+The TX sweep extends past +30 dBm because the 1 dB point lies near +32 dBm at every corner. Up to +28 dBm the
+model's gain is flat, while the transistors' falls slowly, by 0.005 to 0.021 dB at +20 dBm and 0.04 to 0.10 dB
+at +28 dBm. Their knee is sharper than the sharpest of the grid, so the model drops more just below the 1 dB
+point (0.14 dB against 0.08 dB at +30 dBm at tt). From +30 to +34 dBm the two agree within 0.12 dB. We did not check
+the device voltages of the transistor runs above +20 dBm against the kit's ratings.
+
+Where the model misses a row
+----------------------------
+Every binding row of the specification holds on the model at every corner. The stretch row on TX isolation in
+RX mode (at least 12 dB) is missed by the model as it is by the transistors, with 8.84 to 10.86 dB. The model
+does not cover power-down current, wake-up timing beyond its four time constants, RX linearity, harmonics other
+than those of M_T's channel, or the DC levels of the pins (rx_out sits at 0 V DC in the model and at vdd in the
+macro).
+
+Planted fault
+-------------
+tests/faults/lna_load_width.patch enters the LNA's load resistor R_L with W 114.6 um instead of 11.46 um, ten times
+lower in value. On a copy of the project with the patch, `make all` and `signoff sim signoff/shivra.toml model
+--corner tt` on commit 866befe read the transistors' RX gain at 6.45 dB, the fitted model's at 6.43 dB and its least in band at
+6.18 dB, so model_rx_gain_band fails against 16 dB while model_rx_gain still holds (0.021 dB).
