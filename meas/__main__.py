@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rf
+from . import rf, sequencer
 from .ngdata import DataError, read
 
 FIGURES = {}
@@ -194,6 +194,11 @@ def sequence(folder):
             "lna_gate_peak_v": np.max(np.abs(run["vgate"])),
             "ready_rx_ns": (ready["rx"] - woken) * 1e9, "ready_tx_ns": (ready["tx"] - to_tx) * 1e9,
             "ready_rx_again_ns": (ready["rx_again"] - to_rx) * 1e9, **steps}
+
+
+@bench
+def sequencer_bench(folder):
+    return sequencer.bench(folder)
 
 
 def main(argv=None):
