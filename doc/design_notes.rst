@@ -233,6 +233,62 @@ With rst_n low from t = 0, Icarus under d_cosim saw no falling edge, so guard re
 edge. rst_n now also forces the power-down levels on the outputs directly, and guard is high about 0.6 ns
 after t = 0.
 
+Sequencer bench
+---------------
+The sequencer bench (benches/sequencer_bench.sh) runs the sequencer's RTL under Icarus through d_cosim, as
+the sequence bench does, and lets it drive the front-end's Verilog-A model through every mode change. The
+model's M_T and guard time constants are the ss_hot ones, where the counts are tightest, and its bias and
+LNA keep their design values. The PA is a +20 dBm EMF whose envelope ramps in 50 ns with pa_en. A small
+wrapper around the sequencer, compiled only for this bench, brings out the clock gate's output.
+
+The stimulus comes from a fixed seed. A cycle model of the sequence (two synchroniser flops on en, tx_req
+and the reset release, each step held for its count) is run ahead of each input change, so that every
+request reaches the sequencer in the step it is aimed at. Every step change of the sequence, en falling in
+every step but power-down, tx_req toggling in the steps that count, and a reset in each of the ten steps are
+placed in a random order, followed by 30 random changes. The record is 1663 clock cycles (52 us). The same
+cycle model, replayed from the recorded inputs, is what the outputs are compared against.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Check
+     - Fails when
+   * - order_and_counts
+     - an output differs from the cycle model in any cycle, sits between the logic levels, or moves more
+       than 2 ns after a clock edge or a reset
+   * - clock_gate
+     - the gated clock misses an edge that the cycle model takes, or passes one that it holds back
+   * - break_before_make
+     - tx_on is high while the guard is open (guard low or guard_state below 0.99), or the guard is open
+       while tx_state is above 0.01
+   * - pa_en_settled
+     - pa_en is high while tx_state or guard_state is below 0.99
+   * - pa_before_switch_off
+     - tx_on falls with the PA envelope above 0.001, outside a reset
+   * - ready_settled
+     - ready is high outside a settled RX (rx_state at least 0.99, tx_state and guard_state at most 0.01) or
+       a settled TX, or with bias_en low
+   * - power_down_clock
+     - the gated clock has an edge while en is low and every output is at its power-down level
+   * - reset_outputs
+     - any output is not at its power-down level 1 ns after rst_n falls, or leaves it under reset
+   * - coverage, stimulus
+     - the record lacks a step change, request or reset of the list above, an input edge falls within
+       4 ns of a clock edge, or the record does not start in reset
+
+The checks start two clock cycles into the record. Until the first low clock phase, the clock gate's latch
+is unknown, and the gated clock sits at the bridge's unknown level. The reset check starts at t = 0.
+
+A reset in TX turns M_T off while the PA's envelope is still falling, because a reset gives the power-down
+levels at once and pa_en falls with tx_on. The guard stays closed through it, so the LNA gate stays
+shunted, and the PA check leaves tx_on falls under reset out.
+
+The model's time constants and vdd are instance parameters. OpenVAF makes a parameter a model parameter
+unless it is marked (*type="instance"*), and ngspice then rejects it on the instance line as an unknown
+parameter. The deck loads the compiled model with pre_osdi, since the model must be known before the
+netlist is read.
+
 The co-simulation runs once a deck
 ----------------------------------
 An .ac analysis ahead of the sequence transient ran the Icarus simulation for its operating point, and the

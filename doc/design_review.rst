@@ -53,13 +53,15 @@ the benches or the documents; no limit was eased.
        1.8 V devices.
      - New output pa_en. TX to RX drops pa_en first, waits N_PA, then M_T, then the guard. RX to TX raises
        pa_en last. The sequence bench's PA follows pa_en with a 50 ns ramp.
-     - sequence at every corner prints lna_gate_peak_v; project row lna_gate_peak at most 1.0 V. The
-       sequencer's self-checking bench is not built yet and is listed in signoff/pending.
+     - sequence at every corner prints lna_gate_peak_v; project row lna_gate_peak at most 1.0 V.
+       sequencer_bench checks that pa_en rises only once M_T has settled, that M_T turns off only once the
+       PA's envelope is at zero, and that the guard opens only once M_T is off.
    * - F5
      - medium
      - ready rose with tx_on and lna_en, before M_T's resistance or the RX gain had settled.
      - ready and pa_en rise N_GAP after tx_on. In RX, ready rises N_LNA after lna_en.
-     - sequence prints ready_rx_ns, ready_tx_ns and ready_rx_again_ns.
+     - sequence prints ready_rx_ns, ready_tx_ns and ready_rx_again_ns. sequencer_bench checks that ready is
+       high only in a settled RX or TX of the model.
    * - F6
      - medium
      - The wake budget counted N_GAP as 60 ns, but it is 7 cycles and grows with M_T, so the sum reached 0.86
@@ -72,7 +74,8 @@ the benches or the documents; no limit was eased.
        that d_cosim shows as drawing nothing.
      - bias_en cuts iref, pd_current counts vdd, vddh and iref, a thick-oxide header cuts the LNA supply, and
        the clock is gated in PD. The sequencer's leakage is an estimate from the kit's Liberty.
-     - pd_current (stretch) at ff_cold and 125 C. The clock gate check in the sequencer bench is not built yet.
+     - pd_current (stretch) at ff_cold and 125 C. sequencer_bench checks that the gated clock is still in
+       power-down.
    * - F8
      - medium
      - A 400 Ohm load gives about 36 dB of RX gain with an output Q near 9, so a 10 % capacitance shift moves

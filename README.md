@@ -94,9 +94,11 @@ ss_hot.
 ## What was not run
 
 - No Verilog-A model, so no compression or band sweep and no model agreement (model_rx_gain).
-- No self-checking bench, reset test or OpenROAD flow for the sequencer, and no estimate of its leakage.
-- The planted faults of the model and of the sequencer are not built; the two circuit faults and the layout
-  fault are.
+- No reset test or OpenROAD flow for the sequencer, and no estimate of its leakage. The sequencer's
+  self-checking bench (sequencer_bench) is built, but without the model it has run only against a
+  stand-in of the model's control part, so it stays in signoff/pending.
+- The planted fault of the model is not built. The two circuit faults, the layout fault and the
+  sequencer's fault (the guard released with M_T still on, caught by sequencer_bench) are.
 - No datasheet yet.
 - Only tx_switch and rx_switch are drawn. The LNA, the bias and the gate drivers are simulated from their
   schematics. The inductors L_RS, L_S and L_D are lumped inductors with a series loss at their planned Q
@@ -130,7 +132,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is 
 |---|---|
 | xschem | leaf cells: tx_switch, rx_switch, lna, bias, gate_driver |
 | spice | frontend (blocks, lumped inductors, R_D, decoupling) and shivra (frontend with the sequencer) |
-| rtl | sequencer in SystemVerilog, and its build for ngspice's d_cosim |
+| rtl | sequencer in SystemVerilog, its build for ngspice's d_cosim, and a wrapper that brings out the gated clock for sequencer_bench |
 | layout | Magic scripts that draw tx_switch and rx_switch with the kit's devices, the merged-finger extraction, the pictures |
 | benches | ngspice decks, one for each figure, and the bench models |
 | meas | measurement code on numpy and scikit-rf that the benches call |
