@@ -171,15 +171,24 @@ def test_stimulus_keeps_clear_of_clock_edges(plan):
 
 
 def test_stimulus_sources(plan):
-    text = plan.sources(VDD)
-    for name in sequencer.INPUTS:
-        assert f"v{name} {name}_source 0 pwl(0.0000n 0" in text
-    assert text.count("(") == text.count(")") == 3
-    assert f".param stop={plan.stop * 1e9:.4f}n" in text
-    rst = [float(word[:-1]) for line in text.splitlines() if line.startswith(("vrst_n", "+"))
-           for word in line.replace("pwl(", "").replace(")", "").split()[0 if line.startswith("+") else 3::2]
-           if word.endswith("n")]
-    assert rst == sorted(rst)
+    sources = {}
+    for line in plan.sources(VDD).splitlines():
+        if line.startswith("+"):
+            sources[name] += " " + line[1:]
+        elif line.startswith("v"):
+            name = line.split()[0][1:]
+            sources[name] = line.split("pwl(", 1)[1]
+    assert sorted(sources) == sorted(sequencer.INPUTS)
+    for name, text in sources.items():
+        assert text.endswith(")")
+        words = text[:-1].split()
+        times = np.array([float(word[:-1]) for word in words[::2]]) * 1e-9
+        levels = np.array([float(word) for word in words[1::2]])
+        assert np.all(np.diff(times) > 0)
+        assert set(levels) <= {0.0, VDD}
+        changes = [when for when, signal, _ in plan.changes if signal == name]
+        np.testing.assert_allclose(times[1::2], changes, atol=1e-13)
+    assert f".param stop={plan.stop * 1e9:.4f}n" in plan.sources(VDD)
 
 
 # Checks of a record
