@@ -571,7 +571,7 @@ class Checks:
         self.flag("ready_settled", ready & ~receive & ~transmit, "ready high outside a settled RX or TX")
         down = self.trace["bias_en"] < LEVEL_TOLERANCE * self.vdd
         self.flag("ready_settled", ready & down, "ready high in power-down")
-        self.figures["ready_rx_state_min"] = self.worst(rx_state, ready & ~transmit & self.late, min)
+        self.figures["ready_rx_state_min"] = self.worst(rx_state, ready & self.high("lna_en") & self.late, min)
 
     def power_down_clock(self):
         edges = crossings(self.time, self.trace["gated_clk"], self.half, rising=True)
