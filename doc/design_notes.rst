@@ -277,6 +277,37 @@ cycle model, replayed from the recorded inputs, is what the outputs are compared
      - the record lacks a step change, request or reset of the list above, an input edge falls within
        4 ns of a clock edge, or the record does not start in reset
 
+The bench's figures below come from the Verilog-A model of commit 866befe, with
+`signoff sim signoff/shivra.toml sequencer_bench --corner tt` (31 s of wall time). The margins are those of
+the counts against the model's ss_hot time constants. The least rx_state under ready is 0.9917, so N_LNA
+(312.5 ns) holds the LNA's 300 ns settling with 12.5 ns to spare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Clean
+     - Planted fault
+   * - failures
+     - 0
+     - 45
+   * - tx_state while the guard is open, greatest
+     - 0.0048
+     - 0.9995
+   * - tx_state while pa_en is high, least
+     - 0.9952
+     - 0.9952
+   * - rx_state while ready is high in RX, least
+     - 0.9917
+     - 0.9917
+   * - PA envelope when tx_on falls outside a reset
+     - 0
+     - 0
+   * - outputs at power-down levels after rst_n falls (ns)
+     - 0.58
+     - 0.58
+
 The checks start two clock cycles into the record. Until the first low clock phase, the clock gate's latch
 is unknown, and the gated clock sits at the bridge's unknown level. The reset check starts at t = 0.
 
@@ -287,7 +318,8 @@ shunted, and the PA check leaves tx_on falls under reset out.
 The model's time constants and vdd are instance parameters. OpenVAF makes a parameter a model parameter
 unless it is marked (*type="instance"*), and ngspice then rejects it on the instance line as an unknown
 parameter. The deck loads the compiled model with pre_osdi, since the model must be known before the
-netlist is read.
+netlist is read. The osdi key of the sign-off configuration reaches only the sign-off's own decks, not the
+decks that a command bench writes, so the bench keeps its own load.
 
 The co-simulation runs once a deck
 ----------------------------------

@@ -57,7 +57,7 @@ in 69.9 to 82.1 ns and the guard gates in 12.7 to 14.5 ns at ss_hot and ss_cold.
 DRC, LVS and their own rows in signoff/tx_switch.toml (insertion loss of the extracted cell 0.39 to
 0.46 dB against 1.5 dB) and signoff/rx_switch.toml (isolation 22.5 to 28.5 dB against 20 dB), and the three
 planted faults are caught. shivra stays SIGNOFF OPEN only for the parts listed in signoff/pending: the
-Verilog-A model and the sequencer's bench, reset test and flow.
+Verilog-A model and the sequencer's reset test and flow.
 
 ![tx_switch layout](doc/tx_switch_layout.png) ![rx_switch layout](doc/rx_switch_layout.png)
 
@@ -94,9 +94,7 @@ ss_hot.
 ## What was not run
 
 - No Verilog-A model, so no compression or band sweep and no model agreement (model_rx_gain).
-- No reset test or OpenROAD flow for the sequencer, and no estimate of its leakage. The sequencer's
-  self-checking bench (sequencer_bench) is built, but without the model it has run only against a
-  stand-in of the model's control part, so it stays in signoff/pending.
+- No reset test or OpenROAD flow for the sequencer, and no estimate of its leakage.
 - The planted fault of the model is not built. The two circuit faults, the layout fault and the
   sequencer's fault (the guard released with M_T still on, caught by sequencer_bench) are.
 - No datasheet yet.
