@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flow, rf
+from . import flow, rf, sequencer
 from .ngdata import DataError, read
 
 FIGURES = {}
@@ -227,6 +227,11 @@ def sequencer_flow(folder):
         figures[f"electrical_violations_{corner}"] = electrical
     figures.update({"cells": cells, "area_um2": cell_area, "leakage_nw": total})
     return figures
+
+
+@bench
+def sequencer_bench(folder):
+    return sequencer.bench(folder)
 
 
 def main(argv=None):

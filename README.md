@@ -57,7 +57,7 @@ in 69.9 to 82.1 ns and the guard gates in 12.7 to 14.5 ns at ss_hot and ss_cold.
 DRC, LVS and their own rows in signoff/tx_switch.toml (insertion loss of the extracted cell 0.39 to
 0.46 dB against 1.5 dB) and signoff/rx_switch.toml (isolation 22.5 to 28.5 dB against 20 dB), and the three
 planted faults are caught. shivra stays SIGNOFF OPEN only for the parts listed in signoff/pending: the
-Verilog-A model and the sequencer's bench, reset test and flow.
+Verilog-A model and the sequencer's reset test and flow.
 
 ![tx_switch layout](doc/tx_switch_layout.png) ![rx_switch layout](doc/rx_switch_layout.png)
 
@@ -94,9 +94,9 @@ ss_hot.
 ## What was not run
 
 - No Verilog-A model, so no compression or band sweep and no model agreement (model_rx_gain).
-- No self-checking bench, reset test or OpenROAD flow for the sequencer, and no estimate of its leakage.
-- The planted faults of the model and of the sequencer are not built; the two circuit faults and the layout
-  fault are.
+- No reset test or OpenROAD flow for the sequencer, and no estimate of its leakage.
+- The planted fault of the model is not built. The two circuit faults, the layout fault and the
+  sequencer's fault (the guard released with M_T still on, caught by sequencer_bench) are.
 - No datasheet yet.
 - Only tx_switch and rx_switch are drawn. The LNA, the bias and the gate drivers are simulated from their
   schematics. The inductors L_RS, L_S and L_D are lumped inductors with a series loss at their planned Q
@@ -130,7 +130,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is 
 |---|---|
 | xschem | leaf cells: tx_switch, rx_switch, lna, bias, gate_driver |
 | spice | frontend (blocks, lumped inductors, R_D, decoupling) and shivra (frontend with the sequencer) |
-| rtl | sequencer in SystemVerilog, and its build for ngspice's d_cosim |
+| rtl | sequencer in SystemVerilog, its build for ngspice's d_cosim, and a wrapper that brings out the gated clock for sequencer_bench |
 | layout | Magic scripts that draw tx_switch and rx_switch with the kit's devices, the merged-finger extraction, the pictures |
 | benches | ngspice decks, one for each figure, and the bench models |
 | meas | measurement code on numpy and scikit-rf that the benches call |
