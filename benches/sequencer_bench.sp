@@ -34,11 +34,12 @@ rant board 0 50
 xbond board ant bondwire
 xmixer rx_out mixer
 
-* PA: +20 dBm available from an EMF behind 50 ohm, its envelope ramping in 50 ns with pa_en
+* PA: the +20 dBm EMF's envelope behind 50 ohm, ramping in 50 ns with pa_en
+* The carrier is left out: the checks read only the envelope, and the step limit would alias it.
 apa_ramp pa_level pa_envelope ramp
 .model ramp slew(rise_slope=2e7 fall_slope=2e7)
 bpa_level pa_level 0 v = v(pa_en) > {vdd/2} ? 1 : 0
-bpa pa_emf 0 v = {pa_emf} * v(pa_envelope) * sin(2 * pi * 2.44e9 * time)
+bpa pa_emf 0 v = {pa_emf} * v(pa_envelope)
 rpa pa_emf tx 50
 cpa tx 0 1p
 
