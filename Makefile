@@ -8,7 +8,7 @@ BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/shivra.toml
 
-.PHONY: all netlist rtl layout model test sequence flow signoff convergence crossings sweeps plots clean
+.PHONY: all netlist rtl layout model test sequence flow signoff convergence crossings sweeps datasheet clean
 all: netlist rtl layout model
 
 netlist: $(NETLISTS)
@@ -67,9 +67,11 @@ crossings: all
 sweeps: all
 	python3 benches/model_sweeps.py
 
-# the committed plots of the sweeps, outside CI, from the tables of make sweeps
-plots:
-	python3 model/plots.py
+# outside CI: the datasheet's row table and plots from a CI run's build folder and the tables of make sweeps,
+# e.g. make datasheet RUN="the CI run of commit abc1234"
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet needs RUN, the CI run that the tables come from"; exit 1; }
+	python3 doc/datasheet.py "$(RUN)" --build $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

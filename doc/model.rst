@@ -291,8 +291,9 @@ Sweeps
 ------
 `make sweeps` (benches/model_sweeps.py) runs the model bench through signoff sim at each corner, then sweeps the
 model with that corner's fit: 1 to 5 GHz in both modes, and the TX power from -10 to +40 dBm at 2.44 GHz. It
-writes the tables to build/sweeps/ and prints them. `make plots` (model/plots.py, on matplotlib) draws the
-pictures below from those tables. Both were run on commit 866befe, and every corner was swept with no failure.
+writes the tables to build/sweeps/ and prints them. `make datasheet` (doc/datasheet.py, on matplotlib) draws
+the pictures below from those tables, beside the datasheet's own. The sweeps were run on commit 866befe, and
+every corner was swept with no failure.
 
 .. image:: model_rx.png
 .. image:: model_tx.png
