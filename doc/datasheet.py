@@ -89,8 +89,9 @@ def rows_table(build, run):
             cells = [cell(row, found.get(row["name"], []), corner) for corner in CORNERS]
             if not any(cells):
                 raise SystemExit(f"datasheet: no figure of row {row['name']} in {config}'s run")
-            lines += [f"   * - {name}", f"     - {limit(row)}", f"     - {view(row['figure'])}",
-                      f"     - {row.get('unit', '')}"] + [f"     - {text}" for text in cells]
+            entries = [f"   * - {name}", f"     - {limit(row)}", f"     - {view(row['figure'])}",
+                       f"     - {row.get('unit', '')}"] + [f"     - {text}" for text in cells]
+            lines += [entry.rstrip() for entry in entries]
     return "\n".join(lines) + "\n"
 
 

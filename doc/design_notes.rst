@@ -149,7 +149,7 @@ stack to the replica's gate, so the replica's drain follows M1's drain rather th
 
 RX two-port close to the stability edge at 10 GHz
 -------------------------------------------------
-With a purely capacitive tuning element at the output, |S22| was near 0.9 at 10 GHz and mu fell to 1.10.
+With a purely capacitive tuning element at the output, S22 had a magnitude near 0.9 at 10 GHz and mu fell to 1.10.
 A 10 Ohm res_high_po in series with the tuning capacitor damps the output above the band. The load
 resistor went from 160 to 180 Ohm to win back the 0.4 dB of gain that this cost. rx_stability at tt now
 reads mu 1.22, least at 10 GHz.

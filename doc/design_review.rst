@@ -81,7 +81,7 @@ the benches or the documents; no limit was eased.
      - A 400 Ohm load gives about 36 dB of RX gain with an output Q near 9, so a 10 % capacitance shift moves
        the gain 2.7 dB.
      - Load near 100 Ohm (Ld with a res_high_po in parallel), output Q near 2, target 23 dB typical.
-     - sequence rx_gain_db at every corner. Model agreement is not built yet.
+     - sequence rx_gain_db at every corner; the fitted model's rx_gain_error_db and rx_gain_min_db at every corner.
    * - F9
      - medium
      - A 1 nH return in vss would add about 200 Ohm of degeneration and lift the ground in TX, and the CPU budget

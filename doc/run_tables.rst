@@ -7,13 +7,16 @@ extracted tx_switch and rx_switch.
 
 Run times in CI
 ---------------
-The CI run of commit b8dc934 (`.ci/run` on a clean clone, 8 cores) took 210 s of wall time in all. Each
+The CI run of commit b83a65e (`.ci/run` on a clean clone, 8 cores) took 388 s of wall time in all. Each
 cell is the wall time of one bench run at that corner, as benches/run_times.py reads it from the run's
 folder after each configuration, and for mismatch the sum over its samples with their count. The corners
 of one bench run side by side, so these are times on a shared machine with one ngspice thread a run. The
-sequence, the longest bench, takes 130 to 134 s a corner against its 8-minute limit. The last two rows
-are from signoff/tx_switch.toml and signoff/rx_switch.toml; the other rows from signoff/shivra.toml, where
-ff_cold_temp_125 is pd_current's run at 125 C.
+sequence, the longest transistor bench, takes 106 to 109 s a corner against its 8-minute limit, the model
+bench 53 to 63 s and the sequencer's flow 94 s. The sequencer's three benches run once, without a corner
+(their times stand under tt). The last two rows are from signoff/tx_switch.toml and signoff/rx_switch.toml;
+the other rows from signoff/shivra.toml, where ff_cold_temp_125 is pd_current's run at 125 C. The first CI
+run with the drawn switches and the fast sequence, of commit b8dc934 before the model and the sequencer's
+benches, took 210 s.
 
 .. list-table::
    :header-rows: 1
@@ -27,27 +30,33 @@ ff_cold_temp_125 is pd_current's run at 125 C.
      - ff_cold_temp_125
    * - gate_drive
      - 3 s
-     - 3 s, 8 samples 24 s
-     - 3 s, 8 samples 26 s
+     - 3 s, 8 samples 22 s
+     - 3 s, 8 samples 22 s
      - 3 s
+     -
+   * - model
+     - 62 s
+     - 53 s
+     - 55 s
+     - 63 s
      -
    * - pd_current
      - 2 s
      - 2 s
      - 2 s
-     - 2 s
+     - 1 s
      - 2 s
    * - rx_current
-     - 2 s, 8 samples 14 s
+     - 1 s, 8 samples 12 s
      - 2 s
-     - 2 s
-     - 2 s
+     - 1 s
+     - 1 s
      -
    * - rx_gain
-     - 8 samples 7 s
-     - 8 samples 7 s
-     - 8 samples 7 s
-     - 8 samples 7 s
+     - 8 samples 6 s
+     - 8 samples 6 s
+     - 8 samples 6 s
+     - 8 samples 6 s
      -
    * - rx_nf
      - 1 s
@@ -74,16 +83,34 @@ ff_cold_temp_125 is pd_current's run at 125 C.
      - 1 s
      -
    * - sequence
-     - 133 s
-     - 134 s
-     - 130 s
-     - 130 s
+     - 107 s
+     - 109 s
+     - 107 s
+     - 106 s
+     -
+   * - sequencer_bench
+     - 5 s
+     -
+     -
+     -
+     -
+   * - sequencer_flow
+     - 94 s
+     -
+     -
+     -
+     -
+   * - sequencer_reset
+     - 5 s
+     -
+     -
+     -
      -
    * - tx_compression
-     - 9 s
-     - 9 s
-     - 8 s
-     - 9 s
+     - 7 s
+     - 7 s
+     - 7 s
+     - 7 s
      -
    * - tx_il
      - 1 s
@@ -109,7 +136,6 @@ ff_cold_temp_125 is pd_current's run at 125 C.
      - 1 s
      - 1 s
      -
-
 
 Step convergence
 ----------------

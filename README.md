@@ -20,11 +20,14 @@ tells the PA when it may drive.
 
 ## Results
 
-Every row of signoff/shivra.toml at every corner, from the CI run of commit b8dc934 (`.ci/run` on a clean
-clone, 210 s of wall time on 8 cores, every configuration SIGNOFF OPEN or PASS). The view is the same for
-every figure: tx_switch and rx_switch from the capacitance extraction of their layouts with merged
-fingers, the LNA, the bias and the gate drivers from their schematics. Each figure is the worst in band at
-that corner. Figures in bold miss a stretch row; every binding row and every project row is met.
+Every row of signoff/shivra.toml at every corner, from the CI run of commit b83a65e (`.ci/run` on a clean
+clone, 388 s of wall time on 8 cores). All three configurations end SIGNOFF PASS; signoff/pending still lists
+the stretch row that is not met and one listed miss of the reset test. The transistor figures simulate
+tx_switch and rx_switch from the capacitance extraction of their layouts with merged fingers, and the LNA,
+the bias and the gate drivers from their schematics. The model figures are the Verilog-A model fitted at
+that corner from the same bench's transistor runs. Each figure is the worst in band at that corner; the
+sequencer's rows run once, without a process corner. Figures in bold miss a stretch row; every binding row
+and every project row is met.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -47,17 +50,26 @@ that corner. Figures in bold miss a stretch row; every binding row and every pro
 | sequence.wake_ns (ns) | at most 1000 | extracted switches | 474 | 496 | 486 | 461 |
 | sequence.rx_gain_db (dB), after PD-RX-TX-RX | at least 20 at tt, 16 | extracted switches | 22.09 | 21.98 | 23.06 | 21.99 |
 | sequence.final_gain_db, static RX front-end (dB) | printed | extracted switches | 22.09 | 21.97 | 23.06 | 21.99 |
-| sequence.final_gain_ac_db, its .ac gain (dB) | printed | extracted switches | 21.99 | 21.56 | 23.06 | 21.98 |
 | sequence.lna_gate_peak_v (V), project row | at most 1.0 | extracted switches | 0.904 | 0.946 | 0.950 | 0.886 |
 | sequence.ready_rx_ns / ready_tx_ns / ready_rx_again_ns | printed | extracted switches | 691 / 257 / 613 | 691 / 257 / 613 | 691 / 257 / 613 | 691 / 257 / 613 |
+| model.rx_gain_error_db, against the transistors (dB) | at most 0.5 | model, fitted at the corner | 0.026 | 0.031 | 0.029 | 0.020 |
+| model.p1db_dbm, TX 1 dB compression (dBm), project row | at least 20 | model, fitted at the corner | 32.2 | 31.7 | 31.8 | 32.8 |
+| model.rx_gain_min_db, 2.40 to 2.484 GHz (dB), project row | at least 16 | model, fitted at the corner | 21.89 | 21.36 | 22.90 | 21.92 |
+| sequencer_bench.failures | at most 0 | RTL with the model | 0 |  |  |  |
+| sequencer_reset.unknown_outputs / wrong_levels | at most 0 | RTL | 0 / 0 |  |  |  |
+| sequencer_flow.violations | at most 0 | routed layout | 0 |  |  |  |
+| sequencer_flow.setup_slack_ns / hold_slack_ns, worst of ss and ff (ns) | at least 0 | routed layout | 3.10 / 0.16 |  |  |  |
+| sequencer_flow.leakage_nw at ff, 100 C (nW), estimate | printed | routed netlist | 1837 |  |  |  |
 
 Under mismatch (8 fixed-seed samples a corner) the RX current at tt spans 9.41 to 10.11 mA against the
 specification's 11 mA, the RX gain from .ac spans 21.50 to 23.26 dB over all four corners, M_T's gate settles
 in 69.9 to 82.1 ns and the guard gates in 12.7 to 14.5 ns at ss_hot and ss_cold. Both drawn switches pass
 DRC, LVS and their own rows in signoff/tx_switch.toml (insertion loss of the extracted cell 0.39 to
-0.46 dB against 1.5 dB) and signoff/rx_switch.toml (isolation 22.5 to 28.5 dB against 20 dB), and the three
-planted faults are caught. shivra stays SIGNOFF OPEN only for the parts listed in signoff/pending: the
-Verilog-A model and the sequencer's reset test and flow.
+0.46 dB against 1.5 dB) and signoff/rx_switch.toml (isolation 22.5 to 28.5 dB against 20 dB). The five
+planted faults (two gate-driver slips, the LNA load, the sequencer's guard and the tx_switch body tap) are
+each caught. The sequencer's leakage is an estimate from the kit's Liberty at its hottest corner (ff,
+100 C), 0.94 uA at 1.95 V, which with the analog 0.038 uA nearly fills the power-down stretch row's 1 uA.
+doc/datasheet.rst holds every row, the curves and the timing.
 
 ![tx_switch layout](doc/tx_switch_layout.png) ![rx_switch layout](doc/rx_switch_layout.png)
 
@@ -93,17 +105,19 @@ ss_hot.
 
 ## What was not run
 
-- No Verilog-A model, so no compression or band sweep and no model agreement (model_rx_gain).
-- No reset test or OpenROAD flow for the sequencer, and no estimate of its leakage.
-- The planted fault of the model is not built. The two circuit faults, the layout fault and the
-  sequencer's fault (the guard released with M_T still on, caught by sequencer_bench) are.
-- No datasheet yet.
 - Only tx_switch and rx_switch are drawn. The LNA, the bias and the gate drivers are simulated from their
   schematics. The inductors L_RS, L_S and L_D are lumped inductors with a series loss at their planned Q
   in spice/frontend.sp; they are not drawn.
 - The extraction is capacitance only, and the whole-circuit benches merge each switch's parallel fingers
   (doc/run_tables.rst compares both at ss_hot).
 - ngspice has no periodic noise analysis: rx_nf is a plain .noise of the RX operating point.
+- The TX compression point (about +32 dBm) is a simulation figure. Device voltages above +20 dBm were not
+  checked against the kit's ratings.
+- The model drifts out of band (up to 2.9 dB of RX gain at 5 GHz); doc/model.rst has the sweeps.
+- The sequencer's leakage is a Liberty estimate at 100 C, the hottest the kit gives, not at 125 C, and
+  d_cosim draws no supply current.
+- The stock flow's KLayout DRC deck checks the metal layers and the grid only; the sequencer's layout has
+  no LVS.
 
 ## Commands
 
@@ -120,8 +134,12 @@ The tests of the measurement code:
 the extracted switches), signoff/tx_switch.toml and signoff/rx_switch.toml (each drawn switch alone: DRC,
 LVS, extraction and its own row). Outside CI, `make convergence` reruns the large-signal benches at half the
 step and with Gear, `make crossings` runs the short benches at the crossings of the ranges, and
-`make pictures` draws the layout pictures in doc/. The project needs the sign-off command `signoff` on the PATH, with ngspice,
-xschem, Magic, Icarus Verilog and Yosys, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
+`make pictures` draws the layout pictures in doc/. `make flow` runs the sequencer's flow alone, `make sweeps`
+fits the model at each corner and sweeps it, and `make datasheet RUN="..."` writes the datasheet's row
+table and plots from a CI run's build folder and the sweeps. The project needs the sign-off command `signoff`
+on the PATH, with ngspice, OpenVAF, xschem, Magic, Icarus Verilog, Yosys, OpenROAD and KLayout, the stock
+OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and Python with numpy, scipy,
+scikit-rf and matplotlib (requirements.txt). Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`.
 
 ## Layout of the repository
@@ -130,10 +148,12 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is 
 |---|---|
 | xschem | leaf cells: tx_switch, rx_switch, lna, bias, gate_driver |
 | spice | frontend (blocks, lumped inductors, R_D, decoupling) and shivra (frontend with the sequencer) |
-| rtl | sequencer in SystemVerilog, its build for ngspice's d_cosim, and a wrapper that brings out the gated clock for sequencer_bench |
+| rtl | sequencer in SystemVerilog, its build for ngspice's d_cosim, a wrapper that brings out the gated clock for sequencer_bench, and the reset test |
 | layout | Magic scripts that draw tx_switch and rx_switch with the kit's devices, the merged-finger extraction, the pictures |
+| model | Verilog-A model of both paths (shivra_model), compiled by OpenVAF |
+| flow | the sequencer's stock OpenROAD flow: configuration, constraints and its script |
 | benches | ngspice decks, one for each figure, and the bench models |
 | meas | measurement code on numpy and scikit-rf that the benches call |
 | tests | tests of the measurement code and minimal kit decks; inputs in tests/cases, planted faults in tests/faults |
 | signoff | sign-off configuration, the locked limits and the list of open items |
-| doc | design review, design notes, run tables (run times, convergence, crossings), layout pictures |
+| doc | datasheet and its script, design review, design notes, the model, run tables (run times, convergence, crossings), pictures |
