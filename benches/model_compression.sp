@@ -18,8 +18,8 @@ ac lin 1 2.44e9 2.44e9
 let vload = v(board)
 wrdata small.txt vload
 save v(board) v(source)
-* A step limit that divides the stop time can leave a last step near 1e-20 s, which ngspice retries without
-* end (+32 dBm at tt); 4.9871 ps divides no stop time here.
+* With a 5 ps limit, which divides the stop time, the run at +32 dBm at tt never ended; 4.9871 ps divides
+* no stop time here.
 tran 5p 110n 0 4.9871p
 let vload = v(board)
 let vemf = v(source)

@@ -238,7 +238,8 @@ Sequencer bench
 The sequencer bench (benches/sequencer_bench.sh) runs the sequencer's RTL under Icarus through d_cosim, as
 the sequence bench does, and lets it drive the front-end's Verilog-A model through every mode change. The
 model's M_T and guard time constants are the ss_hot ones, where the counts are tightest, and its bias and
-LNA keep their design values. The PA is a +20 dBm EMF whose envelope ramps in 50 ns with pa_en. A small
+LNA keep their design values. The PA is the envelope of a +20 dBm EMF, ramping in 50 ns with pa_en, without
+its carrier, which the checks don't read and the bench's step limit would alias. A small
 wrapper around the sequencer, compiled only for this bench, brings out the clock gate's output.
 
 The stimulus comes from a fixed seed. A cycle model of the sequence (two synchroniser flops on en, tx_req
@@ -341,10 +342,10 @@ Transient that never ended
 --------------------------
 The model bench's TX transient at +32 dBm at tt ran for 15 minutes without ending, while the same deck with its
 EMF written to nine digits instead of seven took 9 s. Stopped at 60, 100 or 109 ns it took 5 to 9 s, and only
-the stop at 110 ns hung. The step limit of 5 ps divides 110 ns, so the last accepted point can fall a hair short
-of the stop time, and ngspice then retries a vanishing last step without end. The model bench's transients now
-take a step limit of 4.9871 ps, like the sequence's, and the drop at +32 dBm reads 0.878 dB either way.
-tx_compression keeps its 5 ps at +20 dBm, where no run has hung.
+the stop at 110 ns hung. The step limit of 5 ps divides 110 ns exactly. We have no minimal deck that shows why
+ngspice does not end there, so we record only what cured it: the model bench's transients take a step limit of
+4.9871 ps, like the sequence's, and the drop at +32 dBm reads 0.878 dB either way. tx_compression keeps its
+5 ps at +20 dBm, where no run has hung; its sign-off time limit would end such a run as a failure.
 
 Clock gate in Yosys
 -------------------
