@@ -66,14 +66,13 @@ def values(build, config):
     return table
 
 
-def cell(row, found, corner):
-    sense = "max" if "max" in row and "min" not in row else "min"
+def cell(found, corner):
     picked = [value for where, value in found if where == corner or where.startswith(corner + " ")]
     if not picked:
         return ""
     if len(picked) == 1:
         return f"{picked[0]:.4g}"
-    return f"{min(picked):.4g} to {max(picked):.4g} ({len(picked)})" if sense else ""
+    return f"{min(picked):.4g} to {max(picked):.4g} ({len(picked)})"
 
 
 def rows_table(build, run):
@@ -86,7 +85,7 @@ def rows_table(build, run):
         found = values(build, config)
         for row in rows(config):
             name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-            cells = [cell(row, found.get(row["name"], []), corner) for corner in CORNERS]
+            cells = [cell(found.get(row["name"], []), corner) for corner in CORNERS]
             if not any(cells):
                 raise SystemExit(f"datasheet: no figure of row {row['name']} in {config}'s run")
             entries = [f"   * - {name}", f"     - {limit(row)}", f"     - {view(row['figure'])}",

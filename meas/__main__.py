@@ -100,11 +100,8 @@ def rx_tx_isolation(folder):
 def tx_compression(folder):
     small = read(folder / "small.txt", "frequency", "vload")
     large = read(folder / "large.txt", "time", "vload", "vemf", "vbody", "vant", "vsd", "vdnw")
-    time = large["time"]
-    last = (time[-1] - 10 / rf.CARRIER, time[-1])
     small_db = rf.gain_db(rf.at(small["frequency"], small["vload"]), 1.0)
-    emf = rf.tone(time, large["vemf"], start=last[0], stop=last[1])
-    large_db = rf.gain_db(rf.tone(time, large["vload"], start=last[0], stop=last[1]), emf)
+    large_db = rf.tone_gain_db(large["time"], large["vload"], large["vemf"])
     forward = np.maximum(large["vbody"] - large["vant"], large["vbody"] - large["vsd"])
     return {"gain_drop_db": small_db - large_db, "gain_small_db": small_db, "gain_large_db": large_db,
             "body_forward_v": np.max(forward), "dnw_min_v": np.min(large["vdnw"])}
@@ -234,6 +231,22 @@ def sequencer_bench(folder):
     return sequencer.bench(folder)
 
 
+def report(label, measure):
+    """Print the figures that measure() returns as "name = value"; an error or a figure that is not finite
+    prints why under label and returns 1."""
+    try:
+        figures = measure()
+    except (DataError, ValueError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"{label}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {float(value):.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas", description=__doc__)
     parser.add_argument("bench", choices=sorted(FIGURES))
@@ -241,17 +254,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.dir:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
-    try:
-        figures = FIGURES[args.bench](Path(args.dir))
-    except (DataError, ValueError) as error:
-        print(f"meas {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"meas {args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {float(value):.6g}")
-    return 0
+    return report(f"meas {args.bench}", lambda: FIGURES[args.bench](Path(args.dir)))
 
 
 if __name__ == "__main__":

@@ -92,13 +92,6 @@ def band_figures(frequency, response, inoise, temp_c):
             "rx_tx_isolation_db": band(-rf.db(response["rx_tx"]), "min")}
 
 
-def tone_gain_db(time, vload, vemf):
-    """TX gain over the last 10 carrier cycles of a record, load voltage against half the EMF."""
-    last = (time[-1] - 10 / rf.CARRIER, time[-1])
-    emf = rf.tone(time, vemf, start=last[0], stop=last[1])
-    return rf.gain_db(rf.tone(time, vload, start=last[0], stop=last[1]), emf)
-
-
 def transistor_level(corner, dbm):
     folder = corner.folder / f"compression_{dbm:g}dbm"
     ngspice(folder, "compression", transistor_deck(corner, "model_compression.sp",
@@ -106,7 +99,7 @@ def transistor_level(corner, dbm):
     small = read(folder / "small.txt", "frequency", "vload")
     large = read(folder / "large.txt", "time", "vload", "vemf")
     small_db = rf.gain_db(rf.at(small["frequency"], small["vload"]), 1.0)
-    return small_db - tone_gain_db(large["time"], large["vload"], large["vemf"])
+    return small_db - rf.tone_gain_db(large["time"], large["vload"], large["vemf"])
 
 
 def transistor_compression(corner):
@@ -203,7 +196,7 @@ def run_compression(corner, folder, name, cases):
     ngspice(folder, name, model_deck(corner, name, lines, control), corner.startup)
     small = read(folder / "small.txt", "frequency", *loads)
     large = read(folder / "large.txt", "time", *loads, *sources)
-    return {case: (rf.gain_db(small[load][0], 1.0), tone_gain_db(large["time"], large[load], large[source]))
+    return {case: (rf.gain_db(small[load][0], 1.0), rf.tone_gain_db(large["time"], large[load], large[source]))
             for (case, _, _), load, source in zip(cases, loads, sources)}
 
 

@@ -108,6 +108,13 @@ def tone(time, values, frequency=CARRIER, start=None, stop=None):
     return 2 * np.abs(np.mean(sampled * np.exp(-2j * np.pi * frequency * grid)))
 
 
+def tone_gain_db(time, vout, vemf, cycles=10):
+    """Gain over the last whole carrier cycles of a record, output tone against half the EMF's."""
+    last = (time[-1] - cycles / CARRIER, time[-1])
+    emf = tone(time, vemf, start=last[0], stop=last[1])
+    return gain_db(tone(time, vout, start=last[0], stop=last[1]), emf)
+
+
 def envelope(time, values, frequency=CARRIER, cycles=4, points=64):
     """Tone amplitude over a sliding window of whole cycles, one value each cycle (window end times)."""
     period = 1 / frequency
@@ -162,15 +169,20 @@ def level_settle_time(time, values, target, tolerance, start, stop):
     return time[min(outside[-1] + 1, len(time) - 1)]
 
 
+def crossings(time, values, level, rising=None):
+    """Times at which values cross level, rising, falling or both (None)."""
+    time, values = np.asarray(time), np.asarray(values)
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def crossing(time, values, level, rising=True, after=None):
     """First time the waveform crosses level in the given sense, after a time; None if never."""
     time, values = np.asarray(time), np.asarray(values)
     keep = slice(None) if after is None else time >= after
-    time, values = time[keep], values[keep]
-    above = values > level
-    edges = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(edges) == 0:
-        return None
-    index = edges[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    found = crossings(time[keep], values[keep], level, rising)
+    return found[0] if len(found) else None

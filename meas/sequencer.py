@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import rf
 from .ngdata import DataError, read
 
 SEED = 2440
@@ -389,16 +390,6 @@ class Failure:
         return f"failed {self.check} at {self.time * 1e9:.2f} ns: {self.text}"
 
 
-def crossings(time, values, level, rising=None):
-    """Times at which values cross level, rising, falling or both (None)."""
-    above = values > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    if rising is not None:
-        index = index[above[index + 1] == rising]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def runs(mask):
     """(first, last) index of each run of true values."""
     padded = np.concatenate(([False], mask, [False]))
@@ -468,7 +459,7 @@ class Checks:
     # order and counts, against the reference
     def sequence(self):
         time = self.time
-        self.edges = crossings(time, self.trace["clk"], self.half, rising=True)
+        self.edges = rf.crossings(time, self.trace["clk"], self.half, rising=True)
         if len(self.edges) < 10:
             raise DataError("the record has fewer than 10 clock edges")
         levels = {name: int(self.trace[name][0] > self.half) for name in INPUTS}
@@ -476,7 +467,7 @@ class Checks:
             self.fail("stimulus", 0.0, "the record does not start with rst_n low for two clock cycles")
         changes = sorted((when, name, int(rising))
                          for name in INPUTS for rising in (True, False)
-                         for when in crossings(time, self.trace[name], self.half, rising=rising))
+                         for when in rf.crossings(time, self.trace[name], self.half, rising=rising))
         for when, name, _ in changes:
             gap = np.min(np.abs(self.edges - when))
             if gap < INPUT_MARGIN:
@@ -504,9 +495,9 @@ class Checks:
                           f"in {step}, for {last - first + 1} cycles")
 
         # outputs move only on a clock edge or a reset
-        moments = np.sort(np.concatenate((self.edges, crossings(time, self.trace["rst_n"], self.half, rising=False))))
+        moments = np.sort(np.concatenate((self.edges, rf.crossings(time, self.trace["rst_n"], self.half, rising=False))))
         for name in OUTPUTS:
-            for when in crossings(time, self.trace[name], self.half):
+            for when in rf.crossings(time, self.trace[name], self.half):
                 if when < START:
                     continue
                 before = moments[np.searchsorted(moments, when) - 1] if np.searchsorted(moments, when) else -1.0
@@ -515,7 +506,7 @@ class Checks:
                               f"{name} moves {(when - before) * 1e9:.2f} ns after the last clock edge or reset")
 
         # the clock gate passes exactly the edges that the sequence needs
-        gated = crossings(time, self.trace["gated_clk"], self.half, rising=True)
+        gated = rf.crossings(time, self.trace["gated_clk"], self.half, rising=True)
         gated = gated[gated >= START]
         matched = np.zeros(len(gated), dtype=bool)
         for when, passed in zip(self.edges, reference.passed):
@@ -553,7 +544,7 @@ class Checks:
 
         # a reset gives the power-down levels at once, so M_T may open under a ramping PA there
         envelope = []
-        for when in crossings(self.time, self.trace["tx_on"], self.half, rising=False):
+        for when in rf.crossings(self.time, self.trace["tx_on"], self.half, rising=False):
             if when < START or self.level("rst_n", when) < self.half:
                 continue
             level = float(self.level("pa_envelope", when))
@@ -574,7 +565,7 @@ class Checks:
         self.figures["ready_rx_state_min"] = self.worst(rx_state, ready & self.high("lna_en") & self.late, min)
 
     def power_down_clock(self):
-        edges = crossings(self.time, self.trace["gated_clk"], self.half, rising=True)
+        edges = rf.crossings(self.time, self.trace["gated_clk"], self.half, rising=True)
         edges = edges[edges >= START]
         running = edges[(self.level("en", edges) < self.half) & self.at_power_down(edges)]
         for when in running:
@@ -586,7 +577,7 @@ class Checks:
         tolerance = LEVEL_TOLERANCE * self.vdd
         delays = []
         for first, last in runs(~self.high("rst_n")):
-            start = self.time[first] if first == 0 else crossings(
+            start = self.time[first] if first == 0 else rf.crossings(
                 self.time[first - 1:first + 1], self.trace["rst_n"][first - 1:first + 1], self.half)[0]
             if self.time[last] - start < RESET_DELAY:
                 self.fail("reset_outputs", start, "rst_n low for less than the time allowed for the outputs")

@@ -197,7 +197,7 @@ def test_tone_gain_of_known_sines():
     time = np.linspace(0, 40 / rf.CARRIER, 6401)
     emf = 2.0 * np.sin(2 * np.pi * rf.CARRIER * time)
     load = 0.45 * np.sin(2 * np.pi * rf.CARRIER * time + 1.0) + 0.1
-    assert model.tone_gain_db(time, load, emf) == pytest.approx(20 * np.log10(0.45 / 1.0), abs=1e-3)
+    assert rf.tone_gain_db(time, load, emf) == pytest.approx(20 * np.log10(0.45 / 1.0), abs=1e-3)
 
 
 # time constants

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import sequencer
+from meas import rf, sequencer
 from meas.__main__ import main
 from meas.ngdata import DataError
 from meas.sequencer import COUNTS, EDGE_TIME, PERIOD, Plan, check, coverage_missing, load, replay
@@ -220,7 +220,7 @@ def test_reset_in_transmit_passes_with_the_pa_ramping():
     checks, failures, _ = failed(trace)
     assert failures == []
     # M_T turns off under reset with the PA's envelope still up, which the PA check leaves to the reset
-    falls = sequencer.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
+    falls = rf.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
     assert np.interp(falls, trace["time"], trace["pa_envelope"]).max() > 0.9
 
 
@@ -376,7 +376,7 @@ def test_guard_open_worst_in_both_orders(short, values):
 def test_envelope_worst_in_both_orders(short, values):
     trace = dict(short)
     envelope = trace["pa_envelope"].copy()
-    falls = sequencer.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
+    falls = rf.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
     assert len(falls) == 2
     for when, value in zip(falls, values):
         envelope[np.abs(trace["time"] - when) < 1e-9] = value
