@@ -242,6 +242,11 @@ switches at 0 V (doc/design_notes.rst), not a step effect: it holds in all three
      - 613.1 (0.002)
      - 613 (0.005)
 
+The model bench's transistor TX transients, which set the fitted compression point, were checked the same
+way by hand at tt on commit cfe43f3: the +32 dBm run (the last step before the 1 dB point) reads a gain drop
+of 0.878 dB as the bench runs it (4.9871 ps step limit), 0.877 dB with the step and the limit halved and
+0.881 dB with Gear, within 0.004 dB.
+
 Crossings of the ranges
 -----------------------
 `make crossings` on commit a409ae7 runs each block's shortest bench, without mismatch samples, at four
