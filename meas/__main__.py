@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import flow, rf, sequencer
+from . import flow, rf, sequencer, stress
 from .ngdata import DataError, read
 
 FIGURES = {}
@@ -124,6 +124,16 @@ def gate_drive(folder):
     high = min(rf.at_time(time, data[name], off) / rf.at_time(time, data["vhigh"], off) for name in settle)
     return {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle["vseries"], settle["vshunt"]) * 1e9,
             "high_fraction": high}
+
+
+@bench
+def tx_stress(folder):
+    return stress.stress(stress.cases(folder, "case_*.raw"), load="lload")
+
+
+@bench
+def rx_blocker(folder):
+    return stress.stress([(folder / "blocker.raw", folder / "run.log")])
 
 
 def supply(folder):

@@ -93,19 +93,23 @@ def uniform(time, values, step):
     return grid, resample(time, values, grid)
 
 
-def tone(time, values, frequency=CARRIER, start=None, stop=None):
-    """Amplitude of one tone by DFT over the whole cycles between start and stop."""
+def phasor(time, values, frequency=CARRIER, start=None, stop=None):
+    """Complex amplitude of one tone by DFT over the whole cycles between start and stop, as a cosine phasor."""
     time, values = np.asarray(time), np.asarray(values)
     start = time[0] if start is None else start
     stop = time[-1] if stop is None else stop
     cycles = int(np.floor((stop - start) * frequency + 1e-6))
     if cycles < 1:
         raise ValueError(f"{stop - start:g} s holds no whole cycle of {frequency:g} Hz")
-    stop = start + cycles / frequency
     step = 1 / (frequency * 64)
     grid = np.arange(0, 64 * cycles) * step + start
     sampled = resample(time, values, grid)
-    return 2 * np.abs(np.mean(sampled * np.exp(-2j * np.pi * frequency * grid)))
+    return 2 * np.mean(sampled * np.exp(-2j * np.pi * frequency * grid))
+
+
+def tone(time, values, frequency=CARRIER, start=None, stop=None):
+    """Amplitude of one tone by DFT over the whole cycles between start and stop."""
+    return np.abs(phasor(time, values, frequency, start, stop))
 
 
 def tone_gain_db(time, vout, vemf, cycles=10):
