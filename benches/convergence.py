@@ -1,6 +1,6 @@
 """Large-signal benches at half their step limit and with Gear integration, beside the sign-off setting.
 
-python3 benches/convergence.py [--corners tt ss_hot ...] [--benches tx_compression sequence]
+python3 benches/convergence.py [--corners tt ss_hot ...] [--benches tx_compression sequence tx_stress rx_blocker]
 Each bench first runs as in sign-off (signoff sim); the script then reruns that run's deck twice with the
 step and the step limit halved, and with method=gear, and prints each figure of the three runs and the
 largest difference. The tables go to build/convergence/.
@@ -19,9 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/shivra.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 TEMPERATURES = {"tt": "27", "ss_hot": "125", "ss_cold": "-40", "ff_cold": "-40"}
-# the deck that holds the transient in each bench's run folder
-TRANSIENT = {"tx_compression": "run.sp", "sequence": "sequence_tran.sp"}
-SEQUENCE_DECKS = ["sequence_static.sp", "sequence_tran.sp"]
+BENCHES = ["tx_compression", "sequence", "tx_stress", "rx_blocker"]
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
@@ -46,11 +44,24 @@ def gear(deck):
     return deck[:match.start()] + "option method=gear\n" + deck[match.start():]
 
 
-def inline_body(folder, base, deck):
-    """A sequence wrapper includes its body from benches/ and its corner from the sign-off run; point both
-    into this folder, so that the body can be edited."""
+def decks(bench, base):
+    """[(deck, body)] of a bench's run folder: each deck that holds a transient, and the file of benches/ that
+    the deck includes as its body, or None where the deck is whole (a plain deck bench's run.sp)."""
+    if bench == "sequence":
+        return [(name, name) for name in ("sequence_static.sp", "sequence_tran.sp")]
+    if bench == "tx_stress":
+        cases = sorted(base.glob("case_*.sp"), key=lambda path: int(path.stem.split("_")[1]))
+        if not cases:
+            raise SystemExit(f"convergence: no case decks in {base}")
+        return [(path.name, "tx_stress.sp") for path in cases]
+    return [("run.sp", None)]
+
+
+def inline_body(folder, base, deck, body_name):
+    """A command bench's wrapper includes its body from benches/ and its corner from the sign-off run; point
+    both into this folder, so that the body can be edited."""
     wrapper = (folder / deck).read_text().replace(str(base), str(folder))
-    body_path = ROOT / "benches" / deck
+    body_path = ROOT / "benches" / body_name
     body = re.sub(r"^\.include (?!/)(\S+)", lambda m: f".include {(body_path.parent / m.group(1)).resolve()}",
                   body_path.read_text(), flags=re.MULTILINE)
     body_copy = folder / f"body_{deck}"
@@ -67,21 +78,23 @@ def run_variant(bench, corner, base, variant, edit):
     folder = ROOT / "build" / "convergence" / bench / corner / variant
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(base, folder, symlinks=True)
-    # the sequence bench has two decks, the co-simulated transient and the static RX copy: both are rerun
-    decks = SEQUENCE_DECKS if bench == "sequence" else [TRANSIENT[bench]]
+    # every deck that holds a transient is rerun: both of the sequence's, each case of tx_stress
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
                        SIGNOFF_TEMP=TEMPERATURES[corner])
-    for output in ("large.txt", "sequence.txt", "final.txt", "final_ac.txt"):
+    for output in ("large.txt", "sequence.txt", "final.txt", "final_ac.txt", "blocker.raw", *folder.glob("case_*.raw")):
         (folder / output).unlink(missing_ok=True)
-    for name in decks:
-        deck = inline_body(folder, base, name) if bench == "sequence" else folder / name
+    for name, body in decks(bench, base):
+        deck = inline_body(folder, base, name, body) if body else folder / name
         deck.write_text(edit(deck.read_text()))
-        log = folder / f"convergence_{name}.log"
+        # the stress posts read each run's listing from the log of its deck's name
+        log = folder / f"{Path(name).stem}.log"
         with log.open("w") as handle:
             done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
                                   env=environment, timeout=3600)
         if done.returncode != 0 or re.search(r"error|timestep too small", log.read_text(), re.IGNORECASE):
             raise SystemExit(f"convergence: ngspice failed on {bench} {corner} {variant}; see {log}")
+        if bench == "tx_stress":
+            (folder / "stress.raw").rename(folder / f"{Path(name).stem}.raw")
     measured = subprocess.run([sys.executable, "-m", "meas", bench, "--dir", str(folder)], cwd=ROOT, env=environment,
                               capture_output=True, text=True)
     if measured.returncode != 0:
@@ -110,7 +123,7 @@ def run_bench(bench, corners):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corners", nargs="+", default=CORNERS)
-    parser.add_argument("--benches", nargs="+", default=list(TRANSIENT))
+    parser.add_argument("--benches", nargs="+", default=BENCHES)
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     args = parser.parse_args()
     results = {}
