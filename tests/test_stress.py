@@ -128,3 +128,12 @@ def test_phasor_keeps_phase():
     time = np.linspace(0, 10 / rf.CARRIER, 3001)
     values = 2.0 * np.cos(2 * np.pi * rf.CARRIER * time - 1.0)
     assert rf.phasor(time, values) == pytest.approx(2.0 * np.exp(-1j), rel=1e-5)
+
+
+def test_listing_cut_by_a_warning_keeps_its_device():
+    listing = ("  2720 : m.xfe.xtx.x0.msky130_fd_pr__nfet_g5v0d10v5 ant xfe.xtx.g"
+               "Warning: output of command 'listing' will be truncated\n"
+               " xfe.xtx.sd xfe.tx_body xfe.xtx.x0:nhv_model l=0.5\n")
+    found = stress.devices(listing, "xfe")
+    assert found == [("xfe.xtx.x0.msky130_fd_pr__nfet_g5v0d10v5", "nfet_g5v0d10v5",
+                      ["ant", "xfe.xtx.g", "xfe.xtx.sd", "xfe.tx_body"])]
