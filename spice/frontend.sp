@@ -24,7 +24,7 @@ xrx ant nodeb gate_guard vss rx_switch
 
 * LNA and its bias
 xlna nodeb rx_out src vddl vdd vss vbias vcascode bias_en lna
-xbias iref vbias vcascode vdd vss bias_en lna_en bias
+xbias iref vbias vcascode vdd vddh vss bias_en lna_en bias
 
 * gate drivers, 1.8 V logic to vddh
 xdrive_tx tx_on gate_tx vdd vddh vss gate_driver
@@ -33,7 +33,10 @@ xdrive_guard guard gate_guard vdd vddh vss gate_driver
 * antenna DC return, 10 kohm so the antenna loses little
 xrd ant vss vss sky130_fd_pr__res_high_po W=0.69 L=6 mult=1 m=1
 
-* decoupling, about 36 pF on each supply
-xcd_vdd vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=20 m=20
+* decoupling: 108 pF on vdd, with the LNA's 120 pF behind its header, so that the LNA's current at 2.44 GHz
+* leaves under 2 mV on the vdd pin with 0 dBm at the antenna: at ff_cold the pin sits only the feed's drop,
+* about 3 mV, below the 1.98 V rating of the 1.8 V devices
+xcd_vdd vdd vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=60 m=60
+* about 36 pF on vddh
 xcd_vddh vddh vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=20 m=20
 .ends

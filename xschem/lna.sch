@@ -29,12 +29,12 @@ C {lab_pin.sym} 1080 0 0 0 {name=l7 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1120 30 0 0 {name=l8 sig_type=std_logic lab=src}
 C {lab_pin.sym} 1120 0 0 0 {name=l9 sig_type=std_logic lab=vss}
 T {4 um fingers, Cgs sets the match} 1150 50 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=M2 L=0.15 W=384 nf=96 ad=55.68 as=56.84 pd=411.84 ps=420.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 0 0 0 {name=M2 L=0.5 W=768 nf=192 ad=192 as=194 pd=864 ps=873 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l10 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1480 0 0 0 {name=l11 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1520 30 0 0 {name=l12 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 1520 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {as M1, gate from the bias} 1550 50 0 0 0.25 0.25 {}
+T {thick oxide, takes the output swing} 1550 50 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R_CG W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 270 0 0 {name=l14 sig_type=std_logic lab=vcascode}
 C {lab_pin.sym} 300 330 0 0 {name=l15 sig_type=std_logic lab=cascode}
@@ -44,7 +44,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 300 0 0 {name=C_CG model=cap_mim_m3_1 W=44
 C {lab_pin.sym} 700 270 0 0 {name=l17 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 700 330 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {4 pF, cascode gate AC ground} 750 350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C_T model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C_T model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1100 330 0 0 {name=l20 sig_type=std_logic lab=tune}
 T {tunes Ld with the load} 1150 350 0 0 0.25 0.25 {}
@@ -58,34 +58,34 @@ C {lab_pin.sym} 300 570 0 0 {name=l24 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 300 630 0 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 280 600 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {180 Ohm, output Q near 2} 350 650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 600 0 0 {name=M_H1 L=0.5 W=1000 nf=200 ad=250 as=252.5 pd=1100 ps=1111 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 600 0 0 {name=M_H1 L=0.5 W=500 nf=100 ad=125 as=127.5 pd=550 ps=561 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 600 0 0 {name=l28 sig_type=std_logic lab=header}
 C {lab_pin.sym} 720 630 0 0 {name=l29 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 720 600 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {header half, 60 mV drop} 750 650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 600 0 0 {name=M_H2 L=0.5 W=1000 nf=200 ad=250 as=252.5 pd=1100 ps=1111 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {header half, 140 mV drop at tt} 750 650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 600 0 0 {name=M_H2 L=0.5 W=500 nf=100 ad=125 as=127.5 pd=550 ps=561 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 600 0 0 {name=l32 sig_type=std_logic lab=header}
 C {lab_pin.sym} 1120 630 0 0 {name=l33 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 1120 600 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {header half, 60 mV drop} 1150 650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 600 0 0 {name=M_HP L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {header half, 140 mV drop at tt} 1150 650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 600 0 0 {name=M_HP L=1 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 600 0 0 {name=l36 sig_type=std_logic lab=bias_en}
 C {lab_pin.sym} 1520 630 0 0 {name=l37 sig_type=std_logic lab=header}
 C {lab_pin.sym} 1520 600 0 0 {name=l38 sig_type=std_logic lab=vdd}
-T {header off in power-down} 1550 650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 900 0 0 {name=M_HN L=0.5 W=4 nf=1 ad=2 as=2 pd=9 ps=9 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {header off in power-down, slowly} 1550 650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 900 0 0 {name=M_HN L=1 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 870 0 0 {name=l39 sig_type=std_logic lab=header}
 C {lab_pin.sym} 280 900 0 0 {name=l40 sig_type=std_logic lab=bias_en}
 C {lab_pin.sym} 320 930 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 900 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {thick oxide, low leakage hot} 350 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C_DL model=cap_mim_m3_1 W=99.85 L=99.85 MF=1 spiceprefix=X}
+T {weak: C_DL charges in 30 to 80 ns} 350 950 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C_DL model=cap_mim_m3_1 W=99.85 L=99.85 MF=6 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 0 {name=l43 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 700 930 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {20 pF, return for Ld} 750 950 0 0 0.25 0.25 {}
+T {120 pF, return for Ld and ripple} 750 950 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=C_WI model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 870 0 0 {name=l45 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1100 930 0 0 {name=l46 sig_type=std_logic lab=vss}
