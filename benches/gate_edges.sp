@@ -15,12 +15,14 @@ xpa tx pa_off
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(tx_on) v(xfe.xtx.g) v(xfe.xrx.gate_series) v(xfe.xrx.gate_shunt) v(vddh)
+save v(tx_on) v(xfe.xtx.g) v(xfe.xrx.gate_series1) v(xfe.xrx.gate_series2) v(xfe.xrx.gate_shunt1) v(xfe.xrx.gate_shunt2) v(vddh)
 tran 50p 420n 0 50p
 let vcontrol = v(tx_on)
 let vswitch = v(xfe.xtx.g)
-let vseries = v(xfe.xrx.gate_series)
-let vshunt = v(xfe.xrx.gate_shunt)
+let vseries1 = v(xfe.xrx.gate_series1)
+let vseries2 = v(xfe.xrx.gate_series2)
+let vshunt1 = v(xfe.xrx.gate_shunt1)
+let vshunt2 = v(xfe.xrx.gate_shunt2)
 let vhigh = v(vddh)
-wrdata gates.txt vcontrol vswitch vseries vshunt vhigh
+wrdata gates.txt vcontrol vswitch vseries1 vseries2 vshunt1 vshunt2 vhigh
 .endc

@@ -6,9 +6,10 @@ vant source 0 dc 0 ac 1
 rant source board 50
 xpa tx pa_off
 
-* node B probe: a second rx_switch, off, its antenna side at AC ground
+* node B probe: a second rx_switch, off, its antenna side at AC ground, its bodies and deep n-well on their
+* own resistors inside the cell
 vnodeb probe 0 dc 0 ac 1
-xprobe 0 probe 0 0 rx_switch
+xprobe 0 probe 0 0 0 probe_top probe_series probe_shunt probe_dnw rx_switch
 
 .control
 set num_threads=1

@@ -33,7 +33,7 @@ rant source ant 50
 lrs ant rs_loss {l_rs}
 rrs rs_loss nodeb {w0*l_rs/5}
 
-xdut ant nodeb gate_guard 0 rx_switch
+xdut ant nodeb gate_guard vddh 0 body_top body_series body_shunt dnw rx_switch
 xdrive guard gate_guard vdd vddh 0 gate_driver
 
 * node B load: the LNA with its bias, inductors and mixer

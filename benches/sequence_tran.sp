@@ -58,6 +58,18 @@ altermod xsh.xfe.xd_pw:diodeint cjsw=0
 altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
 altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0
+altermod xsh.xfe.xd_rx_top:diodeint rs=0
+altermod xsh.xfe.xd_rx_top:diodeint cj=0
+altermod xsh.xfe.xd_rx_top:diodeint cjsw=0
+altermod xsh.xfe.xd_rx_series:diodeint rs=0
+altermod xsh.xfe.xd_rx_series:diodeint cj=0
+altermod xsh.xfe.xd_rx_series:diodeint cjsw=0
+altermod xsh.xfe.xd_rx_shunt:diodeint rs=0
+altermod xsh.xfe.xd_rx_shunt:diodeint cj=0
+altermod xsh.xfe.xd_rx_shunt:diodeint cjsw=0
+altermod xsh.xfe.xd_rx_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xsh.xfe.xd_rx_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
+altermod xsh.xfe.xd_rx_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0
 save v(rx_out) v(tone) v(xsh.xfe.xlna.gate) v(en) v(tx_req) v(ready) v(pa_en)
 * The step limit, about 55 points a cycle, is no round number. With 5 ps, a co-simulation output that
 * fell an exact number of steps after a breakpoint left a gap of 1e-22 s, and the run stopped with a

@@ -1,196 +1,318 @@
-# rx_switch layout, drawn with the kit's Magic device generators; writes build/layout/rx_switch.gds
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_switch.tcl
+# rx_switch layout in Magic with the kit's device generators (make layout)
+# Coordinates are in um, with the origin at the lower left of M_RS1, the first transistor of the lower row.
+#
+# Both stacks stand in one deep n-well, cut by n-well strips into three p-wells: the lower row holds M_RS1
+# and M_RP1, whose drains are node B, in one well; the upper row holds M_RS2 and M_RP2, each in its own.
+# The series stack is on the left, the shunt stack on the right, and each side's resistors stand beside it.
 
-set output build/layout/rx_switch.gds
-file mkdir [file dirname $output]
-
-# sizes, as in xschem/rx_switch.sch
-set finger 5.0
-set length 0.5
-set series_fingers 40
-set shunt_fingers 44
-set cap_side 15.0
-set pitch 0.79
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+proc shape {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
 }
 
-proc via1 {x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    sky130::via1_draw
+proc ring {layer x0 y0 x1 y1 width} {
+    shape $layer $x0 $y0 $x1 [expr {$y0 + $width}]
+    shape $layer $x0 [expr {$y1 - $width}] $x1 $y1
+    shape $layer $x0 $y0 [expr {$x0 + $width}] $y1
+    shape $layer [expr {$x1 - $width}] $y0 $x1 $y1
 }
 
-proc via2 {x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    sky130::via2_draw
+# tap ring: diffusion, a contact line along its middle and li, with metal1 on top if asked
+proc tap_ring {diffusion contact x0 y0 x1 y1 width with_metal} {
+    ring $diffusion $x0 $y0 $x1 $y1 $width
+    set inset [expr {($width - 0.17) / 2}]
+    ring $contact [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}] 0.17
+    ring li $x0 $y0 $x1 $y1 $width
+    if {$with_metal} {
+        ring mcon [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}] 0.17
+        ring m1 $x0 $y0 $x1 $y1 $width
+    }
 }
 
-proc mcon {x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    sky130::mcon_draw
+proc grown {area by} {
+    lassign $area x0 y0 x1 y1
+    return [list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]]
 }
 
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
+proc pin {name layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
     label $name c $layer
     port make
 }
 
-# One generator call gives the cell, and getcell puts its origin exactly where we want it.
-proc device {generator parameters x y {orientation 0}} {
-    box 0 0 0 0
-    eval magic::gencell $generator scratch $parameters
-    set definition [instance list celldef scratch]
-    select cell scratch
-    delete
-    box 0 0 0 0
-    if {$orientation == 0} {
-        getcell $definition child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $definition $orientation child 0 0 parent ${x}um ${y}um
-    }
+proc place {device name x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$device $name {*}$args
     select clear
 }
 
-load rx_switch
+# via stacks centred on (x, y): li ring to metal2, metal1 to metal2, metal1 to metal3
+proc li_to_m2 {x y} {
+    shape mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    m1_to_m2 $x $y
+}
+proc m1_to_m2 {x y} {
+    shape m1 [expr {$x - 0.225}] [expr {$y - 0.3}] [expr {$x + 0.225}] [expr {$y + 0.3}]
+    shape m2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 0.25}] [expr {$y + 0.3}]
+    shape via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc m1_to_m3 {x y} {
+    m1_to_m2 $x $y
+    shape m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    shape via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
 
-# One finger array, gate contacts along its top. Source and drain strips alternate at the pitch;
-# those of the given parity (0 even, with both ends, or 1 odd) take the upper strap, the rest the
-# lower, and each strap goes up to its own metal3 plate through a via2 field.
-proc array {fingers x0 y0 upper_parity upper_plate lower_plate} {
-    global finger length pitch
-    device sky130::sky130_fd_pr__nfet_g5v0d10v5 \
-        [list w $finger l $length nf $fingers topc 1 botc 0 guard 1] $x0 $y0
-    set half [expr {$fingers * $pitch / 2.0}]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {$x0 - $half + $k * $pitch}]
-        if {$k % 2 == $upper_parity} {
-            via1 [expr {$x - 0.13}] [expr {$y0 + 0.15}] [expr {$x + 0.13}] [expr {$y0 + 2.2}]
+# a high-resistance poly resistor standing upright with its lower left at (x, y), and the centres of
+# its two metal1 pads, where a via lands
+proc resistor {name x y length} {
+    place sky130_fd_pr__res_high_po_0p35 $name $x $y w 0.35 l $length guard 0 full_metal 1
+    return [list [expr {$x + 0.175}] [expr {$y + 1.08}] [expr {$x + 0.175}] [expr {$y + $length + 3.08}]]
+}
+
+cellname create rx_switch_draw
+load rx_switch_draw
+
+# sizes, as in xschem/rx_switch.sch: fingers of 10 um at L 0.5 um, one row of fingers for each transistor
+set pitch 0.79
+set series_fingers 40
+set shunt_fingers 52
+set row_height 10.88
+set series_width [expr {$series_fingers * $pitch + 0.29}]
+set shunt_width [expr {$shunt_fingers * $pitch + 0.29}]
+
+# rows: 5.7 um between the rows' boxes takes each ring, 0.6 um to the n-well and a 1.5 um n-well strip
+set upper_y 16.6
+set shunt_x [expr {$series_width + 5.71}]
+set right [expr {$shunt_x + $shunt_width}]
+
+# One transistor of one row. Source and drain strips alternate at the pitch; the even ones (both ends)
+# rise to metal3 in the row's upper half, the odd ones in its lower half, so that strips of the two nets
+# never face each other in metal2. The gate contacts at both ends of the fingers are joined by metal1 bars
+# and a spine at the given side.
+proc transistor {name x y fingers side} {
+    global pitch row_height
+    place sky130_fd_pr__nfet_g5v0d10v5 $name $x $y w 10 l 0.5 nf $fingers guard 0 topc 1 botc 1 full_metal 1
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set xs [expr {$x + 0.145 + $strip * $pitch}]
+        shape m1 [expr {$xs - 0.14}] [expr {$y + 0.44}] [expr {$xs + 0.14}] [expr {$y + 10.44}]
+        if {$strip % 2 == 0} {
+            set y0 [expr {$y + 5.7}]
+            set y1 [expr {$y + 10.44}]
         } else {
-            via1 [expr {$x - 0.13}] [expr {$y0 - 2.5}] [expr {$x + 0.13}] [expr {$y0 - 0.45}]
+            set y0 [expr {$y + 0.44}]
+            set y1 [expr {$y + 5.2}]
         }
+        shape m2 [expr {$xs - 0.14}] $y0 [expr {$xs + 0.14}] $y1
+        shape via1 [expr {$xs - 0.13}] [expr {$y0 + 0.16}] [expr {$xs + 0.13}] [expr {$y1 - 0.16}]
+        shape via2 [expr {$xs - 0.14}] [expr {$y0 + 0.19}] [expr {$xs + 0.14}] [expr {$y1 - 0.19}]
     }
-    set left [expr {$x0 - $half - 0.23}]
-    set right [expr {$x0 + $half + 0.23}]
-
-    # straps
-    rect metal2 $left [expr {$y0 + 0.1}] $right [expr {$y0 + 2.25}]
-    rect metal2 $left [expr {$y0 - 2.55}] $right [expr {$y0 - 0.4}]
-    via2 [expr {$left + 0.05}] [expr {$y0 + 0.15}] [expr {$right - 0.05}] [expr {$y0 + 2.2}]
-    via2 [expr {$left + 0.05}] [expr {$y0 - 2.5}] [expr {$right - 0.05}] [expr {$y0 - 0.45}]
-    rect metal3 {*}$upper_plate
-    rect metal3 {*}$lower_plate
-
-    # gate bar over the poly contacts
-    rect metal1 [expr {$x0 - $half + 0.165}] [expr {$y0 + 2.505}] [expr {$x0 + $half - 0.165}] [expr {$y0 + 2.735}]
-
-    # guard ring stitched to metal1 on its left side, and tied to the outer ring
-    global ring_box
-    set ring [expr {$x0 - $half - 0.67}]
-    mcon [expr {$ring - 0.085}] [expr {$y0 - 3.0}] [expr {$ring + 0.085}] [expr {$y0 + 3.0}]
-    rect metal1 [expr {[lindex $ring_box 0] + 0.5}] [expr {$y0 - 1.0}] [expr {$ring + 0.1}] [expr {$y0 - 0.5}]
+    set end [expr {$x + $fingers * $pitch}]
+    if {$side eq "left"} {
+        set x0 [expr {$x - 1.0}]
+        set x1 $end
+        set spine [list [expr {$x - 1.0}] [expr {$x - 0.6}]]
+    } else {
+        set x0 [expr {$x + 0.3}]
+        set x1 [expr {$end + 1.29}]
+        set spine [list [expr {$end + 0.89}] [expr {$end + 1.29}]]
+    }
+    shape m1 $x0 [expr {$y + 0.05}] $x1 [expr {$y + 0.28}]
+    shape m1 $x0 [expr {$y + $row_height - 0.28}] $x1 [expr {$y + $row_height - 0.05}]
+    shape m1 [lindex $spine 0] [expr {$y + 0.05}] [lindex $spine 1] [expr {$y + $row_height - 0.05}]
+    return [expr {([lindex $spine 0] + [lindex $spine 1]) / 2.0}]
 }
 
-# placement, in um
-set shunt_y 0.0
-set series_y 8.28
-# C_RS's generator puts the metal3 plate 0.2 um beyond capm, and capm 0.73 um left of the origin
-set cap_base 12.5
-set cap_x 0.73
-set cap_y [expr {$cap_base + $cap_side / 2.0 + 0.2}]
-set resistor_x 17.8
-set series_resistor_y 14.0
-set shunt_resistor_y 17.0
-set mid_resistor_x -20.9
-set mid_resistor_y 14.0
-set ring_box {-23.5 -5.5 28.0 29.5}
+set series_lower_gate [transistor M_RS1 0 0 $series_fingers left]
+set shunt_lower_gate [transistor M_RP1 $shunt_x 0 $shunt_fingers right]
+set series_upper_gate [transistor M_RS2 0 $upper_y $series_fingers left]
+set shunt_upper_gate [transistor M_RP2 $shunt_x $upper_y $shunt_fingers right]
 
-# shunt M_RP: node B on the inner strips, up; vss strips down to the plate over the outer ring
-set shunt_half [expr {$shunt_fingers * $pitch / 2.0 + 0.23}]
-set series_half [expr {$series_fingers * $pitch / 2.0 + 0.23}]
-array $shunt_fingers 0 $shunt_y 1 \
-    [list [expr {-$shunt_half}] [expr {$shunt_y + 0.1}] $shunt_half [expr {$series_y - 0.45}]] \
-    [list [expr {-$shunt_half}] -5.5 $shunt_half [expr {$shunt_y - 0.45}]]
+# metal3: node B along the lower half of the lower row; each stack's middle from the lower row's upper
+# half to the upper row's lower half; mid and vss along the upper half of the upper row
+set upper_top [expr {$upper_y + $row_height}]
+# (0.3 um past the end strips, for the via2 enclosure)
+shape m3 -0.3 0.44 [expr {$right + 0.3}] 5.2
+shape m3 -0.3 5.7 [expr {$series_width + 0.3}] [expr {$upper_y + 5.2}]
+shape m3 [expr {$shunt_x - 0.3}] 5.7 [expr {$right + 0.3}] [expr {$upper_y + 5.2}]
+shape m3 -0.3 [expr {$upper_y + 5.7}] [expr {$series_width + 0.3}] [expr {$upper_y + 10.44}]
+shape m3 [expr {$shunt_x - 0.3}] [expr {$upper_y + 5.7}] [expr {$right + 0.3}] [expr {$upper_y + 10.44}]
 
-# series M_RS: mid strips up into C_RS's bottom plate, node B on the inner strips, down to the shared plate
-array $series_fingers 0 $series_y 0 \
-    [list [expr {-$series_half}] [expr {$series_y + 0.05}] $series_half [expr {$cap_base + 0.5}]] \
-    [list [expr {-$series_half}] [expr {$series_y - 2.55}] $series_half [expr {$series_y - 0.45}]]
-
-# C_RS, metal3 bottom plate on mid, metal4 top plate on ant
-device sky130::sky130_fd_pr__cap_mim_m3_1 [list w $cap_side l $cap_side] $cap_x $cap_y
-
-# gate resistors, turned to lie along x
-set resistor [list l 10]
-device sky130::sky130_fd_pr__res_high_po_0p69 $resistor $resistor_x $series_resistor_y 90
-device sky130::sky130_fd_pr__res_high_po_0p69 $resistor $resistor_x $shunt_resistor_y 90
-
-# R_M beside the switches, mid at its top end
-device sky130::sky130_fd_pr__res_high_po_0p35 [list l 19] $mid_resistor_x $mid_resistor_y
-
-# gate_series: M_RS gate bar up to R_GS's left end
-set bar_y [expr {$series_y + 2.505}]
-rect metal1 11.5 $bar_y 12.0 [expr {$series_resistor_y + 0.295}]
-
-# gate_shunt: M_RP gate bar right, past the resistors, and up to R_GP's right end
-set bar_y [expr {$shunt_y + 2.505}]
-rect metal1 [expr {$shunt_half - 0.5}] $bar_y 26.45 [expr {$bar_y + 0.23}]
-rect metal1 25.95 $bar_y 26.45 [expr {$shunt_resistor_y + 0.295}]
-rect metal1 [expr {$resistor_x + 5.0}] [expr {$shunt_resistor_y - 0.295}] 26.45 [expr {$shunt_resistor_y + 0.295}]
-
-# gate: R_GS's right end to R_GP's left end on metal2
-set right_end [expr {$resistor_x + 6.0}]
-set left_end [expr {$resistor_x - 6.0}]
-via1 [expr {$right_end - 0.13}] [expr {$series_resistor_y - 0.13}] [expr {$right_end + 0.13}] [expr {$series_resistor_y + 0.13}]
-via1 [expr {$left_end - 0.13}] [expr {$shunt_resistor_y - 0.13}] [expr {$left_end + 0.13}] [expr {$shunt_resistor_y + 0.13}]
-rect metal2 [expr {$right_end - 0.18}] [expr {$series_resistor_y - 0.18}] [expr {$right_end + 0.18}] 15.68
-rect metal2 [expr {$left_end - 0.18}] 15.32 [expr {$right_end + 0.18}] 15.68
-rect metal2 [expr {$left_end - 0.18}] 15.32 [expr {$left_end + 0.18}] [expr {$shunt_resistor_y + 0.18}]
-
-# mid: R_M's top end up to a metal3 tab of C_RS's bottom plate
-set top_end [expr {$mid_resistor_y + 10.5}]
-rect metal1 [expr {$mid_resistor_x - 0.2}] [expr {$top_end - 1.0}] [expr {$mid_resistor_x + 0.2}] [expr {$top_end + 1.0}]
-via1 [expr {$mid_resistor_x - 0.13}] [expr {$top_end - 0.8}] [expr {$mid_resistor_x + 0.13}] [expr {$top_end + 0.8}]
-via2 [expr {$mid_resistor_x - 0.14}] [expr {$top_end - 0.8}] [expr {$mid_resistor_x + 0.14}] [expr {$top_end + 0.8}]
-rect metal3 [expr {$mid_resistor_x - 0.3}] [expr {$top_end - 1.0}] [expr {$cap_x - $cap_side / 2.0 - 0.5}] [expr {$top_end + 1.0}]
-
-# vss: R_M's bottom end to the outer ring
-set bottom_end [expr {$mid_resistor_y - 10.5}]
-rect metal1 -23.5 [expr {$bottom_end - 0.3}] $mid_resistor_x [expr {$bottom_end + 0.3}]
-
-# substrate ring around the block, on metal1, with the vss plate tied to its bottom side
-lassign $ring_box left bottom right top
-box ${left}um ${bottom}um ${right}um ${top}um
-sky130::subconn_guard_draw
-foreach {x1 y1 x2 y2} [list \
-        [expr {$left - 0.085}] [expr {$bottom + 0.4}] [expr {$left + 0.085}] [expr {$top - 0.4}] \
-        [expr {$right - 0.085}] [expr {$bottom + 0.4}] [expr {$right + 0.085}] [expr {$top - 0.4}] \
-        [expr {$left + 0.4}] [expr {$bottom - 0.085}] [expr {$right - 0.4}] [expr {$bottom + 0.085}] \
-        [expr {$left + 0.4}] [expr {$top - 0.085}] [expr {$right - 0.4}] [expr {$top + 0.085}]] {
-    mcon $x1 $y1 $x2 $y2
+# wells: a p-tap ring (li only, so that metal1 can leave) around each p-well's transistors, n-well around
+# and between the p-wells, one deep n-well under all, and its n-tap ring with metal1
+set lower_box [list -1.0 0 [expr {$right + 1.0}] $row_height]
+set series_box [list -1.0 $upper_y $series_width $upper_top]
+set shunt_box [list $shunt_x $upper_y [expr {$right + 1.0}] $upper_top]
+set all_box [list -1.0 0 [expr {$right + 1.0}] $upper_top]
+foreach area [list $lower_box $series_box $shunt_box] {
+    tap_ring mvpsd mvpsc {*}[grown $area 1.5] 0.5 0
 }
-rect metal1 [expr {$left - 0.5}] [expr {$bottom - 0.5}] [expr {$left + 0.5}] [expr {$top + 0.5}]
-rect metal1 [expr {$right - 0.5}] [expr {$bottom - 0.5}] [expr {$right + 0.5}] [expr {$top + 0.5}]
-rect metal1 [expr {$left - 0.5}] [expr {$bottom - 0.5}] [expr {$right + 0.5}] [expr {$bottom + 0.5}]
-rect metal1 [expr {$left - 0.5}] [expr {$top - 0.5}] [expr {$right + 0.5}] [expr {$top + 0.5}]
-via1 [expr {-$shunt_half}] [expr {$bottom - 0.13}] $shunt_half [expr {$bottom + 0.13}]
-via2 [expr {-$shunt_half}] [expr {$bottom - 0.14}] $shunt_half [expr {$bottom + 0.14}]
+shape dnwell {*}[grown $all_box 3.2]
+ring nwell {*}[grown $all_box 3.6] 1.5
+tap_ring mvnsd mvnsc {*}[grown $all_box 3.1] 0.5 1
+lassign [grown $all_box 3.6] well_x0 well_y0 well_x1 well_y1
+set strip_y0 [expr {$row_height + 2.1}]
+set strip_y1 [expr {$upper_y - 2.1}]
+shape nwell $well_x0 $strip_y0 $well_x1 $strip_y1
+set strip_x0 [expr {$series_width + 2.1}]
+set strip_x1 [expr {$shunt_x - 2.1}]
+shape nwell $strip_x0 $strip_y1 $strip_x1 $well_y1
 
-# ports
-# inner nets that the benches probe or that the netlist should name
-box 11.6um 12.0um 11.9um 12.3um
-label gate_series c metal1
-box 26.1um 8.0um 26.3um 8.2um
-label gate_shunt c metal1
-box -15.0um 24.4um -14.8um 24.6um
-label mid c metal3
-pin ant metal4 -1.0 [expr {$cap_y - 1.0}] 1.0 [expr {$cap_y + 1.0}]
-pin nodeb metal3 -2.0 [expr {$series_y - 4.0}] 2.0 [expr {$series_y - 3.0}]
-pin gate metal2 [expr {$left_end}] 15.32 [expr {$left_end + 1.0}] 15.68
-pin vss metal1 [expr {$left - 0.5}] 10.0 [expr {$left + 0.5}] 11.0
+# drawn well areas for the junctions placed beside the cell
+proc report {name x0 y0 x1 y1} {
+    puts [format "%s: area %.2f um2, perimeter %.2f um" $name [expr {($x1 - $x0) * ($y1 - $y0)}] \
+        [expr {2 * ($x1 - $x0 + $y1 - $y0)}]]
+}
+lassign [grown $lower_box 2.1] x0 y0 x1 y1
+report "lower p-well (body_top)" $x0 $y0 $x1 $strip_y0
+lassign [grown $series_box 2.1] x0 y0 x1 y1
+report "series p-well (body_series)" $x0 $strip_y1 $strip_x0 $y1
+lassign [grown $shunt_box 2.1] x0 y0 x1 y1
+report "shunt p-well (body_shunt)" $strip_x1 $strip_y1 $x1 $y1
+report "deep n-well" {*}[grown $all_box 3.2]
 
+# substrate ring around the whole cell, on metal1, tied to vss
+set outer [list -21.0 -35.0 [expr {$right + 21.0}] 59.0]
+tap_ring psd psc {*}$outer 0.5 1
+lassign $outer outer_x0 outer_y0 outer_x1 outer_y1
+
+# resistors beside each stack, drawn for the series side and mirrored for the shunt side about the
+# centre of the rows
+proc mirror {x} {
+    global right
+    return [expr {$right - $x}]
+}
+
+# gate resistors: the lower row's spine through metal2 to R_GS1 and R_GP1, the upper row's to R_GS2
+# and R_GP2; their far ends join the gate bus along the bottom
+set bus_y -23.0
+foreach {name spine y length bottom_y x} [list \
+        R_GS1 $series_lower_gate 5.0 3 -1.0 -8.0 \
+        R_GS2 $series_upper_gate 22.0 3 16.0 -11.0 \
+        R_GP1 $shunt_lower_gate 5.0 3 -1.0 [expr {[mirror -8.0] - 0.35}] \
+        R_GP2 $shunt_upper_gate 22.0 3 16.0 [expr {[mirror -11.0] - 0.35}]] {
+    lassign [resistor $name $x $bottom_y $length] bx by tx ty
+    m1_to_m2 $spine $y
+    m1_to_m2 $tx $ty
+    shape m2 [expr {min($spine, $tx) - 0.2}] [expr {$y - 0.2}] [expr {max($spine, $tx) + 0.2}] [expr {$y + 0.2}]
+    shape m2 [expr {$tx - 0.2}] [expr {min($y, $ty) - 0.2}] [expr {$tx + 0.2}] [expr {max($y, $ty) + 0.2}]
+    m1_to_m2 $bx $by
+    shape m2 [expr {$bx - 0.2}] [expr {$bus_y - 0.2}] [expr {$bx + 0.2}] $by
+}
+set bus_x0 [expr {-11.0 + 0.175 - 0.2}]
+set bus_x1 [expr {[mirror -11.0] - 0.175 + 0.2}]
+shape m2 $bus_x0 [expr {$bus_y - 0.2}] $bus_x1 [expr {$bus_y + 0.2}]
+
+# body resistors of the upper wells: from each ring's outer side at y 25 to R_B_SERIES and R_B_SHUNT,
+# whose far ends go to the substrate ring
+set ring_x [expr {-1.0 - 1.25}]
+foreach {name ring x} [list R_B_SERIES $ring_x -14.0 R_B_SHUNT [mirror $ring_x] [expr {[mirror -14.0] - 0.35}]] {
+    lassign [resistor $name $x 3.0 19] bx by tx ty
+    li_to_m2 $ring 25.0
+    m1_to_m2 $tx $ty
+    shape m2 [expr {min($ring, $tx) - 0.2}] 24.8 [expr {max($ring, $tx) + 0.2}] 25.2
+    shape m2 [expr {$tx - 0.2}] [expr {min(25.0, $ty) - 0.2}] [expr {$tx + 0.2}] [expr {max(25.0, $ty) + 0.2}]
+    if {$x < 0} {
+        shape m1 [expr {$outer_x0 + 0.25}] [expr {$by - 0.3}] [expr {$bx + 0.225}] [expr {$by + 0.3}]
+    } else {
+        shape m1 [expr {$bx - 0.225}] [expr {$by - 0.3}] [expr {$outer_x1 - 0.25}] [expr {$by + 0.3}]
+    }
+}
+
+# DC paths of the stacks' middles: metal3 out between the rows to R_SM and R_PM, far ends to the substrate ring
+foreach {name x} [list R_SM -17.0 R_PM [expr {[mirror -17.0] - 0.35}]] {
+    lassign [resistor $name $x -10.0 19] bx by tx ty
+    m1_to_m3 $tx $ty
+    if {$x < 0} {
+        shape m3 [expr {$tx - 0.3}] 11.5 0.5 13.5
+        shape m1 [expr {$outer_x0 + 0.25}] [expr {$by - 0.3}] [expr {$bx + 0.225}] [expr {$by + 0.3}]
+    } else {
+        shape m3 [expr {$right - 0.5}] 11.5 [expr {$tx + 0.3}] 13.5
+        shape m1 [expr {$bx - 0.225}] [expr {$by - 0.3}] [expr {$outer_x1 - 0.25}] [expr {$by + 0.3}]
+    }
+}
+
+# C_B, the bootstrap of the lower well: metal3 plate on node B, brought down from its bus; top plate on
+# body_top, reached through a metal3 island beside it
+set bootstrap_x 66.0
+set bootstrap_side 8.0
+set bootstrap_y [expr {-6.6 - $bootstrap_side - 0.4}]
+place sky130_fd_pr__cap_mim_m3_1 C_B $bootstrap_x $bootstrap_y w $bootstrap_side l $bootstrap_side
+set plate_top [expr {$bootstrap_y + $bootstrap_side + 0.4}]
+shape m3 70.0 $plate_top 74.0 0.44
+set body_x 61.2
+li_to_m2 $body_x -1.25
+shape m2 [expr {$body_x - 0.2}] -12.0 [expr {$body_x + 0.2}] -1.25
+shape m2 [expr {$body_x - 0.3}] -12.0 [expr {$body_x + 0.3}] -9.0
+shape via2 [expr {$body_x - 0.14}] -11.5 [expr {$body_x + 0.14}] -9.5
+shape m3 [expr {$body_x - 0.6}] -12.0 62.5 -9.0
+shape via3 [expr {$body_x - 0.3}] -11.7 62.2 -9.3
+shape m4 [expr {$body_x - 0.6}] -12.0 [expr {$bootstrap_x + 1.0}] -9.0
+
+# R_B_TOP from the lower well's body line to the substrate ring
+lassign [resistor R_B_TOP 57.0 -32.0 19] bx by tx ty
+m1_to_m2 $body_x $ty
+shape m1 [expr {$tx - 0.225}] [expr {$ty - 0.3}] [expr {$body_x + 0.225}] [expr {$ty + 0.3}]
+shape m1 [expr {$bx - 0.3}] [expr {$outer_y0 + 0.25}] [expr {$bx + 0.3}] $by
+
+# C_RS above the upper series row: metal3 plate on mid, merged with mid's bus, top plate on ant
+set tank_x 14.0
+set tank_y 34.0
+set tank_side 14.5
+place sky130_fd_pr__cap_mim_m3_1 C_RS $tank_x $tank_y w $tank_side l $tank_side
+shape m3 $tank_x [expr {$upper_y + 10.0}] [expr {$tank_x + $tank_side + 1.86}] $tank_y
+shape m4 20.0 [expr {$tank_y + 14.0}] 23.0 [expr {$outer_y1 + 1.5}]
+
+# R_M from mid to the substrate ring's top side
+lassign [resistor R_M 5.0 33.0 19] bx by tx ty
+shape m3 4.5 [expr {$upper_y + 10.0}] $tank_x 35.5
+m1_to_m3 $bx $by
+shape m1 [expr {$tx - 0.3}] $ty [expr {$tx + 0.3}] [expr {$outer_y1 - 0.25}]
+
+# R_W from the n-tap ring's top side to the vddh pin
+lassign [resistor R_W 40.0 33.0 19] bx by tx ty
+lassign [grown $all_box 3.1] x0 y0 x1 y1
+shape m1 [expr {$bx - 0.3}] [expr {$y1 - 0.5}] [expr {$bx + 0.3}] $by
+m1_to_m2 $tx $ty
+shape m2 [expr {$tx - 0.25}] $ty [expr {$tx + 0.25}] [expr {$outer_y1 + 1.5}]
+
+# vss: the shunt stack's upper bus up to the substrate ring's top side
+set vss_x 70.0
+shape m3 [expr {$vss_x - 1.5}] [expr {$upper_y + 10.0}] [expr {$vss_x + 1.5}] [expr {$outer_y1 + 0.1}]
+foreach offset {-1.0 0.0 1.0} {
+    m1_to_m3 [expr {$vss_x + $offset}] [expr {$outer_y1 - 0.25}]
+}
+
+# node B out through the bottom, under C_B's plate; gate out from its bus
+shape m3 72.0 [expr {$outer_y0 - 1.5}] 74.0 $bootstrap_y
+set gate_x 44.0
+shape m2 [expr {$gate_x - 0.25}] [expr {$outer_y0 - 1.5}] [expr {$gate_x + 0.25}] $bus_y
+
+# ports in the schematic's order, and the inner nets that the benches probe
+pin ant m4 20.0 [expr {$outer_y1 + 0.5}] 23.0 [expr {$outer_y1 + 1.5}]
+pin nodeb m3 72.0 [expr {$outer_y0 - 1.5}] 74.0 [expr {$outer_y0 - 0.5}]
+pin gate m2 [expr {$gate_x - 0.25}] [expr {$outer_y0 - 1.5}] [expr {$gate_x + 0.25}] [expr {$outer_y0 - 0.5}]
+pin vddh m2 [expr {$tx - 0.25}] [expr {$outer_y1 + 0.5}] [expr {$tx + 0.25}] [expr {$outer_y1 + 1.5}]
+pin vss m1 [expr {$outer_x0 - 0.0}] 20.0 [expr {$outer_x0 + 0.5}] 21.0
+pin body_top m2 [expr {$body_x - 0.2}] -7.0 [expr {$body_x + 0.2}] -6.0
+pin body_series m2 -13.0 24.8 -12.0 25.2
+pin body_shunt m2 [mirror -12.0] 24.8 [mirror -13.0] 25.2
+pin dnw m1 [expr {$x0 + 10.0}] [expr {$y1 - 0.5}] [expr {$x0 + 11.0}] $y1
+foreach {net x y} [list gate_series1 $series_lower_gate 8.0 gate_series2 $series_upper_gate 25.0 \
+        gate_shunt1 $shunt_lower_gate 8.0 gate_shunt2 $shunt_upper_gate 25.0] {
+    box [expr {$x - 0.1}]um ${y}um [expr {$x + 0.1}]um [expr {$y + 0.2}]um
+    label $net c m1
+}
+box 20.0um 12.0um 20.2um 12.2um
+label series_middle c m3
+box 70.0um 12.0um 70.2um 12.2um
+label shunt_middle c m3
+box 20.0um 30.0um 20.2um 30.2um
+label mid c m3
+
+# one flat cell
+flatten rx_switch
+load rx_switch
+cellname delete rx_switch_draw
 select top cell
-gds write $output
+gds write build/layout/rx_switch.gds
 quit -noprompt

@@ -109,7 +109,8 @@ def tx_compression(folder):
 
 @bench
 def gate_drive(folder):
-    data = read(folder / "gates.txt", "time", "vcontrol", "vswitch", "vseries", "vshunt", "vhigh")
+    guard = ("vseries1", "vseries2", "vshunt1", "vshunt2")
+    data = read(folder / "gates.txt", "time", "vcontrol", "vswitch", *guard, "vhigh")
     time, half = data["time"], 0.5 * np.max(data["vcontrol"])
     on = rf.crossing(time, data["vcontrol"], half)
     off = rf.crossing(time, data["vcontrol"], half, rising=False, after=on)
@@ -120,9 +121,9 @@ def gate_drive(folder):
     tolerance = 0.01 * np.min(data["vhigh"])
     settle = {name: max(rf.level_settle_time(time, data[name], data["vhigh"], tolerance, on, off) - on,
                         rf.level_settle_time(time, data[name], 0.0, tolerance, off, time[-1]) - off)
-              for name in ("vswitch", "vseries", "vshunt")}
+              for name in ("vswitch", *guard)}
     high = min(rf.at_time(time, data[name], off) / rf.at_time(time, data["vhigh"], off) for name in settle)
-    return {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle["vseries"], settle["vshunt"]) * 1e9,
+    return {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle[name] for name in guard) * 1e9,
             "high_fraction": high}
 
 

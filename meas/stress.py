@@ -16,6 +16,9 @@ THICK_GATE_V, THICK_DRAIN_V, THIN_V = 5.5, 10.5, 1.98
 WELLS = {"diode_pw2dn", "diode_ps2dn"}
 
 LISTED = re.compile(r"^\s*\d+\s*:\s*([md])\.(\S+)\s+(.*)$")
+# ngspice writes this to stderr while it lists long .model lines, and a log that holds both streams can get it
+# in the middle of a device line
+TRUNCATED = "Warning: output of command 'listing' will be truncated\n"
 
 
 def read_raw(path):
@@ -53,7 +56,7 @@ def devices(listing, macro):
     without a rating here can't be judged, so it is an error.
     """
     found = []
-    for line in listing.splitlines():
+    for line in listing.replace(TRUNCATED, "").splitlines():
         match = LISTED.match(line)
         if match is None:
             continue

@@ -20,7 +20,12 @@ xtx ant tx gate_tx vddh vss tx_body tx_dnw tx_switch
 * layout/tx_switch.tcl. The benches keep their currents and take their capacitance from the extraction.
 xd_pw tx_body tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=1794.06 perim=192.64
 xd_sub vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2010.8 perim=201.44
-xrx ant nodeb gate_guard vss rx_switch
+xrx ant nodeb gate_guard vddh vss rx_body_top rx_body_series rx_body_shunt rx_dnw rx_switch
+* the same for rx_switch's three p-wells and their deep n-well, from the areas that layout/rx_switch.tcl prints
+xd_rx_top rx_body_top rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=1284.36 perim=200.50
+xd_rx_series rx_body_series rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=559.32 perim=104.34
+xd_rx_shunt rx_body_shunt rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=702.28 perim=123.30
+xd_rx_sub vss rx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2960.10 perim=242.50
 
 * LNA and its bias
 xlna nodeb rx_out src vddl vdd vss vbias vcascode bias_en lna

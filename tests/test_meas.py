@@ -404,9 +404,9 @@ def write_gates(folder, tau_on, tau_off, guard_tau=2e-9):
         top = 3.3 * (1 - np.exp(-200e-9 / rise))
         return np.where(time < 220e-9, up, top * np.exp(-(time - 220e-9) / fall))
 
-    write(folder / "gates.txt", ["time", "vcontrol", "vswitch", "vseries", "vshunt", "vhigh"],
-          np.column_stack([time, control, gate(tau_on, tau_off), gate(guard_tau, guard_tau),
-                           gate(guard_tau, 3 * guard_tau), 3.3 * np.ones_like(time)]))
+    write(folder / "gates.txt", ["time", "vcontrol", "vswitch", "vseries1", "vseries2", "vshunt1", "vshunt2", "vhigh"],
+          np.column_stack([time, control, gate(tau_on, tau_off), gate(guard_tau, guard_tau), gate(guard_tau, guard_tau),
+                           gate(guard_tau, guard_tau), gate(guard_tau, 3 * guard_tau), 3.3 * np.ones_like(time)]))
 
 
 def test_gate_settling_is_the_slower_edge(tmp_path):
@@ -429,8 +429,8 @@ def test_gate_settling_is_to_the_driven_level(tmp_path):
     good = np.where(time < 220e-9, 3.3 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 10e-9)) * (time >= 20e-9),
                     3.3 * np.exp(-(time - 220e-9) / 10e-9))
     for stuck in (good * 1.62 / 3.3, np.zeros_like(time)):
-        write(tmp_path / "gates.txt", ["time", "vcontrol", "vswitch", "vseries", "vshunt", "vhigh"],
-              np.column_stack([time, control, stuck, good, good, 3.3 * np.ones_like(time)]))
+        write(tmp_path / "gates.txt", ["time", "vcontrol", "vswitch", "vseries1", "vseries2", "vshunt1", "vshunt2", "vhigh"],
+              np.column_stack([time, control, stuck, good, good, good, good, 3.3 * np.ones_like(time)]))
         figures = gate_drive(tmp_path)
         assert figures["tx_settle_ns"] == pytest.approx(200, abs=0.1)
         assert figures["guard_settle_ns"] == pytest.approx(10 * np.log(100), abs=0.2)
@@ -439,5 +439,5 @@ def test_gate_settling_is_to_the_driven_level(tmp_path):
 def test_gate_settling_needs_every_gate(tmp_path):
     from meas.__main__ import gate_drive
     write(tmp_path / "gates.txt", ["time", "vcontrol", "vswitch"], [[0, 0, 0], [1e-9, 1.8, 3.3]])
-    with pytest.raises(DataError, match="no vector vseries"):
+    with pytest.raises(DataError, match="no vector vseries1"):
         gate_drive(tmp_path)

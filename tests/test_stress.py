@@ -93,6 +93,13 @@ def test_unrated_device_fails():
         stress.devices(listing, "xfe")
 
 
+def test_listing_warning_inside_a_device_line():
+    # stderr's warning lands where stdout's buffer ends, here in the middle of a model name
+    listing = ("  2404 : m.xfe.xm1.msky130_fd_prWarning: output of command 'listing' will be truncated\n"
+               "__nfet_01v8 a g s b xfe.xm1:nshort_model l=1\n")
+    assert stress.devices(listing, "xfe") == [("xfe.xm1.msky130_fd_pr__nfet_01v8", "nfet_01v8", ["a", "g", "s", "b"])]
+
+
 def test_listing_without_transistors_fails():
     with pytest.raises(DataError, match="no transistor"):
         stress.devices("  8209 : l.xbond.lbond board xbond.wire 1n\n", "xfe")

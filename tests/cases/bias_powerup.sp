@@ -33,6 +33,18 @@ altermod xfe.xd_pw:diodeint cjsw=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0
+altermod xfe.xd_rx_top:diodeint rs=0
+altermod xfe.xd_rx_top:diodeint cj=0
+altermod xfe.xd_rx_top:diodeint cjsw=0
+altermod xfe.xd_rx_series:diodeint rs=0
+altermod xfe.xd_rx_series:diodeint cj=0
+altermod xfe.xd_rx_series:diodeint cjsw=0
+altermod xfe.xd_rx_shunt:diodeint rs=0
+altermod xfe.xd_rx_shunt:diodeint cj=0
+altermod xfe.xd_rx_shunt:diodeint cjsw=0
+altermod xfe.xd_rx_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
+altermod xfe.xd_rx_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
+altermod xfe.xd_rx_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0
 save i(l.xfe.ls) v(xfe.vbias) v(xfe.vcascode)
 tran 1n 3u
 let im1 = i(l.xfe.ls)
