@@ -282,7 +282,7 @@ foreach offset {-1.0 0.0 1.0} {
     m1_to_m3 [expr {$vss_x + $offset}] [expr {$outer_y1 - 0.25}]
 }
 
-# node B out through the bottom, under C_B's plate; gate out from its bus
+# node B out through the bottom from C_B's plate; gate out from its bus
 shape m3 72.0 [expr {$outer_y0 - 1.5}] 74.0 $bootstrap_y
 set gate_x 44.0
 shape m2 [expr {$gate_x - 0.25}] [expr {$outer_y0 - 1.5}] [expr {$gate_x + 0.25}] $bus_y
@@ -292,7 +292,7 @@ pin ant m4 20.0 [expr {$outer_y1 + 0.5}] 23.0 [expr {$outer_y1 + 1.5}]
 pin nodeb m3 72.0 [expr {$outer_y0 - 1.5}] 74.0 [expr {$outer_y0 - 0.5}]
 pin gate m2 [expr {$gate_x - 0.25}] [expr {$outer_y0 - 1.5}] [expr {$gate_x + 0.25}] [expr {$outer_y0 - 0.5}]
 pin vddh m2 [expr {$tx - 0.25}] [expr {$outer_y1 + 0.5}] [expr {$tx + 0.25}] [expr {$outer_y1 + 1.5}]
-pin vss m1 [expr {$outer_x0 - 0.0}] 20.0 [expr {$outer_x0 + 0.5}] 21.0
+pin vss m1 $outer_x0 20.0 [expr {$outer_x0 + 0.5}] 21.0
 pin body_top m2 [expr {$body_x - 0.2}] -7.0 [expr {$body_x + 0.2}] -6.0
 pin body_series m2 -13.0 24.8 -12.0 25.2
 pin body_shunt m2 [mirror -12.0] 24.8 [mirror -13.0] 25.2
