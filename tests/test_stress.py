@@ -93,6 +93,13 @@ def test_unrated_device_fails():
         stress.devices(listing, "xfe")
 
 
+def test_listing_warning_inside_a_device_line():
+    # stderr's warning lands where stdout's buffer ends, here in the middle of a model name
+    listing = ("  2404 : m.xfe.xm1.msky130_fd_prWarning: output of command 'listing' will be truncated\n"
+               "__nfet_01v8 a g s b xfe.xm1:nshort_model l=1\n")
+    assert stress.devices(listing, "xfe") == [("xfe.xm1.msky130_fd_pr__nfet_01v8", "nfet_01v8", ["a", "g", "s", "b"])]
+
+
 def test_listing_without_transistors_fails():
     with pytest.raises(DataError, match="no transistor"):
         stress.devices("  8209 : l.xbond.lbond board xbond.wire 1n\n", "xfe")
@@ -129,11 +136,3 @@ def test_phasor_keeps_phase():
     values = 2.0 * np.cos(2 * np.pi * rf.CARRIER * time - 1.0)
     assert rf.phasor(time, values) == pytest.approx(2.0 * np.exp(-1j), rel=1e-5)
 
-
-def test_listing_cut_by_a_warning_keeps_its_device():
-    listing = ("  2720 : m.xfe.xtx.x0.msky130_fd_pr__nfet_g5v0d10v5 ant xfe.xtx.g"
-               "Warning: output of command 'listing' will be truncated\n"
-               " xfe.xtx.sd xfe.tx_body xfe.xtx.x0:nhv_model l=0.5\n")
-    found = stress.devices(listing, "xfe")
-    assert found == [("xfe.xtx.x0.msky130_fd_pr__nfet_g5v0d10v5", "nfet_g5v0d10v5",
-                      ["ant", "xfe.xtx.g", "xfe.xtx.sd", "xfe.tx_body"])]
