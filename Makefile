@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := tx_switch rx_switch lna bias gate_driver
+CELLS := tx_switch rx_switch lna bias gate_driver shunt_driver
 BUILD := build
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/shivra.toml

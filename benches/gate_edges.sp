@@ -1,4 +1,5 @@
-* Gate driver edges: tx_on and guard step together from logic through 100 ohm, bias and LNA off as in TX
+* Gate driver edges: tx_on and guard step together from logic through 100 ohm, bias and LNA off as in TX; the
+* TX shunt's gate and both its ends follow tx_on
 .include static.sp
 .param t_on=20n t_off=220n
 
@@ -16,6 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(tx_on) v(xfe.xtx.g) v(xfe.xrx.gate_series) v(xfe.xrx.gate_shunt) v(vddh)
+save v(xfe.xtx.g_shunt) v(xfe.xtx.drain_shunt) v(xfe.shunt_bias)
 tran 50p 420n 0 50p
 let vcontrol = v(tx_on)
 let vswitch = v(xfe.xtx.g)
@@ -23,4 +25,8 @@ let vseries = v(xfe.xrx.gate_series)
 let vshunt = v(xfe.xrx.gate_shunt)
 let vhigh = v(vddh)
 wrdata gates.txt vcontrol vswitch vseries vshunt vhigh
+let vgate = v(xfe.xtx.g_shunt)
+let vdrain = v(xfe.xtx.drain_shunt)
+let vsource = v(xfe.shunt_bias)
+wrdata shunt.txt vcontrol vgate vdrain vsource vhigh
 .endc

@@ -27,6 +27,9 @@ xfe ant tx rx_out vdd vddh 0 iref tx_on guard bias_en lna_en frontend
 altermod xfe.xd_pw:diodeint rs=0
 altermod xfe.xd_pw:diodeint cj=0
 altermod xfe.xd_pw:diodeint cjsw=0
+altermod xfe.xd_pw_shunt:diodeint rs=0
+altermod xfe.xd_pw_shunt:diodeint cj=0
+altermod xfe.xd_pw_shunt:diodeint cjsw=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0

@@ -89,6 +89,13 @@ def rx_switch_isolation(folder):
 
 
 @bench
+def tx_switch_isolation(folder):
+    data = read(folder / "iso.txt", "frequency", "vtx")
+    isolation = -rf.gain_db(data["vtx"], 1.0)
+    return {"iso_db": rf.at(data["frequency"], isolation), "iso_band_db": rf.worst(rf.in_band(data["frequency"], isolation), "min")}
+
+
+@bench
 def rx_tx_isolation(folder):
     data = read(folder / "iso.txt", "frequency", "vtx")
     # the PA-off termination is 50 ohm in parallel with a capacitor, so its power is |v|^2 / 2 Z0
@@ -122,8 +129,32 @@ def gate_drive(folder):
                         rf.level_settle_time(time, data[name], 0.0, tolerance, off, time[-1]) - off)
               for name in ("vswitch", "vseries", "vshunt")}
     high = min(rf.at_time(time, data[name], off) / rf.at_time(time, data["vhigh"], off) for name in settle)
-    return {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle["vseries"], settle["vshunt"]) * 1e9,
-            "high_fraction": high}
+    figures = {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle["vseries"], settle["vshunt"]) * 1e9,
+               "high_fraction": high}
+    return {**figures, **shunt_drive(folder)}
+
+
+def shunt_drive(folder):
+    """The TX shunt's gate against the inverted control, and both its ends rising to their TX bias.
+
+    The shunt is off once its gate stays within 1 % of vddh of 0 V after the rising control edge, and on once
+    it stays within 1 % of vddh after the falling one. The bias has settled once drain and source both stay
+    within 10 % of their level at the falling edge: at the slow corner the shunt holds the largest stated TX
+    swing with its ends at 87 % of that level.
+    """
+    data = read(folder / "shunt.txt", "time", "vcontrol", "vgate", "vdrain", "vsource", "vhigh")
+    time, half = data["time"], 0.5 * np.max(data["vcontrol"])
+    on = rf.crossing(time, data["vcontrol"], half)
+    off = rf.crossing(time, data["vcontrol"], half, rising=False, after=on)
+    if None in (on, off):
+        raise DataError("the shunt record lacks the control edges")
+    tolerance = 0.01 * np.min(data["vhigh"])
+    shunt_off = rf.level_settle_time(time, data["vgate"], 0.0, tolerance, on, off) - on
+    shunt_on = rf.level_settle_time(time, data["vgate"], data["vhigh"], tolerance, off, time[-1]) - off
+    levels = {name: rf.at_time(time, data[name], off) for name in ("vdrain", "vsource")}
+    bias = max(rf.level_settle_time(time, data[name], level, 0.1 * level, on, off) - on for name, level in levels.items())
+    return {"shunt_off_ns": shunt_off * 1e9, "shunt_on_ns": shunt_on * 1e9, "shunt_bias_ns": bias * 1e9,
+            "shunt_bias_fraction": min(levels.values()) / rf.at_time(time, data["vhigh"], off)}
 
 
 @bench

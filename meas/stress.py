@@ -16,6 +16,9 @@ THICK_GATE_V, THICK_DRAIN_V, THIN_V = 5.5, 10.5, 1.98
 WELLS = {"diode_pw2dn", "diode_ps2dn"}
 
 LISTED = re.compile(r"^\s*\d+\s*:\s*([md])\.(\S+)\s+(.*)$")
+# ngspice warns on stderr of each listing line it cuts, and a run's log can hold that warning in the middle of a
+# buffered stdout line
+CUT_WARNING = "Warning: output of command 'listing' will be truncated\n"
 
 
 def read_raw(path):
@@ -53,7 +56,7 @@ def devices(listing, macro):
     without a rating here can't be judged, so it is an error.
     """
     found = []
-    for line in listing.splitlines():
+    for line in listing.replace(CUT_WARNING, "").splitlines():
         match = LISTED.match(line)
         if match is None:
             continue

@@ -4,3 +4,4 @@
 .include ../build/xschem/lna.spice
 .include ../build/xschem/bias.spice
 .include ../build/xschem/gate_driver.spice
+.include ../build/xschem/shunt_driver.spice

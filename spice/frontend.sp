@@ -14,12 +14,14 @@ ld vddl ld_loss {l_d}
 rld ld_loss rx_out {w0*l_d/10}
 
 * switches
-xtx ant tx gate_tx vddh vss tx_body tx_dnw tx_switch
-* well junctions of M_T's p-well and deep n-well, as diodes, which extraction doesn't give; area (um2) and
-* perimeter (um) are those of the drawn p-well inside the n-well ring and of the drawn deep n-well in
-* layout/tx_switch.tcl. The benches keep their currents and take their capacitance from the extraction.
+xtx ant tx gate_tx vddh vss tx_body tx_dnw gate_shunt shunt_bias shunt_body tx_switch
+* well junctions of M_T's and the shunt's p-wells and of the deep n-well, as diodes, which extraction doesn't
+* give; area (um2) and perimeter (um) are those of the drawn p-wells inside their n-well rings and of the drawn
+* deep n-well in layout/tx_switch.tcl. The benches keep their currents and take their capacitance from the
+* extraction.
 xd_pw tx_body tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=1794.06 perim=192.64
-xd_sub vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2010.8 perim=201.44
+xd_pw_shunt shunt_body tx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=663.31 perim=103.04
+xd_sub vss tx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2773.09 perim=257.0
 xrx ant nodeb gate_guard vss rx_switch
 
 * LNA and its bias
@@ -29,6 +31,7 @@ xbias iref vbias vcascode vdd vss bias_en lna_en bias
 * gate drivers, 1.8 V logic to vddh
 xdrive_tx tx_on gate_tx vdd vddh vss gate_driver
 xdrive_guard guard gate_guard vdd vddh vss gate_driver
+xdrive_shunt tx_on gate_shunt shunt_bias vdd vddh vss shunt_driver
 
 * antenna DC return, 10 kohm so the antenna loses little
 xrd ant vss vss sky130_fd_pr__res_high_po W=0.69 L=6 mult=1 m=1

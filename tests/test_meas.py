@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from meas import rf
-from meas.__main__ import main, rx_gain, rx_nf, rx_s11, rx_stability, rx_switch_isolation, sequence, tx_compression, tx_switch_il
+from meas.__main__ import (main, rx_gain, rx_nf, rx_s11, rx_stability, rx_switch_isolation, sequence, tx_compression,
+                           tx_switch_il, tx_switch_isolation)
 from meas.ngdata import DataError, read
 
 FREQUENCY = np.linspace(1e9, 3e9, 11)
@@ -160,6 +161,29 @@ def test_noise_figure_needs_temperature(spice, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(DataError, match="SIGNOFF_TEMP"):
         rx_nf(spice("pad_noise.sp"))
+
+
+# isolation of the tx_switch alone, with its shunt
+
+def shunted_isolation_db(frequency):
+    """Series 0.4 pF into 50 ohm shunted by 8 ohm and 4 pF, from a 50 ohm source: v(tx) against half the EMF."""
+    w = 2 * np.pi * frequency
+    load = 1 / (1 / 50 + 1 / (8 + 1 / (1j * w * 4e-12)))
+    v_tx = load / (50 + 1 / (1j * w * 0.4e-12) + load)
+    return -20 * np.log10(abs(v_tx) / 0.5)
+
+
+def test_shunted_isolation_least_at_top_of_band(spice):
+    figures = tx_switch_isolation(spice("shunt_isolation.sp"))
+    assert figures["iso_db"] == pytest.approx(shunted_isolation_db(2.44e9), abs=0.01)
+    assert figures["iso_band_db"] == pytest.approx(shunted_isolation_db(2.484e9), abs=0.01)
+    assert figures["iso_band_db"] < figures["iso_db"]
+
+
+def test_shunted_isolation_needs_the_port_voltage(tmp_path):
+    write(tmp_path / "iso.txt", ["frequency", "vnodeb", "vnodeb"], [[2.44e9, 0.1, 0.0], [2.45e9, 0.1, 0.0]])
+    with pytest.raises(DataError, match="no vector vtx"):
+        tx_switch_isolation(tmp_path)
 
 
 # isolation of the rx_switch alone
@@ -407,6 +431,21 @@ def write_gates(folder, tau_on, tau_off, guard_tau=2e-9):
     write(folder / "gates.txt", ["time", "vcontrol", "vswitch", "vseries", "vshunt", "vhigh"],
           np.column_stack([time, control, gate(tau_on, tau_off), gate(guard_tau, guard_tau),
                            gate(guard_tau, 3 * guard_tau), 3.3 * np.ones_like(time)]))
+    write_shunt(folder, time, control)
+
+
+def write_shunt(folder, time, control, gate_off=5e-9, gate_on=8e-9, drain_tau=20e-9, source_tau=10e-9, level=2.6):
+    """The TX shunt: its gate falls from 3.3 V after the rising control edge at 20 ns and rises back after the
+    falling one at 220 ns; drain and source rise towards level with their own time constants."""
+    after_on = np.clip(time - 20e-9, 0, None)
+    gate = np.where(time < 220e-9, 3.3 * np.exp(-after_on / gate_off),
+                    3.3 * (1 - np.exp(-(time - 220e-9) / gate_on)))
+
+    def end(tau):
+        return np.where(time < 220e-9, level * (1 - np.exp(-after_on / tau)), level * np.exp(-(time - 220e-9) / tau))
+
+    write(folder / "shunt.txt", ["time", "vcontrol", "vgate", "vdrain", "vsource", "vhigh"],
+          np.column_stack([time, control, gate, end(drain_tau), end(source_tau), 3.3 * np.ones_like(time)]))
 
 
 def test_gate_settling_is_the_slower_edge(tmp_path):
@@ -420,6 +459,30 @@ def test_gate_settling_is_the_slower_edge(tmp_path):
         assert figures["high_fraction"] == pytest.approx(1.0, abs=1e-4)
 
 
+def test_shunt_gate_and_bias_settling(tmp_path):
+    from meas.__main__ import gate_drive
+    # gate within 1 % of vddh: tau ln(100) on each edge; bias within 10 %: tau ln(10) of the slower end, in
+    # both orders
+    time = np.arange(0, 420e-9, 50e-12)
+    control = 1.8 * ((time > 20e-9) & (time < 220e-9))
+    write_gates(tmp_path, 15e-9, 10e-9)
+    for drain_tau, source_tau in ((20e-9, 10e-9), (10e-9, 20e-9)):
+        write_shunt(tmp_path, time, control, drain_tau=drain_tau, source_tau=source_tau)
+        figures = gate_drive(tmp_path)
+        assert figures["shunt_off_ns"] == pytest.approx(5 * np.log(100), abs=0.2)
+        assert figures["shunt_on_ns"] == pytest.approx(8 * np.log(100), abs=0.2)
+        assert figures["shunt_bias_ns"] == pytest.approx(20 * np.log(10), abs=0.2)
+        assert figures["shunt_bias_fraction"] == pytest.approx(2.6 / 3.3, abs=1e-3)
+
+
+def test_shunt_record_is_needed(tmp_path):
+    from meas.__main__ import gate_drive
+    write_gates(tmp_path, 15e-9, 10e-9)
+    (tmp_path / "shunt.txt").unlink()
+    with pytest.raises(DataError, match="shunt.txt: no such file"):
+        gate_drive(tmp_path)
+
+
 def test_gate_settling_is_to_the_driven_level(tmp_path):
     from meas.__main__ import gate_drive
     # a gate that rises only to 1.62 V, or never moves, settles quickly to its own level but never to vddh:
@@ -431,6 +494,7 @@ def test_gate_settling_is_to_the_driven_level(tmp_path):
     for stuck in (good * 1.62 / 3.3, np.zeros_like(time)):
         write(tmp_path / "gates.txt", ["time", "vcontrol", "vswitch", "vseries", "vshunt", "vhigh"],
               np.column_stack([time, control, stuck, good, good, 3.3 * np.ones_like(time)]))
+        write_shunt(tmp_path, time, control)
         figures = gate_drive(tmp_path)
         assert figures["tx_settle_ns"] == pytest.approx(200, abs=0.1)
         assert figures["guard_settle_ns"] == pytest.approx(10 * np.log(100), abs=0.2)

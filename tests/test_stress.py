@@ -85,6 +85,14 @@ def test_load_reflection_and_available_power():
     assert stress.available_dbm(record) == pytest.approx(20.0, abs=0.01)
 
 
+def test_listing_warning_inside_a_line():
+    # the stderr warning lands wherever the buffered stdout stood, here inside the node list
+    listing = ("  3374 : m.xfe.xmpa.msky130_fd_pr__pfet_g5v0d10v5 shifted_b shifted vddh vddh"
+               "Warning: output of command 'listing' will be truncated\n xfe.xmpa:phv_model l=1\n")
+    assert stress.devices(listing, "xfe") == [("xfe.xmpa.msky130_fd_pr__pfet_g5v0d10v5", "pfet_g5v0d10v5",
+                                               ["shifted_b", "shifted", "vddh", "vddh"])]
+
+
 # what can't be judged fails
 
 def test_unrated_device_fails():

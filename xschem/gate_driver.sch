@@ -70,3 +70,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=C_WO model=cap_mim_m3_1 W=4
 C {lab_pin.sym} 1400 370 0 0 {name=l37 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1400 430 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {wire load estimate, route to switch} 1460 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=C_BY model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 370 0 0 {name=l90 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1800 430 0 0 {name=l91 sig_type=std_logic lab=vss}
+T {1 pF output bypass: the switch gate's RF through its gate resistor stays within the supplies} 1860 440 0 0 0.25 0.25 {}

@@ -30,6 +30,9 @@ set num_threads=1
 altermod xfe.xd_pw:diodeint rs=0
 altermod xfe.xd_pw:diodeint cj=0
 altermod xfe.xd_pw:diodeint cjsw=0
+altermod xfe.xd_pw_shunt:diodeint rs=0
+altermod xfe.xd_pw_shunt:diodeint cj=0
+altermod xfe.xd_pw_shunt:diodeint cjsw=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
 altermod xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0
