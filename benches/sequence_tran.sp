@@ -62,6 +62,7 @@ altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode rs=0
 altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cj=0
 altermod xsh.xfe.xd_sub:sky130_fd_pr__model__parasitic__diode_ps2dn_diode cjsw=0
 save v(rx_out) v(tone) v(xsh.xfe.xlna.gate) v(en) v(tx_req) v(ready) v(pa_en)
+save v(pa_envelope) v(xsh.xfe.xtx.g_shunt) v(xsh.xfe.xtx.drain_shunt) v(xsh.xfe.shunt_bias) v(xsh.xfe.gate_tx)
 * The step limit, about 55 points a cycle, is no round number. With 5 ps, a co-simulation output that
 * fell an exact number of steps after a breakpoint left a gap of 1e-22 s, and the run stopped with a
 * timestep too small.
@@ -74,4 +75,10 @@ let vtxreq = v(tx_req)
 let vready = v(ready)
 let vpaen = v(pa_en)
 wrdata sequence.txt vout vemf vgate ven vtxreq vready vpaen
+let venvelope = v(pa_envelope)
+let vshunt_gate = v(xsh.xfe.xtx.g_shunt)
+let vshunt_drain = v(xsh.xfe.xtx.drain_shunt)
+let vshunt_source = v(xsh.xfe.shunt_bias)
+let vtx_drive = v(xsh.xfe.gate_tx)
+wrdata switches.txt venvelope vshunt_gate vshunt_drain vshunt_source vtx_drive
 .endc

@@ -182,7 +182,7 @@ area_line "deep n-well" [grown $both 3.2]
 # resistors below the wells, over the substrate
 place sky130_fd_pr__res_high_po_0p35 R_DS -5.0 -28.96 w 0.35 l 19 guard 0 full_metal 1
 place sky130_fd_pr__res_high_po_0p35 R_G -0.9 -13.96 w 0.35 l 4 guard 0 full_metal 1
-place sky130_fd_pr__res_high_po_0p35 R_B 3.0 -18.96 w 0.35 l 9 guard 0 full_metal 1
+place sky130_fd_pr__res_high_po_0p35 R_B 3.0 -28.96 w 0.35 l 19 guard 0 full_metal 1
 place sky130_fd_pr__res_high_po_0p35 R_W 7.0 -28.96 w 0.35 l 19 guard 0 full_metal 1
 
 # R_DS: top up to the ant trunk, bottom along metal3 to the sd trunk
@@ -210,7 +210,7 @@ shape via1 3.07 -1.38 3.33 -1.12
 shape m1 2.95 -7.9 3.4 -5.85
 shape via1 3.045 -7.7 3.305 -6.05
 shape m2 3.0 -33.0 3.4 -0.95
-shape m1 3.05 -30.6 3.3 -16.9
+shape m1 3.05 -30.6 3.3 -26.9
 
 # R_W: top to the n-tap ring, bottom to the vddh pin
 shape m1 7.05 -7.9 7.3 -2.6
@@ -227,16 +227,16 @@ shape m2 12.8 -33.0 13.25 -30.5
 shape via3 22.2 -28.7 25.8 61.0
 shape m4 22.0 -53.6 53.7 -24.6
 shape m4 22.0 -24.6 114.7 61.4
-shape m4 22.0 61.4 82.7 126.3
+shape m4 22.0 61.4 76.7 120.3
 
 # C_S, 86 x 86 um: bottom plate out to the tx pin
 shape m3 28.5 -24.8 114.9 61.6
 mim 28.7 -24.6 114.7 61.4
 shape m3 114.9 30.0 116.9 36.0
 
-# C_SD, 54 x 54 um: bottom plate joins the shunt's drain plates
-shape m3 28.5 72.1 82.9 126.5
-mim 28.7 72.3 82.7 126.3
+# C_SD, 48 x 48 um: bottom plate joins the shunt's drain plates
+shape m3 28.5 72.1 76.9 120.5
+mim 28.7 72.3 76.7 120.3
 
 # C_BS, 25 x 25 um: bottom plate along metal3 below the sd trunk to the body's metal2
 shape m3 28.5 -53.8 53.9 -28.4
@@ -271,7 +271,7 @@ set over [expr {$ring_y1 + 1.3}]
 set length 9
 place sky130_fd_pr__res_high_po_0p35 R_GS -0.9 $over w 0.35 l $length guard 0 full_metal 1
 place sky130_fd_pr__res_high_po_0p35 R_BS 3.0 $over w 0.35 l $length guard 0 full_metal 1
-place sky130_fd_pr__res_high_po_0p35 R_SD 18.0 $over w 0.35 l $length guard 0 full_metal 1
+place sky130_fd_pr__res_high_po_0p35 R_SD 18.0 $over w 0.35 l 5.5 guard 0 full_metal 1
 set low0 [expr {$over + 0.06}]
 set low1 [expr {$over + 2.11}]
 set high0 [expr {$over + $length + 2.06}]
@@ -297,11 +297,13 @@ shape m2 3.0 [expr {$body_y - 0.05}] 3.4 [expr {$high1 + 5.0}]
 shape m3 17.9 [expr {$shunt_base + $row_pitch + 5.2}] 18.5 $low1
 resistor_via 18.0 $low0 $low1
 shape via2 18.0 [expr {$low0 + 0.25}] 18.35 [expr {$low1 - 0.25}]
-resistor_via 18.0 $high0 $high1
-shape m3 17.9 $high0 18.5 $high1
-shape via2 18.0 [expr {$high0 + 0.25}] 18.35 [expr {$high1 - 0.25}]
-shape via3 18.0 [expr {$high0 + 0.3}] 18.35 [expr {$high1 - 0.3}]
-shape m4 -9.5 $high0 18.6 $high1
+set short0 [expr {$over + 7.56}]
+set short1 [expr {$over + 9.61}]
+resistor_via 18.0 $short0 $short1
+shape m3 17.9 $short0 18.5 $short1
+shape via2 18.0 [expr {$short0 + 0.25}] 18.35 [expr {$short1 - 0.25}]
+shape via3 18.0 [expr {$short0 + 0.3}] 18.35 [expr {$short1 - 0.3}]
+shape m4 -9.5 $short0 18.6 $short1
 
 # ports in the schematic's order, and sd, g, g_shunt and drain_shunt for the benches' probes
 pin ant m4 -22.0 30.0 -20.0 36.0
@@ -312,7 +314,7 @@ pin vss m2 12.8 -33.0 13.25 -32.0
 pin body m2 3.0 -33.0 3.4 -32.0
 pin dnw m2 9.8 -33.0 10.25 -32.0
 pin gate_shunt m2 -1.0 [expr {$high1 + 4.0}] -0.5 [expr {$high1 + 5.0}]
-pin bias m4 -9.5 $high0 -7.5 $high1
+pin bias m4 -9.5 $short0 -7.5 $short1
 pin body_shunt m2 3.0 [expr {$high1 + 4.0}] 3.4 [expr {$high1 + 5.0}]
 box 23.0um 30.0um 25.0um 32.0um
 label sd c m3

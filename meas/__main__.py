@@ -139,8 +139,8 @@ def shunt_drive(folder):
 
     The shunt is off once its gate stays within 1 % of vddh of 0 V after the rising control edge, and on once
     it stays within 1 % of vddh after the falling one. The bias has settled once drain and source both stay
-    within 10 % of their level at the falling edge: at the slow corner the shunt holds the largest stated TX
-    swing with its ends at 87 % of that level.
+    within 10 % of the source's level at the falling edge, which the driver's divider sets: at the slow corner
+    the shunt holds the largest stated TX swing with its ends at 87 % of that level.
     """
     data = read(folder / "shunt.txt", "time", "vcontrol", "vgate", "vdrain", "vsource", "vhigh")
     time, half = data["time"], 0.5 * np.max(data["vcontrol"])
@@ -151,10 +151,10 @@ def shunt_drive(folder):
     tolerance = 0.01 * np.min(data["vhigh"])
     shunt_off = rf.level_settle_time(time, data["vgate"], 0.0, tolerance, on, off) - on
     shunt_on = rf.level_settle_time(time, data["vgate"], data["vhigh"], tolerance, off, time[-1]) - off
-    levels = {name: rf.at_time(time, data[name], off) for name in ("vdrain", "vsource")}
-    bias = max(rf.level_settle_time(time, data[name], level, 0.1 * level, on, off) - on for name, level in levels.items())
+    level = rf.at_time(time, data["vsource"], off)
+    bias = max(rf.level_settle_time(time, data[name], level, 0.1 * level, on, off) - on for name in ("vdrain", "vsource"))
     return {"shunt_off_ns": shunt_off * 1e9, "shunt_on_ns": shunt_on * 1e9, "shunt_bias_ns": bias * 1e9,
-            "shunt_bias_fraction": min(levels.values()) / rf.at_time(time, data["vhigh"], off)}
+            "shunt_bias_fraction": level / rf.at_time(time, data["vhigh"], off)}
 
 
 @bench
@@ -231,7 +231,19 @@ def sequence(folder):
             "gain_offset_db": gain - rf.db(final_gain), "final_gain_ac_db": rf.db(ac_gain),
             "lna_gate_peak_v": np.max(np.abs(run["vgate"])),
             "ready_rx_ns": (ready["rx"] - woken) * 1e9, "ready_tx_ns": (ready["tx"] - to_tx) * 1e9,
-            "ready_rx_again_ns": (ready["rx_again"] - to_rx) * 1e9, **steps}
+            "ready_rx_again_ns": (ready["rx_again"] - to_rx) * 1e9, **steps, **switch_overlap(folder)}
+
+
+def switch_overlap(folder):
+    """The TX shunt and M_T while the PA drives (its envelope above zero): the shunt's largest gate voltage
+    above the lower of its drain and source, and the least of M_T's gate drive ahead of R_G."""
+    data = read(folder / "switches.txt", "time", "venvelope", "vshunt_gate", "vshunt_drain", "vshunt_source",
+                "vtx_drive")
+    driving = data["venvelope"] > 0
+    if not np.any(driving):
+        raise DataError("the PA never drives in the record")
+    overdrive = data["vshunt_gate"] - np.minimum(data["vshunt_drain"], data["vshunt_source"])
+    return {"shunt_gate_source_max_v": np.max(overdrive[driving]), "tx_drive_min_v": np.min(data["vtx_drive"][driving])}
 
 
 @bench

@@ -304,6 +304,22 @@ def write_sequence(folder, gain, final_gain, ready_after, gate=None):
     write(folder / "final.txt", ["time", "vout", "vemf"],
           np.column_stack([static, 0.5 * final_gain * emf[:len(static)], emf[:len(static)]]))
     write(folder / "final_ac.txt", ["frequency", "vout", "vout"], [[rf.CARRIER, 0.0, -0.5 * final_gain * 1.04]])
+    write_switches(folder, time)
+
+
+def write_switches(folder, time, bump_at=1.2e-6):
+    """The switches through TX: the PA's envelope up from 1.0 us and down to zero at 1.3 us; the shunt on at
+    3.3 V outside 0.95 to 1.4 us, else its gate at half and its drain at the whole carrier swing of 2 V over
+    a 2.6 V bias; M_T's drive at 3.3 V from 0.9 to 1.45 us, with a 0.2 V dip at bump_at."""
+    phase = np.sin(2 * np.pi * rf.CARRIER * time)
+    envelope = np.clip((time - 1.0e-6) / 50e-9, 0, 1) * (time < 1.3e-6)
+    shunt_off = (time > 0.95e-6) & (time < 1.4e-6)
+    gate = np.where(shunt_off, 0.5 * phase, 3.3)
+    drain = np.where(shunt_off, 2.6 + 2.0 * envelope * phase, 0.0)
+    source = np.where(shunt_off, 2.6, 0.0)
+    drive = 3.3 * ((time > 0.9e-6) & (time < 1.45e-6)) - 0.2 * (np.abs(time - bump_at) < 1e-9)
+    write(folder / "switches.txt", ["time", "venvelope", "vshunt_gate", "vshunt_drain", "vshunt_source", "vtx_drive"],
+          np.column_stack([time, envelope, gate, drain, source, drive]))
 
 
 def test_sequence_figures(tmp_path):
@@ -340,6 +356,26 @@ def test_gain_after_the_sequence_against_static_gain(tmp_path):
         figures = sequence(tmp_path)
         assert figures["final_gain_db"] == pytest.approx(final_db, abs=0.01)
         assert figures["gain_offset_db"] == pytest.approx(gain_db - final_db, abs=0.01)
+
+
+def test_switches_while_the_pa_drives(tmp_path):
+    # while the envelope is up, the shunt's gate stands at most 2.6 - 1.5 = 1.1 V below its drain's trough (and
+    # 3.3 V above before and after, which must not count); M_T's drive dips to 3.1 V, early or late in the burst
+    from meas.__main__ import switch_overlap
+    time = np.arange(0, 2e-6, SEQUENCE_STEP)
+    for bump_at in (1.05e-6, 1.25e-6):
+        write_switches(tmp_path, time, bump_at)
+        figures = switch_overlap(tmp_path)
+        assert figures["shunt_gate_source_max_v"] == pytest.approx(-1.1, abs=0.01)
+        assert figures["tx_drive_min_v"] == pytest.approx(3.1, abs=1e-6)
+
+
+def test_switches_need_the_pa(tmp_path):
+    from meas.__main__ import switch_overlap
+    time = np.arange(0, 0.9e-6, SEQUENCE_STEP)
+    write_switches(tmp_path, time)
+    with pytest.raises(DataError, match="never drives"):
+        switch_overlap(tmp_path)
 
 
 def test_sequence_needs_static_gain(tmp_path):

@@ -36,11 +36,11 @@ C {lab_pin.sym} 500 220 0 0 {name=l15 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 500 280 0 0 {name=l16 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 480 250 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {20 kOhm, both sides at 0 V} 560 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R_B W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R_B W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l18 sig_type=std_logic lab=body}
 C {lab_pin.sym} 800 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {10 kOhm, >= 1.8 kOhm at low res} 860 40 0 0 0.25 0.25 {}
+T {20 kOhm, >= 1.8 kOhm at low res, little TX loss} 860 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=R_W W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 220 0 0 {name=l21 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 800 280 0 0 {name=l22 sig_type=std_logic lab=dnw}
@@ -56,19 +56,19 @@ C {lab_pin.sym} 180 600 0 0 {name=l31 sig_type=std_logic lab=g_shunt}
 C {lab_pin.sym} 220 630 0 0 {name=l32 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 220 600 0 0 {name=l33 sig_type=std_logic lab=body_shunt}
 T {RX-mode shunt, two rows of 19 fingers of 10 um} 260 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C_SD model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C_SD model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l34 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 500 630 0 0 {name=l35 sig_type=std_logic lab=drain_shunt}
-T {6 pF, lets the shunt's drain sit at the bias} 560 640 0 0 0.25 0.25 {}
+T {4.7 pF, lets the shunt's drain sit at the bias} 560 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=C_SB model=cap_mim_m3_1 W=88 L=88 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 0 {name=l36 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 800 630 0 0 {name=l37 sig_type=std_logic lab=vss}
 T {16 pF, shunt source to RF ground} 860 640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 600 0 0 {name=R_SD W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 600 0 0 {name=R_SD W=0.35 L=5.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 570 0 0 {name=l38 sig_type=std_logic lab=drain_shunt}
 C {lab_pin.sym} 1100 630 0 0 {name=l39 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1080 600 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {10 kOhm, trims the drain to the bias after the channel has carried most of it} 1160 640 0 0 0.25 0.25 {}
+T {6.3 kOhm, trims the drain to the bias after the channel has carried most of it, 30 ns with C_SD} 1160 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 600 0 0 {name=R_GS W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 570 0 0 {name=l41 sig_type=std_logic lab=gate_shunt}
 C {lab_pin.sym} 1400 630 0 0 {name=l42 sig_type=std_logic lab=g_shunt}
