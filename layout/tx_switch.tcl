@@ -98,9 +98,9 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 set top [expr {($rows - 1) * $row_pitch + 10.88}]
 
-# M_SH: two rows of 19 fingers above M_T in a p-well of its own, sources (bias) on the even strips
+# M_SH: two rows of 17 fingers above M_T in a p-well of its own, sources (bias) on the even strips
 # An odd count again gives both ends the same junctions, so the shunt's body sits halfway between them.
-set shunt_fingers 19
+set shunt_fingers 17
 set shunt_base 72.58
 for {set row 0} {$row < 2} {incr row} {
     place sky130_fd_pr__nfet_g5v0d10v5 M_SH_$row 0 [expr {$shunt_base + $row * $row_pitch}] \
@@ -121,7 +121,7 @@ for {set row 0} {$row < 2} {incr row} {
     set y [expr {$shunt_base + $row * $row_pitch}]
     strips 0 $y $shunt_fingers
     # bias plates out to the left, drain plates out to C_SD on the right
-    shape m3 -11.4 [expr {$y + 5.7}] 14.7 [expr {$y + 10.44}]
+    shape m3 -11.4 [expr {$y + 5.7}] 13.1 [expr {$y + 10.44}]
     shape m3 0.6 [expr {$y + 0.44}] 28.6 [expr {$y + 5.2}]
 }
 
@@ -142,7 +142,7 @@ proc gate_bars {y0 rows right} {
 }
 gate_bars 0 $rows 19.75
 shape m1 -1.0 -0.85 -0.6 [expr {$top - 0.05}]
-gate_bars $shunt_base 2 15.0
+gate_bars $shunt_base 2 13.4
 shape m1 -1.0 [expr {$shunt_base + 0.05}] -0.6 [expr {$shunt_top + 0.8}]
 
 # wells and rings
@@ -182,7 +182,7 @@ area_line "deep n-well" [grown $both 3.2]
 # resistors below the wells, over the substrate
 place sky130_fd_pr__res_high_po_0p35 R_DS -5.0 -28.96 w 0.35 l 19 guard 0 full_metal 1
 place sky130_fd_pr__res_high_po_0p35 R_G -0.9 -13.96 w 0.35 l 4 guard 0 full_metal 1
-place sky130_fd_pr__res_high_po_0p35 R_B 3.0 -28.96 w 0.35 l 19 guard 0 full_metal 1
+place sky130_fd_pr__res_high_po_0p35 R_B 3.0 -18.96 w 0.35 l 9 guard 0 full_metal 1
 place sky130_fd_pr__res_high_po_0p35 R_W 7.0 -28.96 w 0.35 l 19 guard 0 full_metal 1
 
 # R_DS: top up to the ant trunk, bottom along metal3 to the sd trunk
@@ -210,7 +210,7 @@ shape via1 3.07 -1.38 3.33 -1.12
 shape m1 2.95 -7.9 3.4 -5.85
 shape via1 3.045 -7.7 3.305 -6.05
 shape m2 3.0 -33.0 3.4 -0.95
-shape m1 3.05 -30.6 3.3 -26.9
+shape m1 3.05 -30.6 3.3 -16.9
 
 # R_W: top to the n-tap ring, bottom to the vddh pin
 shape m1 7.05 -7.9 7.3 -2.6

@@ -36,11 +36,11 @@ C {lab_pin.sym} 500 220 0 0 {name=l15 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 500 280 0 0 {name=l16 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 480 250 0 0 {name=l17 sig_type=std_logic lab=vss}
 T {20 kOhm, both sides at 0 V} 560 290 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R_B W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R_B W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l18 sig_type=std_logic lab=body}
 C {lab_pin.sym} 800 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {20 kOhm, >= 1.8 kOhm at low res, little TX loss} 860 40 0 0 0.25 0.25 {}
+T {10 kOhm, >= 1.8 kOhm at low res} 860 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 800 250 0 0 {name=R_W W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 220 0 0 {name=l21 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 800 280 0 0 {name=l22 sig_type=std_logic lab=dnw}
@@ -50,12 +50,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C_W model=cap_mim_m3_1 W=10 L
 C {lab_pin.sym} 1100 -30 0 0 {name=l24 sig_type=std_logic lab=ant}
 C {lab_pin.sym} 1100 30 0 0 {name=l25 sig_type=std_logic lab=dnw}
 T {0.2 pF, against the wells the deep n-well follows ant at about 0.55} 1160 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 600 0 0 {name=M_SH L=0.5 W=380 nf=38 ad=55.1 as=55.1 pd=391.02 ps=391.02 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 600 0 0 {name=M_SH L=0.5 W=340 nf=34 ad=49.3 as=49.3 pd=349.86 ps=349.86 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 570 0 0 {name=l30 sig_type=std_logic lab=drain_shunt}
 C {lab_pin.sym} 180 600 0 0 {name=l31 sig_type=std_logic lab=g_shunt}
 C {lab_pin.sym} 220 630 0 0 {name=l32 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 220 600 0 0 {name=l33 sig_type=std_logic lab=body_shunt}
-T {RX-mode shunt, two rows of 19 fingers of 10 um} 260 640 0 0 0.25 0.25 {}
+T {RX-mode shunt, two rows of 17 fingers of 10 um} 260 640 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 600 0 0 {name=C_SD model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 570 0 0 {name=l34 sig_type=std_logic lab=sd}
 C {lab_pin.sym} 500 630 0 0 {name=l35 sig_type=std_logic lab=drain_shunt}
