@@ -11,11 +11,11 @@ BOLTZMANN = rf.BOLTZMANN
 # the model's fixed parameters: the inductors of spice/frontend.sp, the drawn C_C (31.5 um square of MIM), and
 # resistors that set only DC paths
 FIXED = {"l_rs": 7.5e-9, "q_rs": 5.0, "l_s": 0.3e-9, "q_s": 10.0, "l_d": 4e-9, "q_d": 10.0, "f_q": 2.44e9,
-         "c_c": 1.985e-12, "r_ds": 20e3, "r_d": 10e3, "r_bias": 10e3}
+         "c_c": 1.985e-12, "r_ds": 20e3, "r_d": 10e3, "r_bias": 10e3, "r_sd": 6.3e3}
 
 # fitted parameters, their start (the design values) and their unit for printing
-START = {"c_ant": 0.5e-12, "c_s": 10e-12, "r_on": 3.0, "c_off": 0.45e-12, "c_rs": 0.46e-12, "r_rp": 20.0,
-         "c_b": 0.27e-12, "c_gs": 0.4e-12, "gm": 0.1, "r_l": 180.0, "c_out": 0.6e-12}
+START = {"c_ant": 0.5e-12, "c_s": 15e-12, "r_on": 3.0, "c_off": 0.45e-12, "r_sh": 12.0, "c_sh": 3.6e-12,
+         "c_rs": 0.46e-12, "r_rp": 20.0, "c_b": 0.27e-12, "c_gs": 0.4e-12, "gm": 0.1, "r_l": 180.0, "c_out": 0.6e-12}
 UNITS = {"c": ("pf", 1e12), "r": ("ohm", 1.0), "g": ("ms", 1e3)}
 
 # bench models of benches/fixtures.sp
@@ -23,7 +23,7 @@ BOND_L, BOND_R, PAD_C = 1e-9, 1.533, 150e-15
 PA_OFF_R, PA_OFF_C = 50.0, 1e-12
 MIXER_C, MIXER_CL, MIXER_R = 1.7e-12, 250e-15, 5e3
 
-NODES = ("board", "ant", "tx", "sd", "nodeb", "gate", "src", "rx_out", "mix")
+NODES = ("board", "ant", "tx", "sd", "shunt", "nodeb", "gate", "src", "rx_out", "mix")
 INDEX = {name: number for number, name in enumerate(NODES)}
 
 
@@ -91,6 +91,10 @@ class Network:
             self.resistor("sd", "ant", p["r_on"] / s_tx)
         self.capacitor("sd", "ant", p["c_off"])
         self.resistor("sd", "ant", p["r_ds"])
+        if s_tx < 1:
+            self.resistor("sd", "shunt", p["r_sh"] / (1 - s_tx))
+        self.capacitor("shunt", None, p["c_sh"])
+        self.resistor("shunt", None, p["r_sd"])
         self.capacitor("ant", None, p["c_ant"])
         self.resistor("ant", None, p["r_d"])
 

@@ -8,8 +8,8 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_stat
   output tx_state, guard_state, rx_state;
   electrical ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_state, guard_state, rx_state;
 
-  // sd: between Cs and M_T; nodeb: after L_RS; gate and src: M1
-  electrical sd, rs_loss, nodeb, gate, src, ls_loss, ld_loss;
+  // sd: between Cs and M_T; shunt: the RX-mode shunt's far side; nodeb: after L_RS; gate and src: M1
+  electrical sd, shunt, rs_loss, nodeb, gate, src, ls_loss, ld_loss;
   electrical tx_lag, guard_lag, bias_lag, lna_lag;
 
   // Defaults are the fit at tt. The time constants are the tt design values, each a 1 % settling time over
@@ -33,30 +33,35 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_stat
   (* type="instance" *) parameter real f_q = 2.44G from (0:inf);
 
   // TX path: Cs, M_T on and off, its DC holder R_DS, Rapp compression of the channel
-  (* type="instance" *) parameter real c_s = 6.07p from (0:inf);
-  (* type="instance" *) parameter real r_on = 3.60 from (0:inf);
-  (* type="instance" *) parameter real c_off = 0.676p from [0:inf);
+  (* type="instance" *) parameter real c_s = 15.86p from (0:inf);
+  (* type="instance" *) parameter real r_on = 4.86 from (0:inf);
+  (* type="instance" *) parameter real c_off = 0.577p from [0:inf);
   (* type="instance" *) parameter real r_ds = 20k from (0:inf);
-  (* type="instance" *) parameter real v_sat = 0.615 from (0:inf);
-  (* type="instance" *) parameter real rapp = 25 from [1:inf);
+  (* type="instance" *) parameter real v_sat = 0.706 from (0:inf);
+  (* type="instance" *) parameter real rapp = 2 from [1:inf);
+
+  // RX-mode shunt at sd: on resistance in series with its capacitors, open in TX; R_SD holds its DC
+  (* type="instance" *) parameter real r_sh = 6.57 from (0:inf);
+  (* type="instance" *) parameter real c_sh = 2.45p from (0:inf);
+  (* type="instance" *) parameter real r_sd = 6.3k from (0:inf);
 
   // antenna node: wells, R_D and wiring
-  (* type="instance" *) parameter real c_ant = 0.449p from [0:inf);
+  (* type="instance" *) parameter real c_ant = 0.481p from [0:inf);
   (* type="instance" *) parameter real r_d = 10k from (0:inf);
 
   // guard: C_RS across L_RS through M_RS, M_RP at node B
   (* type="instance" *) parameter real c_rs = 0.496p from [0:inf);
-  (* type="instance" *) parameter real r_rp = 13.9 from (0:inf);
-  (* type="instance" *) parameter real c_b = 0.337p from [0:inf);
+  (* type="instance" *) parameter real r_rp = 13.8 from (0:inf);
+  (* type="instance" *) parameter real c_b = 0.344p from [0:inf);
 
   // LNA: Cc, M1 with its gate bias resistor, load R_L and C_out with L_D
   (* type="instance" *) parameter real c_c = 1.985p from (0:inf);
   (* type="instance" *) parameter real r_bias = 10k from (0:inf);
-  (* type="instance" *) parameter real c_gs = 0.560p from (0:inf);
-  (* type="instance" *) parameter real gm = 77.9m from [0:inf);
-  (* type="instance" *) parameter real gamma = 1.77 from [0:inf);
-  (* type="instance" *) parameter real r_l = 143 from (0:inf);
-  (* type="instance" *) parameter real c_out = 0.795p from [0:inf);
+  (* type="instance" *) parameter real c_gs = 0.554p from (0:inf);
+  (* type="instance" *) parameter real gm = 77.8m from [0:inf);
+  (* type="instance" *) parameter real gamma = 1.55 from [0:inf);
+  (* type="instance" *) parameter real r_l = 144 from (0:inf);
+  (* type="instance" *) parameter real c_out = 0.791p from [0:inf);
 
   real target_tx, target_guard, target_bias, target_lna;
   real s_tx, s_guard, s_rx;
@@ -95,6 +100,9 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_stat
     I(sd, ant) <+ white_noise(4 * `P_K * $temperature * s_tx / r_on, "channel");
     I(sd, ant) <+ ddt(c_off * V(sd, ant));
     I(sd, ant) <+ V(sd, ant) / r_ds + white_noise(4 * `P_K * $temperature / r_ds, "r_ds");
+    I(sd, shunt) <+ (1 - s_tx) * V(sd, shunt) / r_sh + white_noise(4 * `P_K * $temperature * (1 - s_tx) / r_sh, "shunt");
+    I(shunt, vss) <+ ddt(c_sh * V(shunt, vss));
+    I(shunt, vss) <+ V(shunt, vss) / r_sd + white_noise(4 * `P_K * $temperature / r_sd, "r_sd");
 
     // antenna node
     I(ant, vss) <+ ddt(c_ant * V(ant, vss));

@@ -10,8 +10,8 @@ from meas import fit, model, rf
 from meas.ngdata import DataError, read
 
 # a set of parameters away from the fit's start, so that a fit that stays put fails
-KNOWN = {"c_ant": 0.38e-12, "c_s": 7.2e-12, "r_on": 4.1, "c_off": 0.61e-12, "c_rs": 0.52e-12, "r_rp": 14.0,
-         "c_b": 0.31e-12, "c_gs": 0.57e-12, "gm": 0.082, "r_l": 150.0, "c_out": 0.78e-12}
+KNOWN = {"c_ant": 0.38e-12, "c_s": 11.2e-12, "r_on": 4.1, "c_off": 0.61e-12, "r_sh": 9.0, "c_sh": 2.9e-12,
+         "c_rs": 0.52e-12, "r_rp": 14.0, "c_b": 0.31e-12, "c_gs": 0.57e-12, "gm": 0.082, "r_l": 150.0, "c_out": 0.78e-12}
 FREQUENCY = model.SWEEP
 
 
