@@ -11,18 +11,18 @@ C {iopin.sym} 0 -320 0 0 {name=p3 lab=vdd}
 C {iopin.sym} 0 -280 0 0 {name=p4 lab=vddh}
 C {iopin.sym} 0 -240 0 0 {name=p5 lab=vss}
 T {Level shifter to vddh with a delayed, inverted gate output and a bias output} -20 -480 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MPI L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -100 0 0 {name=MPI L=0.5 W=2 nf=1 ad=1 as=1 pd=5 ps=5 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -70 0 0 {name=l2 sig_type=std_logic lab=inverted}
 C {lab_pin.sym} 180 -100 0 0 {name=l3 sig_type=std_logic lab=in}
 C {lab_pin.sym} 220 -100 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {input inverter, long for low leakage} 260 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=MNI L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input inverter, thick: the input sits at vdd, the 1.8 V rating} 260 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 100 0 0 {name=MNI L=0.5 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l5 sig_type=std_logic lab=inverted}
 C {lab_pin.sym} 220 130 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 180 100 0 0 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 220 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {input inverter, long for low leakage} 260 140 0 0 0.25 0.25 {}
+T {input inverter, thick: the input sits at vdd, the 1.8 V rating} 260 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -100 0 0 {name=MPA L=1 W=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l9 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 620 -70 0 0 {name=l10 sig_type=std_logic lab=shifted_b}
