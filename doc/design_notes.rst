@@ -13,13 +13,19 @@ over 24 and one finger more). M_R's gate is tied to the top of the stack, so vbi
 voltage that makes M_R carry 375 uA with its drain where M1's drain is. C_F filters vbias, and R_B in the
 LNA takes it to M1's gate, so M1 carries 24 x 375 uA, about 9 mA.
 
-The gates of M_RC and M2 come from two equal branches of 2 x iref each. Each is a pfet copy into one M2
-finger (M_CT, M_LT) at M2's current density above 4.5 kOhm (R_CB, R_LB), so both cascode gates sit one M2
-gate-source voltage above about 0.45 V, and M1's drain and M_R's drain both sit between 0.38 and 0.45 V,
-28 mV apart at tt and 46 mV at ff_cold. M_RC has one finger more than M2 over 24 because M2's drain sits
-about 1 V higher, and M2's drain-induced barrier lowering would otherwise leave M_R's drain 60 mV below
-M1's at ff_cold. The LNA's branch is separate, so lna_en can cut M2 in TX while the replica and vbias keep
-running.
+The gates of M_RC and M2 come from two equal branches of 2 x iref each, one for the replica and one for the
+LNA. M2, M_RC and the diodes M_CT and M_LT that set their gates are thick-oxide nfet_g5v0d10v5, so that M2
+holds the LNA's output swing (below, Thick-oxide cascode). Each branch is a 1:1 thin copy of iref (M_NC,
+M_NL) under a thick cascode with its gate on vdd (M_KC, M_KL), which keeps vddh off the thin copy, into a
+thick pfet diode on vddh (M_PCD, M_PLD). Its 2:1 thick copy (M_PC, M_PL) feeds the diode M_CT or M_LT,
+two M2 fingers at M2's current density, above 4.5 kOhm (R_CB, R_LB). Both cascode gates therefore sit one
+M2 gate-source voltage, 1.52 V at ff_cold to 1.70 V at ss, above the resistor's drop, and M1's drain and
+M_R's drain sit between 0.42 and 0.51 V, 11 to 28 mV apart. The current comes from vddh because the thick
+M2 needs more gate voltage than a pfet copy on vdd at 1.62 V can give. M_RC has one finger more than M2 over
+24, since M2's drain sits about 1 V higher and its drain-induced barrier lowering would otherwise leave M_R's
+drain below M1's. The LNA's branch is separate, so lna_en can cut M2 in TX while the replica and vbias keep
+running. The enables (M_ENR, M_ENM, M_ENC, M_ENL), their inverters, M_PU and M2's gate pull-down M_LD are
+thick oxide too, because their gates or drains sit at the enables' full vdd (see Thick-oxide cascode).
 
 .. list-table::
    :header-rows: 1
@@ -32,13 +38,16 @@ running.
      - bias_en low: M_ENR and M_ENM under the nfet diode and its copy
      - the pin rises to the reference's supply
    * - pfet mirror
-     - bias_en low: M_PDS, M_PMS and M_PCS in the sources, M_PU on the gates
+     - bias_en low: M_PDS and M_PMS in the sources, M_PU on the gates
      - pgate at vdd
+   * - replica cascode gate branch (vddh)
+     - bias_en low: M_ENC under M_NC
+     - no current from vddh
    * - vbias, replica cascode gate
      - bias_en low: M_VP and M_VC
      - 0 V
-   * - vcascode (M2 gate)
-     - lna_en low: M_PLS in the source, M_LD to ground
+   * - vcascode (M2 gate) branch (vddh)
+     - lna_en low: M_ENL under M_NL, M_LD to ground
      - 0 V
 
 Every branch takes its current from iref through the mirrors and no branch feeds itself, so the bias has
@@ -64,6 +73,9 @@ bench's wake_ns.
    * - vdd, vss
      - supply
      -
+   * - vddh
+     - supply
+     - the cascode-gate branches
    * - bias_en
      - in
      - turns the whole bias on
@@ -75,32 +87,38 @@ The LNA has no lna_en port any more. Its cascode gate takes vcascode from the bi
 
 M1's drain current in RX is rx_current.m1_ma, the current through the source inductor, from
 `signoff sim signoff/shivra.toml rx_current --corner X` on the schematics of the LNA and the bias with the
-extracted switches. The project row lna_current holds it within 10 % of the 9.0 mA design value. The plain
-mirror of the first cut is beside it, from its block test deck.
+extracted switches. The project row lna_current holds it within 10 % of the 9.0 mA design value. The
+columns are the thick-oxide cascode of this design (commit eeb7dd3), the 1.8 V cascode before it (commit
+d173657) and the plain mirror of the first cut, from its block test deck.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 30 20 30
+   :widths: 16 24 14 24 22
 
    * - Corner
-     - M1, cascode mirror (mA)
+     - M1, thick cascode (mA)
      - Against tt
+     - M1, 1.8 V cascode (mA)
      - M1, plain mirror (mA)
    * - tt
-     - 8.90
+     - 8.88
      -
+     - 8.90
      - 9.0
    * - ss_hot
+     - 8.80
+     - -0.9 %
      - 8.75
-     - -1.7 %
      -
    * - ss_cold
+     - 8.40
+     - -5.4 %
      - 8.41
-     - -5.5 %
      - 7.2
    * - ff_cold
+     - 9.12
+     - +2.7 %
      - 9.33
-     - +4.8 %
      - 10.8
 
 Most of the corner error left is in the copies of iref, not in the replica. In that run, the replica carries
@@ -121,7 +139,10 @@ GHz spreads by a sigma of 0.09 dB, and its least over 8 samples is 21.50 dB at s
 rx_gain_mismatch at tt and rx_gain_corners_mismatch at every corner), and the RX current stays within the
 specification's 11 mA at tt (row rx_current, 8 samples). M1's current also follows iref one to one (8.07
 mA at 45 uA, 9.72 mA at 55 uA at tt), so lna_current holds for the 50 uA that the specification gives
-iref.
+iref. These are the 1.8 V cascode's figures. With the thick cascode the same 30 samples
+(`signoff sim tests/cases/bias_review.toml rx_current --corner ss_cold,ff_cold` on commit eeb7dd3) give a
+sigma of 0.32 to 0.37 mA, M1 from 7.67 to 8.94 mA at ss_cold with 3 of 30 outside the band, and 8.37 to 9.73
+mA at ff_cold with none outside; M1 takes 8.05 mA at 45 uA and 9.71 mA at 55 uA.
 
 Two failures were met on the way. With R_CB and R_LB at 6 kOhm, the cascode gates sat so close to vdd at
 ss_cold that the pfet copies M_PC and M_PL went into triode and gave 79 uA instead of 100 uA. At 4.5 kOhm
@@ -165,15 +186,16 @@ M_T wider than the model bins
 -----------------------------
 M_T at 1.5 mm stopped ngspice with "could not find a valid modelname" in a run without the kit's start-up
 file, because without ngbehavior=hsa ngspice bins on the total width, and the bins end at 1.01 mm. With
-hsa it bins on the finger width. The LNA header, a single 2 mm pfet_g5v0d10v5, fails even so, and is two
-repeated 1 mm instances.
+hsa it bins on the finger width. The LNA header, then a single 2 mm pfet_g5v0d10v5, failed even so, and is
+two repeated instances (now 500 um each).
 
 Receive tank tuned high
 -----------------------
 With C_RS at 15.5 um square the TX-mode tank resonated at 2.59 GHz on the schematic. C_RS went to 16.0 um
 square, just below resonance. When M_RP grew to 220 um for the LNA gate peak (below), the tank was retuned
 at ss_hot with C_RS at 15.5 um. The drawn rx_switch adds about 21 fF across C_RS in its extraction, so the
-drawn C_RS is 15.0 um square (0.46 pF with the wiring).
+drawn C_RS was 15.0 um square (0.46 pF with the wiring). With the stacked switches of the third cut it is 14.5
+um square (Receive switch in stacks).
 
 Well junctions ill-conditioned by their series resistance
 ---------------------------------------------------------
@@ -220,7 +242,8 @@ The deep n-well is bootstrapped through C_W around vddh, so it swings with the a
 its least voltage at 2.97 V and +20 dBm was 0.06 V at ss_cold (switch test deck). With R_W at 5 kOhm and
 the drawn well capacitances, tx_compression reads dnw_min_v of 0.518 V at tt, 0.213 at ss_hot, 0.166 at
 ss_cold and 0.854 at ff_cold (the sign-off runs of `make convergence` on commit d173657, extracted
-tx_switch). It does not forward-bias the substrate junction; a stronger swing would.
+tx_switch). It does not forward-bias the substrate junction; a stronger swing would, and at 3:1 and +23 dBm
+it did (Deep n-well at half the swing).
 
 Probing the body
 ----------------
@@ -363,7 +386,8 @@ the record showed where the time went: about 65,000 during the +20 dBm burst, 23
 - The well junctions lost the series resistance that made the stiff mode (above). Every period of the
   record now takes about 13,400 steps per 100 ns, the step limit's own count.
 - R_G, R_B and R_W went to 5 kOhm, about 200 times 1/(wC) of their nodes instead of about a thousand
-  times (R_B stays above the specification's 1.8 kOhm at low resistors). M_T's gate then settles in
+  times (R_B stays above the specification's 1.8 kOhm at low resistors); the third cut has R_B at 10 kOhm and
+  R_W at 20 kOhm (Deep n-well at half the swing). M_T's gate then settles in
   81 ns at ss_hot (gate_drive, extracted), N_GAP is 3 cycles, and the record is 1.9 us.
 - The whole-circuit benches take the switches from layout/extract.tcl, which is Magic's extraction with
   each transistor's parallel fingers merged into one instance (M=150 for M_T). Signoff's own extraction,
@@ -401,7 +425,8 @@ In the first cut the LNA gate peaked at 1.035 V at ss_hot during the +20 dBm bur
 burst added about 0.20 V through the guard, with 24.0 dB of TX isolation. M_RP went from 100 to 220 um,
 which gave 30.3 dB of isolation at ss_hot on the schematic and put node B's off capacitance at 0.27 pF,
 within its 0.3 pF budget. The peak is now 0.946 V at ss_hot (the sign-off runs of `make convergence` on
-commit d173657, extracted switches).
+commit d173657, extracted switches). The stacked guard of the third cut holds it at 0.965 V in static TX
+at the stated maxima (tx_stress at ss_hot, commit 890f912).
 
 TX isolation in RX mode after drawing
 -------------------------------------
@@ -443,7 +468,7 @@ ant and sd strips, and the extracted cell reads 8.88 dB at ss_hot and 10.04 dB a
 
 Only M_T at 0.75 mm meets the stretch row, and it takes TX loss to within 0.2 dB of its 1.5 dB limit at
 ss_hot and detunes the RX match that M_T's off capacitance is part of. The row gates nothing, so M_T stays
-at 1.5 mm and the figure stays in signoff/pending.
+at 1.5 mm. The RX-mode shunt of the third cut meets the row (RX-mode shunt).
 
 Gate settling against its own level
 -----------------------------------
@@ -483,3 +508,152 @@ Slow corner of the flow
 The first cut of the flow used sky130_fd_sc_hd__ss_100C_1v60 as its slow corner. At 1.60 V the kit's
 cold library is slower. On that routed design the setup slack read 2.75 ns at 100 C and 2.28 ns at -40 C.
 The slow corner is now sky130_fd_sc_hd__ss_n40C_1v60, and the flow repairs against it.
+
+Stress benches
+--------------
+The rows of the specification look at gain, loss and isolation, not at what the devices go through. Two
+benches read every transistor and well junction of the front-end at the inputs that the datasheet states
+as its largest. tx_stress runs the TX front-end with +20 dBm available into 50 Ohm, into 3:1 loads of eight
+phases (a series R, L or C at the board that reflects 0.5 at 0, 45, ..., 315 degrees), and with +23 dBm into
+50 Ohm, one ngspice run a case. rx_blocker runs RX with 0 dBm available at the antenna. Each deck lists its
+expanded netlist and writes every node over the last 20 ns (49 cycles) of a 110 ns record, after a 3 ns ramp.
+meas/stress.py takes every transistor and well diode under the front-end's instance from that listing and
+prints the largest forward voltage of any junction (source or drain to body, p-well to deep n-well, deep
+n-well to substrate), the largest gate to source, drain or body voltage and drain to source voltage of the
+5 V devices, the largest voltage between any two terminals of the 1.8 V devices, the gate drivers' outputs
+beyond their supplies and the LNA gate. It also prints, for each case, the four most forward junctions, the
+load that the record shows at the board and how far each figure moved between the two halves of the record.
+A device of a class it has no rating for is an error. The project rows hold junctions to 0.3 V forward (also
+at 125 C on tt and ff_cold), 5 V devices to 5.5 V on the gate and 10.5 V on the drain, 1.8 V devices to
+1.98 V, and the LNA gate to 1.0 V in static TX.
+
+On the second cut (commit d6fced8, `signoff sim signoff/shivra.toml tx_stress rx_blocker --corner
+tt,ss_hot,ss_cold,ff_cold`) the benches found what the third review had listed: the deep n-well 0.77 V
+below ground at ss_cold into 69+j65 Ohm, M_RS's source 0.56 V forward at ss_hot, M_T's driver output 0.42 V
+above vddh, the LNA gate at 1.006 V, node B 0.69 V forward and the 1.8 V cascode at 3.21 V at 0 dBm in RX,
+and the 1.8 V devices at 2.01 V from vdd's ripple at ff_cold. The notes below are the fixes.
+
+Every case needs its own ngspice run. Two transients of this circuit in one run, with the load altered
+between them (with or without a reset), stopped the second one on a timestep too small, whichever case came
+first, while each case alone ran through. We have no minimal deck that shows why, so tx_stress simply runs
+each case apart (benches/tx_stress.sh), about 100 s a corner.
+
+ngspice writes "output of command 'listing' will be truncated" to stderr while it lists the long model
+lines. In a log that holds both streams the warning landed inside a device's line and cut its nodes, so the
+post read the wrong nets. The post now removes the warning before it parses, tx_stress keeps stderr in a
+file of its own, and tests/test_stress.py holds a cut line.
+
+Deep n-well at half the swing
+-----------------------------
+With C_W at 3 pF the deep n-well followed the antenna almost fully, so at 3:1 and at +23 dBm it went below
+ground. C_W is now 0.2 pF against the wells' own capacitance (0.29 pF to substrate and 0.23 pF to the
+p-well in the extraction), and the well follows the antenna at about 0.57, which keeps it from the
+substrate and from M_T's body on both half cycles. R_W went from 5 to 20 kOhm to keep it floating. A
+divider of 1 pF to ant and 0.5 pF to vss would not hang on junction capacitance, but it put about 0.5 pF on
+the antenna and cost 0.23 dB of TX loss at ss_hot, so it was dropped. Note that the ratio now rests on the
+extracted well capacitance, which Magic gives as fixed, while the real junctions' capacitance falls with
+reverse voltage.
+
+The well at half the swing left M_T's body behind the antenna: its 0.23 pF to the well held it at 0.4 of
+the swing and its junctions forwarded 0.31 to 0.34 V at +23 dBm. A capacitor from body to gate cured the RF
+but slowed M_T's gate to 124 ns, since the body relaxes through R_B. C_BS (1.25 pF) from the body to sd
+pulls the body with the signal, and sd sits at 0 V DC, so it kicks nothing when M_T switches. C_S went from
+10 to 15 pF to win back the match. The worst M_T junction is now 0.24 V (ff_cold, +23 dBm). With R_B at 20
+kOhm the body's DC level moved with the time step (0.027 V in body_forward_v at half the step), so R_B stays
+at 10 kOhm. Figures are `signoff sim signoff/shivra.toml tx_stress` on commit aff2723.
+
+RX-mode shunt
+-------------
+In RX an off M_T couples the antenna to the PA port through about 0.5 pF, which left the stretch row's TX
+isolation at 8.9 dB. A shunt M_SH (340 um, two rows of 17 fingers of 10 um) at M_T's PA side, on in RX and
+power-down, now takes that current to ground. An off shunt from sd straight to ground can't hold the TX
+swing: its floating gate and body follow about half of the drain swing A, so it turns on at A/2 above its
+threshold, about 1.5 V of swing, where sd reaches 4.4 V at 3:1 and +23 dBm. So the shunt sits between C_SD
+(4.7 pF) from sd and C_SB (16 pF) to vss, in its own p-well inside M_T's deep n-well with a 10 kOhm body and
+gate resistor, and its drain and source are biased at about 0.78 vddh while it is off. It then holds off for
+A/2 below the bias plus its threshold, its junctions stay off for A/2 below the bias plus 0.3 V, and its
+oxide sees about the bias plus A/2: 5.05 V at ff_cold, against 5.5 V. vddh itself as the bias would give 6 V
+there.
+
+The new leaf cell shunt_driver takes tx_on, so the sequencer needs no new output. It gives the inverted
+gate and the bias, a divider of vddh that draws 0.8 mA in TX only. The gate falls about 35 ns after the bias
+rises, so that the channel carries the bias onto C_SD before the shunt turns off, and R_SD (6.3 kOhm) only
+trims the drain. Measured against the source's level, the ends first settled in 107 ns with R_SD at 10
+kOhm, past N_GAP, because the channel's precharge stops a body-raised threshold below vddh (about 1.9 V at
+ss_hot). With 6.3 kOhm and 4.7 pF they settle in 82 ns (gate_drive.shunt_bias_ns at ss_hot), inside N_GAP.
+In the sequence record the shunt's gate stays at least 0.93 V below its lower end while the PA's envelope
+is above zero, and M_T's drive stays at 2.94 V or more.
+
+Every 0.1 pF at sd or tx costs 0.05 to 0.09 dB of TX loss at ss_hot, and C_S's bottom plate alone (105 fF)
+cost 0.058 dB, so the drawn cell lost 0.06 dB against the hand estimate. The isolation aim of 20 dB was not
+reached. The series C_SD and C_SB set it against TX loss and the bias's speed: 5 pF in series gave 18.6 dB
+but 1.25 dB of TX loss at ss_hot, a 0.75 mm shunt cost 0.25 dB more loss, and C_SD at 44 um square gave 15.6
+dB at 1.1995 dB. We keep 4.7 pF, which meets the stretch 12 dB at every corner with TX loss 1.19 dB at
+ss_hot, 0.31 dB inside its 1.5 dB (commit aff2723).
+
+Magic gave two rows of 19 fingers unequal drain and source areas (2.9 against 1.45 um2 a finger), which
+put the shunt's body at 0.60 of the swing instead of the middle. 17 fingers a row extract symmetric. C_SB's
+bias plates moved 0.6 um for the MIM's spacing rules (capm.2b_a, capm.11).
+
+The Verilog-A model's fit failed without the shunt: it drove M_T's on-resistance to its bound and found no
+compression fit. The model now has the shunt (r_sh in series with c_sh, open in TX) in both the model and
+the fit's network, and its default rapp is 2 (25 before). The fitted P1dB fell from about 32 to 30.1 to
+31.1 dBm.
+
+Gate driver outputs beyond their supplies
+-----------------------------------------
+M_T's gate follows the antenna through its on-channel, and through R_G the RF reached the driver's output,
+whose pfet drain forwarded 0.30 to 0.44 V above vddh. A 1 pF bypass (C_BY) at the output of gate_driver and
+of shunt_driver holds it to 0.07 V or less (driver_excess_v), and M_T's gate still settles in 84 ns at
+ss_hot against N_GAP's 93.75 ns.
+
+The drivers' input inverters were 1.8 V devices with their gate on the control, which sits at vdd. At
+ff_cold that is the 1.98 V rating itself, and the RF coupled onto tx_on put the input nfet 0.05 mV over it
+(1.98005 V in the sign-off run on commit 890f912). Both drivers now have thick-oxide input inverters.
+
+Receive switch in stacks
+------------------------
+In TX the tank current through M_RS drove mid below ground, and in RX at 0 dBm node B swings 0.68 to 0.8 V,
+both against bodies on the substrate. Floating bodies alone did not hold 0 dBm: across a single switch to
+vss, or to mid, a floating body at best sits halfway, and at -40 C the junctions leak too little to pull it
+lower, so single floating-body switches read 0.51 V at ff_cold. Each switch is now a stack of two, M_RS1 and
+M_RS2 (400 um each) and M_RP1 and M_RP2 (520 um each), in three p-wells over one deep n-well held at vddh
+through 20 kOhm. Each junction then sees about a quarter of the swing.
+
+Stacked, the upper switches still read 0.34 V at ff_cold, because their well's capacitance to the deep
+n-well held the body at 0.42 of node B's swing. M_RS1 and M_RP1 now share one p-well, and C_B (8 um square)
+couples node B into it: 0.21 to 0.24 V. One gate resistor a stack joined node B to the next switch's gate
+through the gate capacitances and raised node B from 0.195 to 0.279 pF on the schematic, so each switch has
+its own. The drawn cell with 600 um series switches read 0.319 pF at ss_hot against its 0.3 pF budget,
+from the interleaved node B and middle strips, so the series switches went to 400 um and C_B from 12 to 8
+um; the shunt switches went from 440 to 520 um to win back the isolation that holds the LNA gate in TX. A
+node B lighter than 0.26 pF is no better: at 0.16 to 0.2 pF the match moved and node B swung to 0.8 V at 0
+dBm, the LNA gate to 1.40 V. C_RS is 14.5 um square, retuned on the extracted cell at ss_hot. Figures are
+`signoff sim signoff/shivra.toml` on commit 5d01aa1. At ff_cold the stacks hold to just under +2 dBm (0.301
+V), so the largest stated RX input is 0 dBm.
+
+Thick-oxide cascode
+-------------------
+At 0 dBm in RX the LNA's output swings far above vdd, and the 1.8 V cascode M2 saw 3.21 V at ff_cold; 1.98
+V was crossed near -16 dBm. In TX, off with its gate at 0 V and its drain at vdd, it read 1.984 V. M2 is now
+a thick-oxide nfet_g5v0d10v5, 192 fingers of 4 um at L 0.5 um. At M1's size (96 fingers) its 40 mS let the
+middle node swing 3.5 dB more and M1's Miller capacitance took 1.1 dB off the gate: the gain fell from 22.0
+to 20.3 dB at tt. With 192 fingers, C_T at 13.4 um and a larger C_DL it is 21.7 dB. Its gate needs 1.52 to
+1.70 V, which is why the cascode-gate branches take their current from vddh (see Bias). C_CG at 8 pF gave
+0.4 dB more gain, but 100 uA took 368 to 423 ns to charge it, and M1 was 3.5 to 5.2 % low when ready rose;
+C_CG stays at 4 pF, and M1 is within 2 % 169 to 200 ns after lna_en. Figures are commit eeb7dd3.
+
+The LNA's tank current returns through C_DL and, through the header, through vdd's decoupling. At 0 dBm
+that left 34 mV of ripple at 2.44 GHz on the vdd pin at ff_cold, while the pin sits only the feed's 3 mV
+drop below 1.98 V. C_DL is now 120 pF, vdd's decoupling 108 pF, and the header half its width (about 140
+mV drop at tt) to isolate vdd from vddl: the ripple is 1.3 mV. Before that, 200 pF and 180 pF with the old
+header gave 1.0 mV and 120 pF with 72 pF gave 1.9 mV. The larger C_DL made the header's turn-on an inrush
+that dipped vdd to 1.948 V and rang it to 1.990 V at ff_cold, so the header's gate drivers are weaker (W 1
+um, L 1 um), and it turns fully on within about 80 ns at ss_cold, well before lna_en. A damping leg of 54 pF
+behind 7.5 Ohm took only 0.4 to 0.6 mV off the peaks and was dropped.
+
+The benches drive bias_en and lna_en at exactly 1.98 V at ff_cold. Ripple of 0.2 to 0.8 mV coupled onto
+them, or onto their inverters' 0 V outputs, put the 1.8 V enable switches and inverters over their rating,
+and M_LD read 1.9803 V in TX. Every device tied to these nodes is now thick oxide. A replica ratio of 7.75 x
+iref to centre M1 put 7 of 60 mismatch samples outside the lna_current band against 3 at 7.5, so the ratio
+stays 7.5. M1 leaks 41 nA in TX at ss_hot (17 nA before), from the wider thick M2 at 125 C.
