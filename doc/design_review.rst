@@ -11,7 +11,11 @@ benches, B rows for the bias). The bias review also found sound, each with its c
 (bias_*.sp through bias_review.toml): one operating point under a 1 us vdd ramp at ss_cold and ff_cold, M1
 within 2 % 130 to 139 ns after lna_en with the sequencer's timing and no overshoot, no impedance peak at
 vbias or vcascode from 1 kHz to 10 GHz, and M1 below 20 nA with lna_en low. S rows are faults found while the sequence bench was made fast and its
-large-signal figures were checked at half the step and with Gear. Every finding below changed the design,
+large-signal figures were checked at half the step and with Gear. G rows are the third review's, which read the
+drawn design at 3:1, in overdrive and with RX blockers, and whose failing cases the safe-operating-area cut
+mends. That cut changed the architecture again (the deep n-well at half the swing, the RX-mode shunt and its
+driver, the stacked receive switch, the thick-oxide cascode and its bias from vddh), and a fresh reviewer who
+had only the specification and the change reviewed it (H rows). Every finding below changed the design,
 the benches or the documents; no limit was eased.
 
 .. list-table::
@@ -207,3 +211,46 @@ the benches or the documents; no limit was eased.
        0.426 V at ff_cold), and the LNA gate peak of the first cut.
      - Notes rewritten from this cut's runs, each naming its command.
      - doc/design_notes.rst; sequence prints lna_gate_peak_v at every corner.
+   * - G1
+     - high
+     - TX at +20 dBm into 50 Ohm at ss_hot: M_RS's source (mid) 0.40 V forward to its substrate body, 3.5 uA
+       rectified at 125 C; 0.56 V into 3:1 and at +23 dBm.
+     - M_RS and M_RP as stacks of two floating-body switches in three p-wells over one deep n-well, the upper
+       well bootstrapped from node B by C_B.
+     - tx_stress at every corner and at 125 C on tt and ff_cold, rows tx_stress_junctions and
+       tx_stress_junctions_hot.
+   * - G2
+     - high
+     - TX at +20 dBm into 150 Ohm or 30+j40 Ohm, or +23 dBm into 50 Ohm: deep n-well at -0.40 to -0.77 V.
+     - C_W at 0.2 pF, so that the well follows the antenna at about 0.57 of its swing; C_BS from M_T's body
+       to sd, so that the body still follows the signal.
+     - tx_stress (ten cases) at every corner and at 125 C, rows tx_stress_junctions and
+       tx_stress_junctions_hot; tx_compression prints dnw_min_v.
+   * - G3
+     - medium
+     - RX with 0 dBm at the antenna: node B 0.69 V forward at ff_cold.
+     - As G1; the datasheet states 0 dBm as the largest RX input.
+     - rx_blocker at every corner and at 125 C, rows rx_blocker_junctions and rx_blocker_junctions_hot.
+   * - G4
+     - medium
+     - RX with -10 dBm: the 1.8 V cascode M2 at 2.50 V across its terminals at ff_cold (3.21 V at 0 dBm), and
+       at 1.984 V in TX; vdd's ripple at 0 dBm put the 1.8 V logic at 2.01 V.
+     - Thick-oxide M2 with its gate bias from vddh, thick enables, 108 pF on vdd and 120 pF on vddl behind a
+       header of half the width; thick input inverters in the gate drivers.
+     - rows rx_blocker_thin and tx_stress_thin at every corner.
+   * - G5
+     - low
+     - TX at +20 dBm: M_T's driver output 0.30 V above vddh at ss_hot (0.44 V at 3:1).
+     - 1 pF bypass at the output of each gate driver.
+     - tx_stress prints driver_excess_v; the output pfet's drain junction is in the row tx_stress_junctions.
+   * - G6
+     - medium
+     - Power-down is judged on the analog part only; the sequencer's leakage is a Liberty estimate at 100 C.
+     - Not mended in this cut: the logic's power-down current from the kit's cell SPICE is not built yet.
+     - Listed in signoff/pending (pd_current_logic).
+   * - G7
+     - medium
+     - The datasheet gave the model's P1dB without the ratings that cap the TX input well below it.
+     - Absolute maximum ratings from the stress benches in the datasheet and the README; the model's P1dB is
+       given as a figure of the model beyond them.
+     - doc/datasheet.rst, Absolute maximum ratings; tx_stress and rx_blocker at every corner.

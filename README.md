@@ -3,19 +3,23 @@
 Shivra is a 2.44 GHz single-ended transmit/receive front-end hard macro in SKY130 for the radio of an industrial
 sensor-node chip. One antenna pin is shared by the on-chip PA and the LNA. In TX a floating-body series switch
 M_T joins the PA to the antenna, and the receive switch turns the LNA's series match into a high-impedance tank
-with a shunt behind it, so the LNA gate sees little of the +20 dBm swing. In RX every switch is off and the LNA
-works as a plain series-matched, inductively degenerated cascode. A small sequencer orders every mode change and
-tells the PA when it may drive.
+with a shunt behind it, so the LNA gate sees little of the +20 dBm swing. In RX M_T and the receive switch are
+off, a shunt M_SH at M_T's PA side takes what M_T's off capacitance lets through, and the LNA works as a plain
+series-matched, inductively degenerated cascode. Every switch has a floating body in a p-well over deep n-well,
+so that no junction forwards and no device leaves its rating at the stated maxima. A small sequencer orders
+every mode change and tells the PA when it may drive.
 
 ```
- board  bond wire  pad          tx_switch                    PA (tx)
- 50 ohm --1 nH----+---ant---+---M_T--[Cs]--------------------o tx
-                 150 fF     |   R_G, R_B, R_DS, deep n-well (R_W, C_W)
+ board  bond wire  pad          tx_switch                              PA (tx)
+ 50 ohm --1 nH----+---ant---+---M_T---+ sd --[Cs]--------------------o tx
+                 150 fF     |         C_SD--M_SH--C_SB to vss (shunt, on in RX and PD)
+                            |   R_G, R_B, R_DS, C_BS, deep n-well (R_W, C_W)
                             |   rx_switch
                             +---L_RS---+ node B --Cc-- lna ---o rx_out -> mixer
-                            |  C_RS--M_RS across L_RS   |
-                            R_D                     M_RP to vss
-   bias: cascode mirror (iref -> vbias, vcascode) -> lna   gate_driver x2 (1.8 V -> 3.3 V)   sequencer (clk, rst_n, en, tx_req -> pa_en, ready)
+                            |  C_RS--M_RS1,2 across L_RS |
+                            R_D                    M_RP1,2 to vss
+   bias: cascode mirror (iref -> vbias, vcascode) -> lna   gate_driver x2, shunt_driver (1.8 V -> 3.3 V)
+   sequencer (clk, rst_n, en, tx_req -> pa_en, ready)
 ```
 
 ## Results
@@ -91,17 +95,18 @@ doc/datasheet.rst holds every row, the curves and the timing.
 
 ## Modes
 
-| Mode | tx_on (M_T) | guard (M_RS, M_RP) | bias_en | lna_en | pa_en |
-|---|---|---|---|---|---|
-| PD | 0 | 1 | 0 | 0 | 0 |
-| RX | 0 | 0 | 1 | 1 | 0 |
-| TX | 1 | 1 | 1 | 0 | 1 |
+| Mode | tx_on (M_T) | shunt M_SH | guard (M_RS, M_RP) | bias_en | lna_en | pa_en |
+|---|---|---|---|---|---|---|
+| PD | 0 | on | 1 | 0 | 0 | 0 |
+| RX | 0 | on | 0 | 1 | 1 | 0 |
+| TX | 1 | off | 1 | 1 | 0 | 1 |
 
 The guard is on whenever the LNA is not receiving. Every change breaks before it makes: going to TX the
 LNA is cut and the guard closed, M_T turns on N_GAP later, and pa_en and ready rise another N_GAP later.
 Going back to RX, pa_en falls first and M_T turns off N_PA later, so an off M_T never meets a driving PA.
 The counts are parameters of rtl/sequencer.sv in 32 MHz cycles, sized from M_T's gate time constant at
-ss_hot.
+ss_hot. The shunt follows tx_on through its own driver, which biases its ends before its gate falls, so it is
+off and biased within N_GAP, before pa_en rises.
 
 ## What was not run
 
@@ -111,8 +116,11 @@ ss_hot.
 - The extraction is capacitance only, and the whole-circuit benches merge each switch's parallel fingers
   (doc/run_tables.rst compares both at ss_hot).
 - ngspice has no periodic noise analysis: rx_nf is a plain .noise of the RX operating point.
-- The TX compression point (about +32 dBm) is a simulation figure. Device voltages above +20 dBm were not
-  checked against the kit's ratings.
+- The TX compression point of the model (about +30 to +31 dBm) is a figure of the model beyond the absolute
+  maximum ratings. The stress benches check the devices only at the stated maxima (+20 dBm into 50 Ohm and
+  3:1, +23 dBm into 50 Ohm, 0 dBm at the antenna in RX), not above them, and not in power-down.
+- The deep n-wells' follow ratios rest on the extracted well capacitance, which Magic gives as fixed; the
+  kit's junction capacitance falls with reverse voltage.
 - The model drifts out of band (up to 2.9 dB of RX gain at 5 GHz); doc/model.rst has the sweeps.
 - The sequencer's leakage is a Liberty estimate at 100 C, the hottest the kit gives, not at 125 C, and
   d_cosim draws no supply current.
@@ -146,7 +154,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is 
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: tx_switch, rx_switch, lna, bias, gate_driver |
+| xschem | leaf cells: tx_switch, rx_switch, lna, bias, gate_driver, shunt_driver |
 | spice | frontend (blocks, lumped inductors, R_D, decoupling) and shivra (frontend with the sequencer) |
 | rtl | sequencer in SystemVerilog, its build for ngspice's d_cosim, a wrapper that brings out the gated clock for sequencer_bench, and the reset test |
 | layout | Magic scripts that draw tx_switch and rx_switch with the kit's devices, the merged-finger extraction, the pictures |
