@@ -17,7 +17,8 @@ viref iref_source iref 0
 xbond board ant bondwire
 xmixer rx_out mixer
 
-xfe ant tx rx_out vdd vddh 0 iref tx_on guard bias_en lna_en frontend
+* the RX-mode shunt is off exactly when M_T is on, in every static mode and in the gate edges
+xfe ant tx rx_out vdd vddh 0 iref tx_on tx_on guard bias_en lna_en frontend
 
 * The kit's well junctions carry a series resistance of 9e-10 ohm, which joins an inner node by about 1e12 S
 * and drowns the floating body's own conductances in round-off. Zero removes that node and keeps the junction.

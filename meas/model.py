@@ -144,15 +144,16 @@ def enable_taus(folder):
 
 # compiled model
 
-RX_CONTROLS = "low low high high"
-TX_CONTROLS = "high high high low"
+RX_CONTROLS = "low low low high high"
+TX_CONTROLS = "high high high high low"
 
 
 def instance(name, controls, params, corner):
-    """One model instance with its RF nodes named after it; controls are the nets of tx_on, guard, bias_en, lna_en."""
+    """One model instance with its RF nodes named after it; controls are the nets of tx_on, shunt_off, guard, bias_en,
+    lna_en."""
     values = " ".join(f"{key}={value:.9g}" for key, value in {"vdd": corner.vdd, **fit.FIXED, **params}.items())
-    return (f"n{name} ant_{name} tx_{name} out_{name} 0 {controls} {name}_tx_state {name}_guard_state "
-            f"{name}_rx_state shivra {values}")
+    return (f"n{name} ant_{name} tx_{name} out_{name} 0 {controls} {name}_tx_state {name}_shunt_state "
+            f"{name}_guard_state {name}_rx_state shivra {values}")
 
 
 def model_rx(params, corner):
@@ -280,6 +281,7 @@ def bench(corner):
     params = fit.fit_small_signal(SWEEP, measured, corner.temp)
     params["gamma"] = fit.fit_gamma(SWEEP, params, measured_noise, corner.temp)
     params.update(tau_tx=fit.settle_tau(gates["tx_settle_ns"] * 1e-9),
+                  tau_sh=fit.settle_tau(max(gates["shunt_off_ns"], gates["shunt_on_ns"]) * 1e-9),
                   tau_guard=fit.settle_tau(gates["guard_settle_ns"] * 1e-9), **enable_taus(folder / "wake"))
     compression, transistor_p1db = fit_compression(corner, params, drops)
     params.update(compression)

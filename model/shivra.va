@@ -2,23 +2,25 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_state, guard_state, rx_state);
+module shivra_model(ant, tx, rx_out, vss, tx_on, shunt_off, guard, bias_en, lna_en, tx_state, shunt_state, guard_state,
+                    rx_state);
   inout ant, tx, rx_out, vss;
-  input tx_on, guard, bias_en, lna_en;
-  output tx_state, guard_state, rx_state;
-  electrical ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_state, guard_state, rx_state;
+  input tx_on, shunt_off, guard, bias_en, lna_en;
+  output tx_state, shunt_state, guard_state, rx_state;
+  electrical ant, tx, rx_out, vss, tx_on, shunt_off, guard, bias_en, lna_en, tx_state, shunt_state, guard_state, rx_state;
 
   // sd: between Cs and M_T; shunt: the RX-mode shunt's far side; nodeb: after L_RS; gate and src: M1
   electrical sd, shunt, rs_loss, nodeb, gate, src, ls_loss, ld_loss;
-  electrical tx_lag, guard_lag, bias_lag, lna_lag;
+  electrical tx_lag, shunt_lag, guard_lag, bias_lag, lna_lag;
 
   // Defaults are the fit at tt. The time constants are the tt design values, each a 1 % settling time over
-  // ln 100: M_T's gate 69 ns, the guard gates 12 ns, the bias 250 ns and the LNA 300 ns.
+  // ln 100: M_T's gate 69 ns, the shunt's gate 72 ns, the guard gates 12 ns, the bias 250 ns and the LNA 300 ns.
 
   // controls
   (* type="instance" *) parameter real vdd = 1.8 from (0:inf);
   (* type="instance" *) parameter real threshold_width = 0.05 from (0:0.5);
   (* type="instance" *) parameter real tau_tx = 14.98n from (0:inf);
+  (* type="instance" *) parameter real tau_sh = 15.6n from (0:inf);
   (* type="instance" *) parameter real tau_guard = 2.606n from (0:inf);
   (* type="instance" *) parameter real tau_bias = 54.29n from (0:inf);
   (* type="instance" *) parameter real tau_lna = 65.14n from (0:inf);
@@ -63,8 +65,8 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_stat
   (* type="instance" *) parameter real r_l = 144 from (0:inf);
   (* type="instance" *) parameter real c_out = 0.791p from [0:inf);
 
-  real target_tx, target_guard, target_bias, target_lna;
-  real s_tx, s_guard, s_rx;
+  real target_tx, target_sh, target_guard, target_bias, target_lna;
+  real s_tx, s_sh, s_guard, s_rx;
   real v_ch, i_ch;
   real r_rs, r_s, r_dl;
 
@@ -75,19 +77,23 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_stat
 
     // logic threshold at vdd/2, then a first-order lag
     target_tx = 0.5 * (1 + tanh((V(tx_on, vss) - 0.5 * vdd) / (threshold_width * vdd)));
+    target_sh = 0.5 * (1 + tanh((V(shunt_off, vss) - 0.5 * vdd) / (threshold_width * vdd)));
     target_guard = 0.5 * (1 + tanh((V(guard, vss) - 0.5 * vdd) / (threshold_width * vdd)));
     target_bias = 0.5 * (1 + tanh((V(bias_en, vss) - 0.5 * vdd) / (threshold_width * vdd)));
     target_lna = 0.5 * (1 + tanh((V(lna_en, vss) - 0.5 * vdd) / (threshold_width * vdd)));
     I(tx_lag, vss) <+ V(tx_lag, vss) - target_tx + ddt(tau_tx * V(tx_lag, vss));
+    I(shunt_lag, vss) <+ V(shunt_lag, vss) - target_sh + ddt(tau_sh * V(shunt_lag, vss));
     I(guard_lag, vss) <+ V(guard_lag, vss) - target_guard + ddt(tau_guard * V(guard_lag, vss));
     I(bias_lag, vss) <+ V(bias_lag, vss) - target_bias + ddt(tau_bias * V(bias_lag, vss));
     I(lna_lag, vss) <+ V(lna_lag, vss) - target_lna + ddt(tau_lna * V(lna_lag, vss));
 
     // the RF paths blend between the modes by these states, which the monitors show
     s_tx = V(tx_lag, vss);
+    s_sh = V(shunt_lag, vss);
     s_guard = V(guard_lag, vss);
     s_rx = V(bias_lag, vss) * V(lna_lag, vss);
     V(tx_state, vss) <+ s_tx;
+    V(shunt_state, vss) <+ s_sh;
     V(guard_state, vss) <+ s_guard;
     V(rx_state, vss) <+ s_rx;
 
@@ -100,7 +106,7 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, guard, bias_en, lna_en, tx_stat
     I(sd, ant) <+ white_noise(4 * `P_K * $temperature * s_tx / r_on, "channel");
     I(sd, ant) <+ ddt(c_off * V(sd, ant));
     I(sd, ant) <+ V(sd, ant) / r_ds + white_noise(4 * `P_K * $temperature / r_ds, "r_ds");
-    I(sd, shunt) <+ (1 - s_tx) * V(sd, shunt) / r_sh + white_noise(4 * `P_K * $temperature * (1 - s_tx) / r_sh, "shunt");
+    I(sd, shunt) <+ (1 - s_sh) * V(sd, shunt) / r_sh + white_noise(4 * `P_K * $temperature * (1 - s_sh) / r_sh, "shunt");
     I(shunt, vss) <+ ddt(c_sh * V(shunt, vss));
     I(shunt, vss) <+ V(shunt, vss) / r_sd + white_noise(4 * `P_K * $temperature / r_sd, "r_sd");
 

@@ -1,6 +1,6 @@
 * Shivra front-end: switches, LNA, bias and gate drivers with the lumped inductors
 
-.subckt frontend ant tx rx_out vdd vddh vss iref tx_on guard bias_en lna_en
+.subckt frontend ant tx rx_out vdd vddh vss iref tx_on shunt_off guard bias_en lna_en
 
 * inductors: series R = 2 pi 2.44 GHz L / Q
 .param w0 = 1.5331e10
@@ -36,7 +36,7 @@ xbias iref vbias vcascode vdd vddh vss bias_en lna_en bias
 * gate drivers, 1.8 V logic to vddh
 xdrive_tx tx_on gate_tx vdd vddh vss gate_driver
 xdrive_guard guard gate_guard vdd vddh vss gate_driver
-xdrive_shunt tx_on gate_shunt shunt_bias vdd vddh vss shunt_driver
+xdrive_shunt shunt_off gate_shunt shunt_bias vdd vddh vss shunt_driver
 
 * antenna DC return, 10 kohm so the antenna loses little
 xrd ant vss vss sky130_fd_pr__res_high_po W=0.69 L=6 mult=1 m=1

@@ -1,13 +1,13 @@
 * Shivra macro: front-end and its mode sequencer
 
 .subckt shivra ant tx rx_out vdd vddh vss iref clk rst_n en tx_req pa_en ready
-xfe ant tx rx_out vdd vddh vss iref tx_on guard bias_en lna_en frontend
+xfe ant tx rx_out vdd vddh vss iref tx_on shunt_off guard bias_en lna_en frontend
 
 * Sequencer RTL under Icarus
 aseq_in [clk rst_n en tx_req] [clk_d rst_n_d en_d tx_req_d] seq_in
-aseq [clk_d rst_n_d en_d tx_req_d] [tx_on_d guard_d bias_en_d lna_en_d pa_en_d ready_d] seq_rtl
-aseq_out [tx_on_d guard_d bias_en_d lna_en_d pa_en_d ready_d]
-+ [tx_on_l guard_l bias_en_l lna_en_l pa_en_l ready_l] seq_out
+aseq [clk_d rst_n_d en_d tx_req_d] [tx_on_d shunt_off_d guard_d bias_en_d lna_en_d pa_en_d ready_d] seq_rtl
+aseq_out [tx_on_d shunt_off_d guard_d bias_en_d lna_en_d pa_en_d ready_d]
++ [tx_on_l shunt_off_l guard_l bias_en_l lna_en_l pa_en_l ready_l] seq_out
 
 * The compiled RTL is linked into the run folder by the bench.
 * The bridges carry fixed 1.8 V levels, so the deck needs no supply parameter. The kit buffers
@@ -18,6 +18,7 @@ aseq_out [tx_on_d guard_d bias_en_d lna_en_d pa_en_d ready_d]
 
 * Output buffers
 xbuf_tx_on tx_on_l vss vss vdd vdd tx_on sky130_fd_sc_hd__buf_2
+xbuf_shunt_off shunt_off_l vss vss vdd vdd shunt_off sky130_fd_sc_hd__buf_2
 xbuf_guard guard_l vss vss vdd vdd guard sky130_fd_sc_hd__buf_2
 xbuf_bias_en bias_en_l vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
 xbuf_lna_en lna_en_l vss vss vdd vdd lna_en sky130_fd_sc_hd__buf_2
@@ -26,6 +27,7 @@ xbuf_ready ready_l vss vss vdd vdd ready sky130_fd_sc_hd__buf_2
 
 * Control routes to the front-end, wire load estimate
 xc_tx_on tx_on vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
+xc_shunt_off shunt_off vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xc_guard guard vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xc_bias_en bias_en vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1
 xc_lna_en lna_en vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1

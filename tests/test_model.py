@@ -74,22 +74,27 @@ def test_small_tone_does_not_compress(model_corner):
 
 
 def test_mode_controls_lag_by_their_time_constants(model_corner):
-    # tx_on and guard step at 10 ns, bias_en at 10 ns and lna_en at 200 ns; edges of 10 ps
-    taus = {"tau_tx": 15e-9, "tau_guard": 3e-9, "tau_bias": 20e-9, "tau_lna": 35e-9}
-    lines = [model.instance("m", "tx_on guard bias_en lna_en", {**KNOWN, **taus}, model_corner),
+    # tx_on and guard step at 10 ns, shunt_off at 50 ns, bias_en at 10 ns and lna_en at 200 ns; edges of 10 ps
+    taus = {"tau_tx": 15e-9, "tau_sh": 25e-9, "tau_guard": 3e-9, "tau_bias": 20e-9, "tau_lna": 35e-9}
+    lines = [model.instance("m", "tx_on shunt_off guard bias_en lna_en", {**KNOWN, **taus}, model_corner),
              "rant_m ant_m 0 50", "rtx_m tx_m 0 50", "rout_m out_m 0 1k",
              "vtx tx_on 0 pwl(0 0 10n 0 10.01n 1.8)", "vguard guard 0 pwl(0 0 10n 0 10.01n 1.8)",
+             "vsh shunt_off 0 pwl(0 0 50n 0 50.01n 1.8)",
              "vbias bias_en 0 pwl(0 0 10n 0 10.01n 1.8)", "vlna lna_en 0 pwl(0 0 200n 0 200.01n 1.8)"]
     control = ["tran 0.1n 400n 0 0.1n", "let itx = i(vtx)", "let iguard = i(vguard)",
-               "wrdata states.txt v(m_tx_state) v(m_guard_state) v(m_rx_state) itx iguard"]
+               "let ish = i(vsh)",
+               "wrdata states.txt v(m_tx_state) v(m_shunt_state) v(m_guard_state) v(m_rx_state) itx iguard ish"]
     folder = model_corner.folder / "states"
     model.ngspice(folder, "states", model.model_deck(model_corner, "states", lines, control), model_corner.startup)
-    data = read(folder / "states.txt", "time", "v(m_tx_state)", "v(m_guard_state)", "v(m_rx_state)", "itx", "iguard")
+    data = read(folder / "states.txt", "time", "v(m_tx_state)", "v(m_shunt_state)", "v(m_guard_state)", "v(m_rx_state)",
+                "itx", "iguard", "ish")
     time = data["time"]
     at = lambda name, when: np.interp(when, time, data[name])
     edge = 10.005e-9
     assert at("v(m_tx_state)", edge - 1e-9) == pytest.approx(0, abs=1e-6)
     assert at("v(m_tx_state)", edge + 15e-9) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert at("v(m_shunt_state)", 49e-9) == pytest.approx(0, abs=1e-6)
+    assert at("v(m_shunt_state)", 50.005e-9 + 25e-9) == pytest.approx(1 - np.exp(-1), abs=0.01)
     assert at("v(m_guard_state)", edge + 3e-9) == pytest.approx(1 - np.exp(-1), abs=0.01)
     # the RX state is the product of the bias's and the LNA's
     bias = 1 - np.exp(-(200.005e-9 + 35e-9 - edge) / 20e-9)
@@ -97,7 +102,7 @@ def test_mode_controls_lag_by_their_time_constants(model_corner):
     assert at("v(m_rx_state)", 200.005e-9 + 35e-9) == pytest.approx(bias * (1 - np.exp(-1)), abs=0.01)
     assert at("v(m_rx_state)", 399e-9) == pytest.approx(1, abs=0.01)
     # the controls draw no current
-    assert np.max(np.abs(data["itx"])) < 1e-12 and np.max(np.abs(data["iguard"])) < 1e-12
+    assert max(np.max(np.abs(data[name])) for name in ("itx", "iguard", "ish")) < 1e-12
 
 
 # small-signal fit

@@ -23,7 +23,7 @@ rguard low guard 100
 rbias_en vdd_source bias_en 100
 rlna_en vdd_source lna_en 100
 
-xfe ant tx rx_out vdd vddh 0 iref tx_on guard bias_en lna_en frontend
+xfe ant tx rx_out vdd vddh 0 iref tx_on tx_on guard bias_en lna_en frontend
 
 .control
 set num_threads=1
