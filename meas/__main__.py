@@ -141,7 +141,8 @@ def shunt_drive(folder):
     The shunt is off once its gate stays within 1 % of vddh of 0 V after the rising control edge, and on once
     it stays within 1 % of vddh after the falling one. The bias has settled once drain and source both stay
     within 10 % of the source's level at the falling edge, which the driver's divider sets: at the slow corner
-    the shunt holds the largest stated TX swing with its ends at 87 % of that level.
+    the shunt holds the largest stated TX swing with its ends at 87 % of that level. The ends have drained once
+    both stay within 10 % of that level of 0 V after the falling edge.
     """
     data = read(folder / "shunt.txt", "time", "vcontrol", "vgate", "vdrain", "vsource", "vhigh")
     time, half = data["time"], 0.5 * np.max(data["vcontrol"])
@@ -154,13 +155,21 @@ def shunt_drive(folder):
     shunt_on = rf.level_settle_time(time, data["vgate"], data["vhigh"], tolerance, off, time[-1]) - off
     level = rf.at_time(time, data["vsource"], off)
     bias = max(rf.level_settle_time(time, data[name], level, 0.1 * level, on, off) - on for name in ("vdrain", "vsource"))
+    # back to RX: both ends within 10 % of that level of 0 V, so that little of C_SD's charge is left for sd
+    drain = max(rf.level_settle_time(time, data[name], 0.0, 0.1 * level, off, time[-1]) - off
+                for name in ("vdrain", "vsource"))
     return {"shunt_off_ns": shunt_off * 1e9, "shunt_on_ns": shunt_on * 1e9, "shunt_bias_ns": bias * 1e9,
-            "shunt_bias_fraction": level / rf.at_time(time, data["vhigh"], off)}
+            "shunt_drain_ns": drain * 1e9, "shunt_bias_fraction": level / rf.at_time(time, data["vhigh"], off)}
 
 
 @bench
 def tx_stress(folder):
     return stress.stress(stress.cases(folder, "case_*.raw"), load="lload")
+
+
+@bench
+def switch_stress(folder):
+    return stress.stress(stress.cases(folder, "case_*.raw"))
 
 
 @bench

@@ -86,7 +86,7 @@ def voltage(record, node):
 
 def device_peaks(record, kind_class, nodes):
     """{figure: peak} of one device over the record: forward junction voltage, and the terminal voltages
-    against its rating class (thick gate, thick drain, or thin)."""
+    against its rating class (thick gate, thick drain, or thin: any two terminals)."""
     v = [voltage(record, node) for node in nodes]
     if kind_class in WELLS:
         return {"junction": np.max(v[0] - v[1])}
@@ -97,7 +97,9 @@ def device_peaks(record, kind_class, nodes):
     drain_peak = np.max(np.abs(drain - source))
     if kind_class in THICK:
         return {"junction": np.max(forward), "thick_gate": gate_peak, "thick_drain": drain_peak}
-    return {"junction": np.max(forward), "thin": max(gate_peak, drain_peak)}
+    # a 1.8 V device is rated for 1.98 V between any two of its terminals, its body included
+    body_peak = np.max(np.abs(np.concatenate((drain - body, source - body))))
+    return {"junction": np.max(forward), "thin": max(gate_peak, drain_peak, body_peak)}
 
 
 def worst(record, found):
@@ -189,7 +191,7 @@ def stress(records, macro="xfe", gate="xfe.xlna.gate", load=None):
         record = read_raw(path)
         figures, case_drift = case_figures(record, found, drivers(found), gate)
         drift = max(drift, case_drift)
-        where = f"{available_dbm(record):.1f} dBm available"
+        where = f"{available_dbm(record):.1f} dBm available" if "v(source)" in record else "no RF input"
         if load is not None:
             impedance, reflection = load_reflection(record, load)
             where += (f", load {impedance.real:.1f}{impedance.imag:+.1f}j ohm at the board, reflection "

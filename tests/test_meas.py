@@ -497,8 +497,8 @@ def test_gate_settling_is_the_slower_edge(tmp_path):
 
 def test_shunt_gate_and_bias_settling(tmp_path):
     from meas.__main__ import gate_drive
-    # gate within 1 % of vddh: tau ln(100) on each edge; bias within 10 %: tau ln(10) of the slower end, in
-    # both orders
+    # gate within 1 % of vddh: tau ln(100) on each edge; bias and drain within 10 %: tau ln(10) of the slower
+    # end, in both orders
     time = np.arange(0, 420e-9, 50e-12)
     control = 1.8 * ((time > 20e-9) & (time < 220e-9))
     write_gates(tmp_path, 15e-9, 10e-9)
@@ -508,6 +508,7 @@ def test_shunt_gate_and_bias_settling(tmp_path):
         assert figures["shunt_off_ns"] == pytest.approx(5 * np.log(100), abs=0.2)
         assert figures["shunt_on_ns"] == pytest.approx(8 * np.log(100), abs=0.2)
         assert figures["shunt_bias_ns"] == pytest.approx(20 * np.log(10), abs=0.2)
+        assert figures["shunt_drain_ns"] == pytest.approx(20 * np.log(10), abs=0.2)
         assert figures["shunt_bias_fraction"] == pytest.approx(2.6 / 3.3, abs=1e-3)
 
 

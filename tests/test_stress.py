@@ -144,3 +144,18 @@ def test_phasor_keeps_phase():
     values = 2.0 * np.cos(2 * np.pi * rf.CARRIER * time - 1.0)
     assert rf.phasor(time, values) == pytest.approx(2.0 * np.exp(-1j), rel=1e-5)
 
+
+
+# a 1.8 V device stressed only between its drain or source and its body, every other pair inside 1.98 V
+
+@pytest.mark.parametrize("terminal", ["drain", "source"])
+def test_thin_body_only_overstress(terminal):
+    # pfet: gate, drain and source near 1.0 V, n-well body at 3.1 V, so only the body pair reaches 2.1 V
+    levels = {"drain": 1.0, "gate": 1.0, "source": 1.0, "body": 3.1}
+    other = "source" if terminal == "drain" else "drain"
+    levels[other] = 2.0
+    levels["gate"] = 2.0
+    record = record_of(**levels)
+    peaks = stress.device_peaks(record, "pfet_01v8", ["drain", "gate", "source", "body"])
+    assert peaks["thin"] == pytest.approx(2.1)
+    assert peaks["junction"] < 0

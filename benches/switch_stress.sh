@@ -1,0 +1,51 @@
+#!/usr/bin/env bash
+# switch_stress: the front-end through every mode change in the sequencer's order and through power-up in
+# either supply order, antenna idle and PA off; then the figures over each whole record
+set -euo pipefail
+root=$PWD
+cd "$SIGNOFF_DIR"
+
+# control levels in the sequencer's order at 32 MHz: wake at 20 ns (N_BIAS 8, N_GUARD 2), RX to TX at 700 ns
+# (GUARD_CLOSE and SWITCH_ON N_GAP 3 each), TX held 100 ns, back to RX from 987.5 ns (PA_STOP N_PA 2, SHUNT_ON
+# and SWITCH_OFF N_GAP 3 each, N_GUARD 2), power-down at 1400 ns; edges of 200 ps
+modes='
+.param vdd_start={vdd} vddh_start={vddh} t_vdd=1n t_vddh=1n
+vbias bias_level 0 pwl(0 0 20n 0 20.2n {vdd} 1400n {vdd} 1400.2n 0)
+vguard guard_level 0 pwl(0 {vdd} 270n {vdd} 270.2n 0 700n 0 700.2n {vdd} 1237.5n {vdd} 1237.7n 0 1400n 0 1400.2n {vdd})
+vlna lna_level 0 pwl(0 0 332.5n 0 332.7n {vdd} 700n {vdd} 700.2n 0 1300n 0 1300.2n {vdd} 1400n {vdd} 1400.2n 0)
+vtx tx_on_level 0 pwl(0 0 793.75n 0 793.95n {vdd} 1143.75n {vdd} 1143.95n 0)
+vshunt shunt_off_level 0 pwl(0 0 793.75n 0 793.95n {vdd} 1050n {vdd} 1050.2n 0)'
+# power-up from 0 V in power-down, the sequencer's outputs at their reset levels (guard high, with vdd)
+powerdown='
+vbias bias_level 0 0
+vguard guard_level vdd 0
+vlna lna_level 0 0
+vtx tx_on_level 0 0
+vshunt shunt_off_level 0 0'
+cases=(
+  "1600n|$modes"
+  "1000n|.param vdd_start=0 vddh_start=0 t_vdd=510n t_vddh=10n$powerdown"
+  "1000n|.param vdd_start=0 vddh_start=0 t_vdd=10n t_vddh=510n$powerdown"
+)
+names=("mode changes" "power-up, vddh 500 ns before vdd" "power-up, vdd 500 ns before vddh")
+rm -f case_*.raw
+for index in "${!cases[@]}"; do
+  stop=${cases[$index]%%|*}
+  levels=${cases[$index]#*|}
+  {
+    printf '* switch_stress case %s at %s: %s\n.include %s\n.include %s\n' \
+      "$index" "$SIGNOFF_CORNER" "${names[$index]}" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"
+    printf '%s\n.include %s\n' "$levels" "$root/benches/switch_stress.sp"
+    printf '.control\nset num_threads=1\nlisting expand\nsave all\ntran 50p %s 0 50p\nwrite stress.raw\n.endc\n.end\n' "$stop"
+  } > "case_$index.sp"
+  # stderr apart: its warnings, unbuffered, would land inside the listing that the post reads
+  if ! ngspice -b "case_$index.sp" > "case_$index.log" 2> "case_$index.err" \
+      || grep -qiE 'error|timestep too small|interrupted' "case_$index.log" "case_$index.err"; then
+    echo "switch_stress: ngspice failed on case $index; see $SIGNOFF_DIR/case_$index.log and .err" >&2
+    exit 1
+  fi
+  mv stress.raw "case_$index.raw"
+done
+
+cd "$root"
+python3 -m meas switch_stress --dir "$SIGNOFF_DIR"
