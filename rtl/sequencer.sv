@@ -2,8 +2,10 @@
 
 // Mode sequencer of the Shivra front-end. It moves the switch gates, the bias and the LNA through
 // every change between power-down, receive and transmit so that the switches break before they
-// make, and it lets the PA drive only into a settled TX path. Each step holds for a parameter count
-// of 32 MHz cycles, and ready rises once the requested mode has settled (never in power-down).
+// make, and it lets the PA drive only into a settled TX path. The RX-mode shunt at M_T's PA side
+// turns off with M_T and turns on again while M_T still conducts, so that its ends discharge
+// through M_T. Each step holds for a parameter count of 32 MHz cycles, and ready rises once the
+// requested mode has settled (never in power-down).
 module sequencer #(
     parameter int unsigned N_BIAS  = 8,   // planned bias start-up of 250 ns
     parameter int unsigned N_GUARD = 2,   // guard gates settle near 10 ns at ss_hot
@@ -16,6 +18,7 @@ module sequencer #(
     input  logic en,
     input  logic tx_req,
     output logic tx_on,
+    output logic shunt_off,
     output logic guard,
     output logic bias_en,
     output logic lna_en,
@@ -33,6 +36,7 @@ module sequencer #(
         SWITCH_ON,
         TRANSMIT,
         PA_STOP,
+        SHUNT_ON,
         SWITCH_OFF
     } state_t;
 
@@ -44,7 +48,7 @@ module sequencer #(
     logic [COUNT_BITS-1:0] count;
     logic count_done;
 
-    logic [5:0] mode_q;
+    logic [6:0] mode_q;
     logic gated_clk;
     logic [1:0] reset_sync;
     logic reset_n;
@@ -92,24 +96,28 @@ module sequencer #(
             GUARD_RELEASE:                      count_load = COUNT_BITS'(N_GUARD - 1);
             LNA_SETTLE:                         count_load = COUNT_BITS'(N_LNA - 1);
             GUARD_CLOSE, SWITCH_ON, SWITCH_OFF: count_load = COUNT_BITS'(N_GAP - 1);
+            // the shunt's ends discharge through M_T while it still conducts: gate_drive reads the
+            // shunt's gate settled in 76.8 ns and its ends in 82.4 ns at ss_hot, within N_GAP's 93.75 ns
+            SHUNT_ON:                           count_load = COUNT_BITS'(N_GAP - 1);
             PA_STOP:                            count_load = COUNT_BITS'(N_PA - 1);
             default:                            count_load = '0;
         endcase
     endfunction
 
-    // Outputs of each state: tx_on, guard, bias_en, lna_en, pa_en, ready
-    function automatic logic [5:0] mode_outputs(input state_t s);
+    // Outputs of each state: tx_on, shunt_off, guard, bias_en, lna_en, pa_en, ready
+    function automatic logic [6:0] mode_outputs(input state_t s);
         case (s)
-            BIAS_START:    mode_outputs = 6'b011000;
-            GUARD_RELEASE: mode_outputs = 6'b001000;
-            LNA_SETTLE:    mode_outputs = 6'b001100;
-            RECEIVE:       mode_outputs = 6'b001101;
-            GUARD_CLOSE:   mode_outputs = 6'b011000;
-            SWITCH_ON:     mode_outputs = 6'b111000;
-            TRANSMIT:      mode_outputs = 6'b111011;
-            PA_STOP:       mode_outputs = 6'b111000;
-            SWITCH_OFF:    mode_outputs = 6'b011000;
-            default:       mode_outputs = 6'b010000;
+            BIAS_START:    mode_outputs = 7'b0011000;
+            GUARD_RELEASE: mode_outputs = 7'b0001000;
+            LNA_SETTLE:    mode_outputs = 7'b0001100;
+            RECEIVE:       mode_outputs = 7'b0001101;
+            GUARD_CLOSE:   mode_outputs = 7'b0011000;
+            SWITCH_ON:     mode_outputs = 7'b1111000;
+            TRANSMIT:      mode_outputs = 7'b1111011;
+            PA_STOP:       mode_outputs = 7'b1111000;
+            SHUNT_ON:      mode_outputs = 7'b1011000;
+            SWITCH_OFF:    mode_outputs = 7'b0011000;
+            default:       mode_outputs = 7'b0010000;
         endcase
     endfunction
 
@@ -146,9 +154,9 @@ module sequencer #(
                 else if (count_done && transmit_wanted) state_next = SWITCH_ON;
                 else if (count_done)                    state_next = GUARD_RELEASE;
 
-            // M_T turns off at once if TX is dropped here, since the PA has not been enabled
+            // the shunt turns on at once if TX is dropped here, since the PA has not been enabled
             SWITCH_ON:
-                if (!transmit_wanted) state_next = SWITCH_OFF;
+                if (!transmit_wanted) state_next = SHUNT_ON;
                 else if (count_done)  state_next = TRANSMIT;
 
             TRANSMIT:
@@ -156,7 +164,14 @@ module sequencer #(
 
             PA_STOP:
                 if (count_done && transmit_wanted) state_next = TRANSMIT;
-                else if (count_done)               state_next = SWITCH_OFF;
+                else if (count_done)               state_next = SHUNT_ON;
+
+            // the shunt on with M_T still on and the PA stopped; M_T turns off one N_GAP later
+            SHUNT_ON:
+                if (count_done) begin
+                    if (transmit_wanted) state_next = SWITCH_ON;
+                    else                 state_next = SWITCH_OFF;
+                end
 
             SWITCH_OFF:
                 if (count_done) begin
@@ -191,7 +206,7 @@ module sequencer #(
     // Outputs
     // rst_n also forces the power-down levels directly, so the outputs are right from the first
     // instant of a reset, before the synchroniser and the state flops have seen any edge.
-    assign {tx_on, guard, bias_en, lna_en, pa_en, ready} =
+    assign {tx_on, shunt_off, guard, bias_en, lna_en, pa_en, ready} =
         rst_n ? mode_q : mode_outputs(POWER_DOWN);
 
 endmodule

@@ -7,6 +7,7 @@ module sequencer_probe (
     input  logic en,
     input  logic tx_req,
     output logic tx_on,
+    output logic shunt_off,
     output logic guard,
     output logic bias_en,
     output logic lna_en,
@@ -20,12 +21,13 @@ module sequencer_probe (
         .rst_n  (rst_n),
         .en     (en),
         .tx_req (tx_req),
-        .tx_on  (tx_on),
-        .guard  (guard),
-        .bias_en(bias_en),
-        .lna_en (lna_en),
-        .pa_en  (pa_en),
-        .ready  (ready)
+        .tx_on    (tx_on),
+        .shunt_off(shunt_off),
+        .guard    (guard),
+        .bias_en  (bias_en),
+        .lna_en   (lna_en),
+        .pa_en    (pa_en),
+        .ready    (ready)
     );
 
     assign gated_clk = dut.gated_clk;

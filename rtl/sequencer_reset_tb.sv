@@ -8,7 +8,9 @@ module sequencer_reset_tb;
     localparam int unsigned AFTER_RELEASE = 40;
     localparam int unsigned POWER_UP_CASES = 7;
     localparam int unsigned LISTED_CASE = 6;
-    localparam logic [5:0] POWER_DOWN_LEVELS = 6'b010000;
+    localparam int unsigned OUTPUTS = 7;
+    // tx_on, shunt_off, guard, bias_en, lna_en, pa_en, ready
+    localparam logic [OUTPUTS-1:0] POWER_DOWN_LEVELS = 7'b0010000;
 
     int unsigned unknown_outputs = 0;
     int unsigned wrong_levels = 0;
@@ -18,10 +20,11 @@ module sequencer_reset_tb;
     function automatic string output_name(input int unsigned index);
         case (index)
             0: output_name = "tx_on";
-            1: output_name = "guard";
-            2: output_name = "bias_en";
-            3: output_name = "lna_en";
-            4: output_name = "pa_en";
+            1: output_name = "shunt_off";
+            2: output_name = "guard";
+            3: output_name = "bias_en";
+            4: output_name = "lna_en";
+            5: output_name = "pa_en";
             default: output_name = "ready";
         endcase
     endfunction
@@ -30,19 +33,20 @@ module sequencer_reset_tb;
     // Each output counts once a case in each window (reset asserted, after release). While rst_n is
     // low, and for two clock edges after its release while the reset synchroniser still holds the
     // state, the outputs must also sit at the power-down levels.
-    task automatic check_outputs(input string label, input logic [5:0] outputs, input logic reset_asserted,
-                                 input bit holding, inout bit [11:0] unknown_seen, inout bit [5:0] wrong_seen,
+    task automatic check_outputs(input string label, input logic [OUTPUTS-1:0] outputs, input logic reset_asserted,
+                                 input bit holding, inout bit [2*OUTPUTS-1:0] unknown_seen,
+                                 inout bit [OUTPUTS-1:0] wrong_seen,
                                  inout realtime last_unknown, input bit listed);
         int unsigned window;
         logic level;
         window = reset_asserted ? 0 : 1;
-        for (int unsigned index = 0; index < 6; index++) begin
+        for (int unsigned index = 0; index < OUTPUTS; index++) begin
             // Icarus reads $isunknown of a variable bit select as the whole vector's, so copy the bit first
-            level = outputs[5 - index];
+            level = outputs[OUTPUTS - 1 - index];
             if ($isunknown(level)) begin
                 last_unknown = $realtime;
-                if (!unknown_seen[window * 6 + index] && listed) begin
-                    unknown_seen[window * 6 + index] = 1'b1;
+                if (!unknown_seen[window * OUTPUTS + index] && listed) begin
+                    unknown_seen[window * OUTPUTS + index] = 1'b1;
                     listed_misses++;
                     if (window == 0)
                         $display("MISS (listed) %s: %s is %b at %.3f ns, reset asserted", label,
@@ -50,8 +54,8 @@ module sequencer_reset_tb;
                     else
                         $display("MISS (listed) %s: %s is %b at %.3f ns, after release", label,
                                  output_name(index), level, $realtime);
-                end else if (!unknown_seen[window * 6 + index]) begin
-                    unknown_seen[window * 6 + index] = 1'b1;
+                end else if (!unknown_seen[window * OUTPUTS + index]) begin
+                    unknown_seen[window * OUTPUTS + index] = 1'b1;
                     unknown_outputs++;
                     if (window == 0)
                         $display("FAIL %s: %s is %b at %.3f ns, reset asserted", label, output_name(index), level,
@@ -60,16 +64,16 @@ module sequencer_reset_tb;
                         $display("FAIL %s: %s is %b at %.3f ns, after release", label, output_name(index), level,
                                  $realtime);
                 end
-            end else if ((reset_asserted || holding) && level !== POWER_DOWN_LEVELS[5 - index]) begin
+            end else if ((reset_asserted || holding) && level !== POWER_DOWN_LEVELS[OUTPUTS - 1 - index]) begin
                 if (!wrong_seen[index]) begin
                     wrong_seen[index] = 1'b1;
                     wrong_levels++;
                     if (reset_asserted)
                         $display("FAIL %s: %s is %b at %.3f ns, reset asserted, power-down level is %b", label,
-                                 output_name(index), level, $realtime, POWER_DOWN_LEVELS[5 - index]);
+                                 output_name(index), level, $realtime, POWER_DOWN_LEVELS[OUTPUTS - 1 - index]);
                     else
                         $display("FAIL %s: %s is %b at %.3f ns, just after release, power-down level is %b", label,
-                                 output_name(index), level, $realtime, POWER_DOWN_LEVELS[5 - index]);
+                                 output_name(index), level, $realtime, POWER_DOWN_LEVELS[OUTPUTS - 1 - index]);
                 end
             end
         end
@@ -86,19 +90,19 @@ module sequencer_reset_tb;
         logic rst_n = (number == 0 || number == LISTED_CASE) ? 1'b0 : 1'bx;
         logic en = 1'bx;
         logic tx_req = 1'bx;
-        logic [5:0] outputs;
+        logic [OUTPUTS-1:0] outputs;
         bit clock_running = (number == 0 || number == 1 || number == 5);
         bit checking = (number == 0);
         bit holding = 1'b0;
         bit done = 1'b0;
-        bit [11:0] unknown_seen = '0;
-        bit [5:0] wrong_seen = '0;
+        bit [2*OUTPUTS-1:0] unknown_seen = '0;
+        bit [OUTPUTS-1:0] wrong_seen = '0;
         realtime last_unknown = -1.0;
         string label;
 
         sequencer dut (
             .clk, .rst_n, .en, .tx_req,
-            .tx_on(outputs[5]), .guard(outputs[4]), .bias_en(outputs[3]),
+            .tx_on(outputs[6]), .shunt_off(outputs[5]), .guard(outputs[4]), .bias_en(outputs[3]),
             .lna_en(outputs[2]), .pa_en(outputs[1]), .ready(outputs[0])
         );
 
@@ -173,19 +177,19 @@ module sequencer_reset_tb;
     logic rst_n = 1'b0;
     logic en = 1'b0;
     logic tx_req = 1'b0;
-    logic [5:0] outputs;
+    logic [OUTPUTS-1:0] outputs;
     bit clock_running = 1'b1;
     bit checking = 1'b0;
     bit holding = 1'b0;
     bit walk_done = 1'b0;
-    bit [11:0] unknown_seen;
-    bit [5:0] wrong_seen;
+    bit [2*OUTPUTS-1:0] unknown_seen;
+    bit [OUTPUTS-1:0] wrong_seen;
     realtime last_unknown;
     string label;
 
     sequencer dut (
         .clk, .rst_n, .en, .tx_req,
-        .tx_on(outputs[5]), .guard(outputs[4]), .bias_en(outputs[3]),
+        .tx_on(outputs[6]), .shunt_off(outputs[5]), .guard(outputs[4]), .bias_en(outputs[3]),
         .lna_en(outputs[2]), .pa_en(outputs[1]), .ready(outputs[0])
     );
 
@@ -218,7 +222,7 @@ module sequencer_reset_tb;
     endfunction
 
     // long enough for the slowest step at the module's counts
-    int unsigned step_cycles = 2 * (dut.N_BIAS + dut.N_GUARD + dut.N_LNA + 2 * dut.N_GAP + dut.N_PA) + 8;
+    int unsigned step_cycles = 2 * (dut.N_BIAS + dut.N_GUARD + dut.N_LNA + 3 * dut.N_GAP + dut.N_PA) + 8;
 
     int unsigned state_count;
     logic [$bits(dut.state)-1:0] state_value [64];

@@ -9,6 +9,7 @@ from conftest import CASES, ROOT
 OUTPUT_FORCE = "rst_n ? mode_q : mode_outputs(POWER_DOWN);"
 MODE_RESET = "            mode_q <= mode_outputs(POWER_DOWN);\n        end else begin"
 TRANSMIT_ENTRY = "else if (count_done)  state_next = TRANSMIT;"
+POWER_DOWN_OUTPUTS = "default:       mode_outputs = 7'b0010000;"
 
 
 def run_bench(tmp_path, rtl_change=None, testbench_change=None, path=None):
@@ -35,8 +36,8 @@ def test_clean_design_resets_every_state(tmp_path):
     assert done.returncode == 0, done.stderr
     assert figures["unknown_outputs"] == 0 and figures["wrong_levels"] == 0
     states = re.findall(r"^state (\w+): reset$", done.stdout, re.M)
-    assert len(states) == 10 and len(set(states)) == 10
-    assert "POWER_DOWN" in states and "SWITCH_OFF" in states
+    assert len(states) == 11 and len(set(states)) == 11
+    assert {"POWER_DOWN", "SHUNT_ON", "SWITCH_OFF"} <= set(states)
 
 
 def test_outputs_left_to_the_registers_in_reset_are_unknown(tmp_path):
@@ -50,6 +51,14 @@ def test_output_register_left_out_of_reset_is_caught(tmp_path):
     assert done.returncode == 0, done.stderr
     assert figures["unknown_outputs"] > 0 and figures["wrong_levels"] > 0
     assert re.search(r"FAIL reset in TRANSMIT .*: pa_en is 1 .* just after release", done.stdout)
+
+
+def test_shunt_off_high_in_power_down_is_caught(tmp_path):
+    # the shunt off in power-down: its power-down level is 0
+    done, figures = run_bench(tmp_path, rtl_change=(POWER_DOWN_OUTPUTS, "default:       mode_outputs = 7'b0110000;"))
+    assert done.returncode == 0, done.stderr
+    assert figures["wrong_levels"] > 0 and figures["unknown_outputs"] == 0
+    assert re.search(r"FAIL .*: shunt_off is 1 .* reset asserted, power-down level is 0", done.stdout)
 
 
 def test_state_never_reached_fails(tmp_path):
