@@ -1,10 +1,11 @@
 * sequencer bench: the sequencer under Icarus drives the front-end's model through every mode change
 .include fixtures.sp
 
-* The model takes M_T's and the guard's time constants from ss_hot, where N_GAP and N_GUARD are tightest
-* (M_T's gate within 1 % in 81 ns, the guard gates in 14.4 ns). The bias and the LNA keep the model's own.
+* The model takes M_T's, the shunt's and the guard's time constants from ss_hot, where N_GAP and N_GUARD are
+* tightest (M_T's gate within 1 % in 81 ns, the shunt's slowest edge, its ends, in 82.4 ns, the guard gates in
+* 14.4 ns). The bias and the LNA keep the model's own.
 .param vdd=1.8
-.param tau_tx={81n / ln(100)} tau_guard={14.4n / ln(100)}
+.param tau_tx={81n / ln(100)} tau_sh={82.4n / ln(100)} tau_guard={14.4n / ln(100)}
 .param pa_emf=6.3246
 
 * logic inputs, 200 ps edges through 100 ohm; rst_n, en and tx_req come from stimulus.sp
@@ -17,16 +18,17 @@ rtx tx_req_source tx_req 100
 
 * sequencer with its gated clock brought out, linked into the run folder by the bench
 aseq_in [clk rst_n en tx_req] [clk_d rst_n_d en_d tx_req_d] seq_in
-aseq [clk_d rst_n_d en_d tx_req_d] [tx_on_d guard_d bias_en_d lna_en_d pa_en_d ready_d gated_clk_d] seq_rtl
-aseq_out [tx_on_d guard_d bias_en_d lna_en_d pa_en_d ready_d gated_clk_d]
-+ [tx_on guard bias_en lna_en pa_en ready gated_clk] seq_out
+aseq [clk_d rst_n_d en_d tx_req_d] [tx_on_d shunt_off_d guard_d bias_en_d lna_en_d pa_en_d ready_d gated_clk_d]
++ seq_rtl
+aseq_out [tx_on_d shunt_off_d guard_d bias_en_d lna_en_d pa_en_d ready_d gated_clk_d]
++ [tx_on shunt_off guard bias_en lna_en pa_en ready gated_clk] seq_out
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["sequencer_probe.vvp"] delay=300p
 .model seq_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
 
 * front-end model
-nfrontend ant tx rx_out 0 tx_on guard bias_en lna_en tx_state guard_state rx_state frontend
-+ vdd={vdd} tau_tx={tau_tx} tau_guard={tau_guard}
+nfrontend ant tx rx_out 0 tx_on shunt_off guard bias_en lna_en tx_state shunt_state guard_state rx_state frontend
++ vdd={vdd} tau_tx={tau_tx} tau_sh={tau_sh} tau_guard={tau_guard}
 .model frontend shivra_model
 
 * antenna behind the package, mixer load
@@ -51,6 +53,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata sequencer.txt v(vdd) v(clk) v(rst_n) v(en) v(tx_req) v(tx_on) v(guard) v(bias_en) v(lna_en) v(pa_en)
-+ v(ready) v(gated_clk) v(tx_state) v(guard_state) v(rx_state) v(pa_envelope)
+wrdata sequencer.txt v(vdd) v(clk) v(rst_n) v(en) v(tx_req) v(tx_on) v(shunt_off) v(guard) v(bias_en) v(lna_en)
++ v(pa_en) v(ready) v(gated_clk) v(tx_state) v(shunt_state) v(guard_state) v(rx_state) v(pa_envelope)
 .endc

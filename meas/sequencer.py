@@ -15,21 +15,22 @@ PERIOD = 31.25e-9
 SYNC_FLOPS = 2
 COUNTS = {"N_BIAS": 8, "N_GUARD": 2, "N_GAP": 3, "N_PA": 2, "N_LNA": 10}
 
-OUTPUTS = ("tx_on", "guard", "bias_en", "lna_en", "pa_en", "ready")
+OUTPUTS = ("tx_on", "shunt_off", "guard", "bias_en", "lna_en", "pa_en", "ready")
 INPUTS = ("rst_n", "en", "tx_req")
 
-# outputs of each step (tx_on guard bias_en lna_en pa_en ready) and the count it holds for
+# outputs of each step (tx_on shunt_off guard bias_en lna_en pa_en ready) and the count it holds for
 STEPS = {
-    "POWER_DOWN":    ((0, 1, 0, 0, 0, 0), None),
-    "BIAS_START":    ((0, 1, 1, 0, 0, 0), "N_BIAS"),
-    "GUARD_RELEASE": ((0, 0, 1, 0, 0, 0), "N_GUARD"),
-    "LNA_SETTLE":    ((0, 0, 1, 1, 0, 0), "N_LNA"),
-    "RECEIVE":       ((0, 0, 1, 1, 0, 1), None),
-    "GUARD_CLOSE":   ((0, 1, 1, 0, 0, 0), "N_GAP"),
-    "SWITCH_ON":     ((1, 1, 1, 0, 0, 0), "N_GAP"),
-    "TRANSMIT":      ((1, 1, 1, 0, 1, 1), None),
-    "PA_STOP":       ((1, 1, 1, 0, 0, 0), "N_PA"),
-    "SWITCH_OFF":    ((0, 1, 1, 0, 0, 0), "N_GAP"),
+    "POWER_DOWN":    ((0, 0, 1, 0, 0, 0, 0), None),
+    "BIAS_START":    ((0, 0, 1, 1, 0, 0, 0), "N_BIAS"),
+    "GUARD_RELEASE": ((0, 0, 0, 1, 0, 0, 0), "N_GUARD"),
+    "LNA_SETTLE":    ((0, 0, 0, 1, 1, 0, 0), "N_LNA"),
+    "RECEIVE":       ((0, 0, 0, 1, 1, 0, 1), None),
+    "GUARD_CLOSE":   ((0, 0, 1, 1, 0, 0, 0), "N_GAP"),
+    "SWITCH_ON":     ((1, 1, 1, 1, 0, 0, 0), "N_GAP"),
+    "TRANSMIT":      ((1, 1, 1, 1, 0, 1, 1), None),
+    "PA_STOP":       ((1, 1, 1, 1, 0, 0, 0), "N_PA"),
+    "SHUNT_ON":      ((1, 0, 1, 1, 0, 0, 0), "N_GAP"),
+    "SWITCH_OFF":    ((0, 0, 1, 1, 0, 0, 0), "N_GAP"),
 }
 POWER_DOWN = STEPS["POWER_DOWN"][0]
 
@@ -41,14 +42,16 @@ TRANSITIONS = {
     ("LNA_SETTLE", "POWER_DOWN"), ("LNA_SETTLE", "RECEIVE"), ("LNA_SETTLE", "GUARD_CLOSE"),
     ("RECEIVE", "POWER_DOWN"), ("RECEIVE", "GUARD_CLOSE"),
     ("GUARD_CLOSE", "POWER_DOWN"), ("GUARD_CLOSE", "SWITCH_ON"), ("GUARD_CLOSE", "GUARD_RELEASE"),
-    ("SWITCH_ON", "TRANSMIT"), ("SWITCH_ON", "SWITCH_OFF"),
+    ("SWITCH_ON", "TRANSMIT"), ("SWITCH_ON", "SHUNT_ON"),
     ("TRANSMIT", "PA_STOP"),
-    ("PA_STOP", "TRANSMIT"), ("PA_STOP", "SWITCH_OFF"),
+    ("PA_STOP", "TRANSMIT"), ("PA_STOP", "SHUNT_ON"),
+    ("SHUNT_ON", "SWITCH_ON"), ("SHUNT_ON", "SWITCH_OFF"),
     ("SWITCH_OFF", "SWITCH_ON"), ("SWITCH_OFF", "GUARD_RELEASE"), ("SWITCH_OFF", "POWER_DOWN"),
 }
 REQUESTS = (
     [("en_fall", step) for step in STEPS if step != "POWER_DOWN"]
-    + [("tx_rise", step) for step in ("BIAS_START", "GUARD_RELEASE", "LNA_SETTLE", "RECEIVE", "PA_STOP", "SWITCH_OFF")]
+    + [("tx_rise", step) for step in ("BIAS_START", "GUARD_RELEASE", "LNA_SETTLE", "RECEIVE", "PA_STOP", "SHUNT_ON",
+                                      "SWITCH_OFF")]
     + [("tx_fall", step) for step in ("BIAS_START", "GUARD_CLOSE", "SWITCH_ON", "TRANSMIT")]
     + [("reset", step) for step in STEPS]
 )
@@ -111,9 +114,9 @@ class Reference:
             return step
         if step == "TRANSMIT":
             return step if wanted else "PA_STOP"
-        # M_T is dropped at once from SWITCH_ON, since the PA has not been enabled
+        # the shunt turns on at once from SWITCH_ON, since the PA has not been enabled
         if step == "SWITCH_ON" and not wanted:
-            return "SWITCH_OFF"
+            return "SHUNT_ON"
         if not self.done():
             return step
         if step in ("BIAS_START", "GUARD_CLOSE"):
@@ -125,7 +128,10 @@ class Reference:
         if step == "SWITCH_ON":
             return "TRANSMIT"
         if step == "PA_STOP":
-            return "TRANSMIT" if wanted else "SWITCH_OFF"
+            return "TRANSMIT" if wanted else "SHUNT_ON"
+        # M_T turns off only after the shunt has been on for its step
+        if step == "SHUNT_ON":
+            return "SWITCH_ON" if wanted else "SWITCH_OFF"
         return "SWITCH_ON" if wanted else "GUARD_RELEASE" if enabled else "POWER_DOWN"
 
     def gate_open(self, en):
@@ -302,6 +308,7 @@ class Plan:
             "GUARD_CLOSE": [("RECEIVE", "tx_req", 1, None)],
             "SWITCH_ON": [("RECEIVE", "tx_req", 1, None), wake[1]],
             "PA_STOP": from_tx,
+            "SHUNT_ON": from_tx,
             "SWITCH_OFF": from_tx,
         }[step]
         ways = [way for way in ways if need is None or self.allows(way, need)]
@@ -375,9 +382,9 @@ class Plan:
 
 # Checks of a run
 
-COLUMNS = ("time", "v(vdd)", "v(clk)", "v(rst_n)", "v(en)", "v(tx_req)", "v(tx_on)", "v(guard)", "v(bias_en)",
-           "v(lna_en)", "v(pa_en)", "v(ready)", "v(gated_clk)", "v(tx_state)", "v(guard_state)", "v(rx_state)",
-           "v(pa_envelope)")
+COLUMNS = ("time", "v(vdd)", "v(clk)", "v(rst_n)", "v(en)", "v(tx_req)", "v(tx_on)", "v(shunt_off)", "v(guard)",
+           "v(bias_en)", "v(lna_en)", "v(pa_en)", "v(ready)", "v(gated_clk)", "v(tx_state)", "v(shunt_state)",
+           "v(guard_state)", "v(rx_state)", "v(pa_envelope)")
 
 
 @dataclass
@@ -449,6 +456,7 @@ class Checks:
         self.sequence()
         self.break_before_make()
         self.power_amplifier()
+        self.shunt()
         self.ready()
         self.power_down_clock()
         self.reset_outputs()
@@ -552,6 +560,31 @@ class Checks:
             if level > ENVELOPE_TOLERANCE:
                 self.fail("pa_before_switch_off", when, f"M_T turns off with the PA envelope at {level:.4f}")
         self.figures["tx_off_envelope_max"] = max(envelope) if envelope else float("nan")
+
+    def shunt(self):
+        """The RX-mode shunt on before M_T turns off, and off while the PA drives."""
+        shunt_state = self.trace["shunt_state"]
+        # a reset gives the power-down levels at once, so M_T and the shunt move together there
+        states = []
+        for when in rf.crossings(self.time, self.trace["tx_on"], self.half, rising=False):
+            if when < START or self.level("rst_n", when) < self.half:
+                continue
+            level = float(self.level("shunt_state", when))
+            states.append(level)
+            if level > STATE_TOLERANCE:
+                self.fail("shunt_before_switch_off", when, f"M_T turns off with the shunt's state at {level:.4f}")
+        self.figures["tx_off_shunt_state_max"] = max(states) if states else float("nan")
+
+        driving = self.high("pa_en")
+        self.flag("pa_en_shunt_settled", driving & (shunt_state < 1 - STATE_TOLERANCE),
+                  "pa_en high before the shunt has turned off", "shunt_state", min)
+        self.figures["pa_en_shunt_state_min"] = self.worst(shunt_state, driving & self.late, min)
+
+        low = driving & ~self.high("shunt_off") & self.late
+        self.flag("pa_en_shunt_off", low, "shunt_off low while pa_en is high")
+        # the time, summed over the record, that shunt_off spends low under a high pa_en
+        self.figures["pa_en_shunt_off_low_ns"] = (float(np.sum(np.diff(self.time)[low[:-1]])) * 1e9
+                                                  if np.any(driving & self.late) else float("nan"))
 
     def ready(self):
         tx_state, guard_state, rx_state = (self.trace[name] for name in ("tx_state", "guard_state", "rx_state"))

@@ -9,7 +9,8 @@ from meas.sequencer import COUNTS, EDGE_TIME, PERIOD, Plan, check, coverage_miss
 VDD = 1.8
 STEP = 0.1e-9
 LN100 = np.log(100)
-TAU = {"tx": 81e-9 / LN100, "guard": 14.4e-9 / LN100, "bias": 250e-9 / LN100, "lna": 300e-9 / LN100}
+TAU = {"tx": 81e-9 / LN100, "shunt": 82.4e-9 / LN100, "guard": 14.4e-9 / LN100, "bias": 250e-9 / LN100,
+       "lna": 300e-9 / LN100}
 START_LEVELS = {"rst_n": 0, "en": 0, "tx_req": 0}
 
 
@@ -29,14 +30,16 @@ def logic(time, events, delay, ramp=0.1e-9):
 
 
 def lag(time, target, rise, fall=None):
+    """First-order lag of target, which holds each sample's value over the step that follows it, so that the
+    state moves only after its control has."""
     fall = rise if fall is None else fall
     state = np.empty_like(target)
     state[0] = target[0]
     step = time[1] - time[0]
     up, down = np.exp(-step / rise), np.exp(-step / fall)
     for index in range(1, len(target)):
-        keep = up if target[index] > state[index - 1] else down
-        state[index] = target[index] + (state[index - 1] - target[index]) * keep
+        keep = up if target[index - 1] > state[index - 1] else down
+        state[index] = target[index - 1] + (state[index - 1] - target[index - 1]) * keep
     return state
 
 
@@ -44,7 +47,8 @@ def threshold(values):
     return 0.5 * (1 + np.tanh((values - VDD / 2) / (0.05 * VDD)))
 
 
-def synthetic(changes, cycles, counts=COUNTS, tau=None, tx_rise=None, ramp_ns=50.0, reset_delays=None):
+def synthetic(changes, cycles, counts=COUNTS, tau=None, tx_rise=None, shunt_rise=None, ramp_ns=50.0,
+              reset_delays=None):
     """Record of the bench for input changes (time, input, level) placed as in Plan, over cycles clock cycles."""
     tau = dict(TAU, **(tau or {}))
     time = np.arange(0.0, cycles * PERIOD, STEP)
@@ -74,6 +78,8 @@ def synthetic(changes, cycles, counts=COUNTS, tau=None, tx_rise=None, ramp_ns=50
     trace["gated_clk"] = gated
 
     trace["tx_state"] = lag(time, threshold(trace["tx_on"]), tx_rise or tau["tx"], tau["tx"])
+    # the shunt's state rises as it turns off
+    trace["shunt_state"] = lag(time, threshold(trace["shunt_off"]), shunt_rise or tau["shunt"], tau["shunt"])
     trace["guard_state"] = lag(time, threshold(trace["guard"]), tau["guard"])
     bias = lag(time, threshold(trace["bias_en"]), tau["bias"])
     lna = lag(time, threshold(trace["lna_en"]), tau["lna"])
@@ -124,8 +130,14 @@ def test_reference_counts_of_each_change():
     # each change is first sampled on the edge after it, edge 5, 61, 91, 131 and 161
     assert first_edge(result, "RECEIVE") - 5 == 2 + 8 + 2 + 10
     assert first_edge(result, "TRANSMIT") - 61 == 2 + 3 + 3
-    assert first_edge(result, "RECEIVE", 91) - 91 == 2 + 2 + 3 + 2 + 10
-    assert first_edge(result, "POWER_DOWN", 161) - 161 == 2 + 2 + 3
+    assert first_edge(result, "RECEIVE", 91) - 91 == 2 + 2 + 3 + 3 + 2 + 10
+    assert first_edge(result, "POWER_DOWN", 161) - 161 == 2 + 2 + 3 + 3
+    # TX to RX turns the shunt on a step before M_T turns off
+    order = []
+    for step in result.steps[91:]:
+        if not order or order[-1] != step:
+            order.append(step)
+    assert order[:6] == ["TRANSMIT", "PA_STOP", "SHUNT_ON", "SWITCH_OFF", "GUARD_RELEASE", "LNA_SETTLE"]
     # power-down to RX moves the outputs in this order
     order = []
     for step in result.steps[:40]:
@@ -202,11 +214,16 @@ def test_full_stimulus_passes(plan):
     settled = np.exp(-3 * PERIOD / TAU["tx"])
     assert figures["pa_en_tx_state_min"] == pytest.approx(1 - settled, abs=2e-4)
     assert figures["guard_open_tx_state_max"] == pytest.approx(settled, abs=2e-4)
+    # the shunt has N_GAP cycles to turn off before pa_en, and to turn on before M_T turns off
+    shunt_settled = np.exp(-3 * PERIOD / TAU["shunt"])
+    assert figures["pa_en_shunt_state_min"] == pytest.approx(1 - shunt_settled, abs=2e-4)
+    assert figures["tx_off_shunt_state_max"] == pytest.approx(shunt_settled, abs=2e-4)
+    assert figures["pa_en_shunt_off_low_ns"] == 0.0
     # ready in RX comes N_LNA cycles after lna_en
     assert figures["ready_rx_state_min"] == pytest.approx(1 - np.exp(-10 * PERIOD / TAU["lna"]), abs=2e-4)
     assert figures["tx_off_envelope_max"] == 0.0
     assert figures["power_down_clock_edges"] == 0
-    assert figures["resets"] == 24
+    assert figures["resets"] == 21
     assert figures["reset_outputs_ns"] == pytest.approx(0.6, abs=0.05)
 
 
@@ -222,6 +239,8 @@ def test_reset_in_transmit_passes_with_the_pa_ramping():
     # M_T turns off under reset with the PA's envelope still up, which the PA check leaves to the reset
     falls = rf.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
     assert np.interp(falls, trace["time"], trace["pa_envelope"]).max() > 0.9
+    # and with the shunt still off, which the shunt check leaves to the reset too
+    assert np.interp(falls, trace["time"], trace["shunt_state"]).max() > 0.9
 
 
 def test_short_record_lacks_coverage(short):
@@ -251,7 +270,7 @@ def test_switch_slow_to_turn_off_fails_break_before_make_alone():
 
 def test_guard_closed_late_fails(monkeypatch):
     with monkeypatch.context() as patch:
-        patch.setitem(sequencer.STEPS, "GUARD_CLOSE", ((0, 0, 1, 0, 0, 0), "N_GAP"))
+        patch.setitem(sequencer.STEPS, "GUARD_CLOSE", ((0, 0, 0, 1, 0, 0, 0), "N_GAP"))
         trace = synthetic(short_changes(), 120)
     checks, failures, _ = failed(trace)
     assert {"break_before_make", "order_and_counts"} <= checks
@@ -260,7 +279,7 @@ def test_guard_closed_late_fails(monkeypatch):
 
 def test_guard_released_with_switch_off_fails(monkeypatch):
     with monkeypatch.context() as patch:
-        patch.setitem(sequencer.STEPS, "SWITCH_OFF", ((0, 0, 1, 0, 0, 0), "N_GAP"))
+        patch.setitem(sequencer.STEPS, "SWITCH_OFF", ((0, 0, 0, 1, 0, 0, 0), "N_GAP"))
         trace = synthetic(short_changes(), 120)
     checks, failures, figures = failed(trace)
     assert {"break_before_make", "order_and_counts"} <= checks
@@ -268,16 +287,72 @@ def test_guard_released_with_switch_off_fails(monkeypatch):
 
 
 def test_slow_pa_ramp_fails_pa_check_alone():
-    checks, failures, figures = failed(synthetic(short_changes(), 120, ramp_ns=100.0))
+    checks, failures, figures = failed(synthetic(short_changes(), 120, ramp_ns=200.0))
     assert checks == {"pa_before_switch_off"}
-    # 2 cycles of a 100 ns ramp leave 0.375 of the envelope when M_T turns off
-    assert figures["tx_off_envelope_max"] == pytest.approx(1 - 2 * PERIOD / 100e-9, abs=0.01)
+    # N_PA and N_GAP, 5 cycles, of a 200 ns ramp leave 0.219 of the envelope when M_T turns off
+    assert figures["tx_off_envelope_max"] == pytest.approx(1 - 5 * PERIOD / 200e-9, abs=0.01)
 
 
 def test_slow_lna_fails_ready_alone():
     checks, failures, figures = failed(synthetic(short_changes(), 120, tau={"lna": 2 * TAU["lna"]}))
     assert checks == {"ready_settled"}
     assert figures["ready_rx_state_min"] == pytest.approx(1 - np.exp(-5 * PERIOD / TAU["lna"]), abs=2e-3)
+
+
+def test_shunt_following_tx_on_fails(short):
+    # the shunt's driver on tx_on: the shunt turns on only as M_T turns off
+    trace = dict(short, shunt_off=short["tx_on"])
+    trace["shunt_state"] = lag(trace["time"], threshold(trace["shunt_off"]), TAU["shunt"])
+    checks, failures, figures = failed(trace)
+    assert checks == {"shunt_before_switch_off", "order_and_counts"}
+    assert [failure.check for failure in failures].count("shunt_before_switch_off") == 2
+    assert figures["tx_off_shunt_state_max"] > 0.99
+
+
+def test_shunt_slow_to_turn_on_fails_its_check_alone():
+    trace = synthetic(short_changes(), 120, tau={"shunt": 2 * TAU["shunt"]}, shunt_rise=TAU["shunt"])
+    checks, failures, figures = failed(trace)
+    assert checks == {"shunt_before_switch_off"}
+    assert all("M_T turns off with the shunt's state" in failure.text for failure in failures)
+    # N_GAP cycles of twice the shunt's time constant leave 0.073 of its state
+    assert figures["tx_off_shunt_state_max"] == pytest.approx(np.exp(-3 * PERIOD / (2 * TAU["shunt"])), abs=2e-3)
+
+
+def test_shunt_slow_to_turn_off_fails_pa_en_alone():
+    trace = synthetic(short_changes(), 120, shunt_rise=2 * TAU["shunt"])
+    checks, failures, figures = failed(trace)
+    assert checks == {"pa_en_shunt_settled"}
+    assert [failure.check for failure in failures].count("pa_en_shunt_settled") == 2
+    assert figures["pa_en_shunt_state_min"] == pytest.approx(1 - np.exp(-3 * PERIOD / (2 * TAU["shunt"])),
+                                                             abs=2e-3)
+
+
+def test_shunt_turned_on_with_the_pa_fails(monkeypatch):
+    # a slip in the output table: TRANSMIT takes the shunt on, so it turns on as the PA starts
+    with monkeypatch.context() as patch:
+        patch.setitem(sequencer.STEPS, "TRANSMIT", ((1, 0, 1, 1, 0, 1, 1), None))
+        trace = synthetic(short_changes(), 120)
+    checks, failures, figures = failed(trace)
+    assert {"pa_en_shunt_off", "pa_en_shunt_settled", "order_and_counts"} <= checks
+    high = trace["pa_en"] > VDD / 2
+    assert figures["pa_en_shunt_off_low_ns"] == pytest.approx(np.sum(high) * STEP * 1e9, rel=0.01)
+
+
+def test_shunt_off_glitch_under_the_pa_fails(short):
+    # shunt_off drops for 1 ns in the first TX and 2 ns in the second, away from any clock edge
+    trace = dict(short)
+    spans = windows(trace["pa_en"] > VDD / 2)
+    assert len(spans) == 2
+    shunt_off = trace["shunt_off"].copy()
+    for (first, last), length in zip(spans, (1e-9, 2e-9)):
+        start = trace["time"][(first + last) // 2]
+        shunt_off[(trace["time"] >= start) & (trace["time"] < start + length - STEP / 2)] = 0.0
+    trace["shunt_off"] = shunt_off
+    trace["shunt_state"] = lag(trace["time"], threshold(shunt_off), TAU["shunt"])
+    checks, failures, figures = failed(trace)
+    assert checks == {"pa_en_shunt_off", "pa_en_shunt_settled", "order_and_counts"}
+    assert [failure.check for failure in failures].count("pa_en_shunt_off") == 2
+    assert figures["pa_en_shunt_off_low_ns"] == pytest.approx(3.0, abs=0.05)
 
 
 def test_ready_in_power_down_fails(short):
@@ -314,8 +389,8 @@ def test_wrong_count_fails(counts):
 
 def test_swapped_steps_fail(monkeypatch):
     with monkeypatch.context() as patch:
-        patch.setitem(sequencer.STEPS, "GUARD_RELEASE", ((0, 0, 1, 1, 0, 0), "N_GUARD"))
-        patch.setitem(sequencer.STEPS, "LNA_SETTLE", ((0, 0, 1, 0, 0, 0), "N_LNA"))
+        patch.setitem(sequencer.STEPS, "GUARD_RELEASE", ((0, 0, 0, 1, 1, 0, 0), "N_GUARD"))
+        patch.setitem(sequencer.STEPS, "LNA_SETTLE", ((0, 0, 0, 1, 0, 0, 0), "N_LNA"))
         trace = synthetic(short_changes(), 120)
     checks, _, _ = failed(trace)
     assert "order_and_counts" in checks
@@ -383,6 +458,32 @@ def test_envelope_worst_in_both_orders(short, values):
     trace["pa_envelope"] = envelope
     checks, _, figures = failed(trace)
     assert figures["tx_off_envelope_max"] == pytest.approx(0.0007)
+    assert checks == set()
+
+
+@pytest.mark.parametrize("values", [(0.993, 0.996), (0.996, 0.993)])
+def test_pa_en_shunt_worst_in_both_orders(short, values):
+    trace = dict(short)
+    state = trace["shunt_state"].copy()
+    spans = windows(trace["pa_en"] > VDD / 2)
+    assert len(spans) == 2
+    for (first, last), value in zip(spans, values):
+        state[first:last + 1] = value
+    trace["shunt_state"] = state
+    assert failed(trace)[2]["pa_en_shunt_state_min"] == pytest.approx(0.993)
+
+
+@pytest.mark.parametrize("values", [(0.004, 0.007), (0.007, 0.004)])
+def test_switch_off_shunt_worst_in_both_orders(short, values):
+    trace = dict(short)
+    state = trace["shunt_state"].copy()
+    falls = rf.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
+    assert len(falls) == 2
+    for when, value in zip(falls, values):
+        state[np.abs(trace["time"] - when) < 1e-9] = value
+    trace["shunt_state"] = state
+    checks, _, figures = failed(trace)
+    assert figures["tx_off_shunt_state_max"] == pytest.approx(0.007)
     assert checks == set()
 
 
