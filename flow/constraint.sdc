@@ -7,7 +7,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 set inputs [get_ports {rst_n en tx_req}]
-set drivers [get_ports {tx_on guard bias_en lna_en}]
+set drivers [get_ports {tx_on shunt_off guard bias_en lna_en}]
 set chip_outputs [get_ports {pa_en ready}]
 
 # Chip logic through 100 Ohm, 200 ps edges
@@ -15,7 +15,7 @@ set_drive 0.1 [concat [get_ports clk] $inputs]
 set_input_transition 0.2 [concat [get_ports clk] $inputs]
 
 # Loads
-# tx_on and guard drive a level shifter's input gates (about 25 fF) and every control line has the
+# tx_on, shunt_off and guard drive a level shifter's input gates (about 25 fF) and every control line has the
 # route estimate of the macro's netlist (about 35 fF). pa_en and ready drive a kit inverter.
 set_load 0.06 $drivers
 set_load 0.01 $chip_outputs
