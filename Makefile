@@ -58,7 +58,7 @@ convergence: all
 
 # outside CI: each block's shortest bench at the crossings of the ranges
 CROSSINGS := ss_cold_high,ff_hot_low,ss_hot_low_rc,ff_cold_high_rc
-CROSSING_BENCHES := tx_il tx_isolation rx_s11 rx_nf rx_gain rx_stability rx_current gate_drive tx_stress rx_blocker rx_tx_isolation tx_compression
+CROSSING_BENCHES := tx_il tx_isolation rx_s11 rx_nf rx_gain rx_stability rx_current gate_drive tx_stress rx_blocker rx_tx_isolation tx_compression switch_stress
 crossings: all
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out $(BUILD)/crossings
 	cat $(BUILD)/crossings/spec/table.md

@@ -1,6 +1,6 @@
 """Large-signal benches at half their step limit and with Gear integration, beside the sign-off setting.
 
-python3 benches/convergence.py [--corners tt ss_hot ...] [--benches tx_compression sequence tx_stress rx_blocker]
+python3 benches/convergence.py [--corners tt ss_hot ...] [--benches tx_compression sequence tx_stress rx_blocker switch_stress]
 Each bench first runs as in sign-off (signoff sim); the script then reruns that run's deck twice with the
 step and the step limit halved, and with method=gear, and prints each figure of the three runs and the
 largest difference. The tables go to build/convergence/.
@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/shivra.toml"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 TEMPERATURES = {"tt": "27", "ss_hot": "125", "ss_cold": "-40", "ff_cold": "-40"}
-BENCHES = ["tx_compression", "sequence", "tx_stress", "rx_blocker"]
+BENCHES = ["tx_compression", "sequence", "tx_stress", "rx_blocker", "switch_stress"]
 TRAN = re.compile(r"^tran\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
@@ -49,11 +49,12 @@ def decks(bench, base):
     the deck includes as its body, or None where the deck is whole (a plain deck bench's run.sp)."""
     if bench == "sequence":
         return [(name, name) for name in ("sequence_static.sp", "sequence_tran.sp")]
-    if bench == "tx_stress":
+    if bench in ("tx_stress", "switch_stress"):
         cases = sorted(base.glob("case_*.sp"), key=lambda path: int(path.stem.split("_")[1]))
         if not cases:
             raise SystemExit(f"convergence: no case decks in {base}")
-        return [(path.name, "tx_stress.sp") for path in cases]
+        # switch_stress writes its transient into each case deck, around a body without one
+        return [(path.name, "tx_stress.sp" if bench == "tx_stress" else None) for path in cases]
     return [("run.sp", None)]
 
 
@@ -78,7 +79,7 @@ def run_variant(bench, corner, base, variant, edit):
     folder = ROOT / "build" / "convergence" / bench / corner / variant
     shutil.rmtree(folder, ignore_errors=True)
     shutil.copytree(base, folder, symlinks=True)
-    # every deck that holds a transient is rerun: both of the sequence's, each case of tx_stress
+    # every deck that holds a transient is rerun: both of the sequence's, each case of tx_stress and switch_stress
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(base.parents[2] / "spice"), SIGNOFF_DIR=str(folder),
                        SIGNOFF_TEMP=TEMPERATURES[corner])
     for output in ("large.txt", "sequence.txt", "final.txt", "final_ac.txt", "blocker.raw", *folder.glob("case_*.raw")):
@@ -93,7 +94,7 @@ def run_variant(bench, corner, base, variant, edit):
                                   env=environment, timeout=3600)
         if done.returncode != 0 or re.search(r"error|timestep too small", log.read_text(), re.IGNORECASE):
             raise SystemExit(f"convergence: ngspice failed on {bench} {corner} {variant}; see {log}")
-        if bench == "tx_stress":
+        if bench in ("tx_stress", "switch_stress"):
             (folder / "stress.raw").rename(folder / f"{Path(name).stem}.raw")
     measured = subprocess.run([sys.executable, "-m", "meas", bench, "--dir", str(folder)], cwd=ROOT, env=environment,
                               capture_output=True, text=True)

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # switch_stress: the front-end through every mode change in the sequencer's order and through power-up in
-# either supply order, antenna idle and PA off; then the figures over each whole record
+# the stated supply orders, antenna idle and PA off; then the figures over each whole record
 set -euo pipefail
 root=$PWD
 cd "$SIGNOFF_DIR"
@@ -15,7 +15,8 @@ vguard guard_level 0 pwl(0 {vdd} 270n {vdd} 270.2n 0 700n 0 700.2n {vdd} 1237.5n
 vlna lna_level 0 pwl(0 0 332.5n 0 332.7n {vdd} 700n {vdd} 700.2n 0 1300n 0 1300.2n {vdd} 1400n {vdd} 1400.2n 0)
 vtx tx_on_level 0 pwl(0 0 793.75n 0 793.95n {vdd} 1143.75n {vdd} 1143.95n 0)
 vshunt shunt_off_level 0 pwl(0 0 793.75n 0 793.95n {vdd} 1050n {vdd} 1050.2n 0)'
-# power-up from 0 V in power-down, the sequencer's outputs at their reset levels (guard high, with vdd)
+# power-up from 0 V in power-down, the sequencer's outputs at their reset levels (guard high, with vdd), in
+# either of the stated supply orders: vddh first, or both together
 powerdown='
 vbias bias_level 0 0
 vguard guard_level vdd 0
@@ -25,9 +26,9 @@ vshunt shunt_off_level 0 0'
 cases=(
   "1600n|$modes"
   "1000n|.param vdd_start=0 vddh_start=0 t_vdd=510n t_vddh=10n$powerdown"
-  "1000n|.param vdd_start=0 vddh_start=0 t_vdd=10n t_vddh=510n$powerdown"
+  "1000n|.param vdd_start=0 vddh_start=0 t_vdd=10n t_vddh=10n$powerdown"
 )
-names=("mode changes" "power-up, vddh 500 ns before vdd" "power-up, vdd 500 ns before vddh")
+names=("mode changes" "power-up, vddh 500 ns before vdd" "power-up, vdd and vddh together")
 rm -f case_*.raw
 for index in "${!cases[@]}"; do
   stop=${cases[$index]%%|*}

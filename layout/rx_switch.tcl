@@ -202,11 +202,11 @@ set bus_x0 [expr {-11.0 + 0.175 - 0.2}]
 set bus_x1 [expr {[mirror -11.0] - 0.175 + 0.2}]
 shape m2 $bus_x0 [expr {$bus_y - 0.2}] $bus_x1 [expr {$bus_y + 0.2}]
 
-# body resistors of the upper wells: from each ring's outer side at y 25 to R_B_SERIES and R_B_SHUNT,
-# whose far ends go to the substrate ring
+# body resistors of the upper wells: from each ring's outer side at y 25 to R_B_SERIES (19 um, 20 kOhm) and
+# R_B_SHUNT (1.9 um, 2 kOhm), whose far ends go to the substrate ring; each top pad stays at y 25.08
 set ring_x [expr {-1.0 - 1.25}]
-foreach {name ring x} [list R_B_SERIES $ring_x -14.0 R_B_SHUNT [mirror $ring_x] [expr {[mirror -14.0] - 0.35}]] {
-    lassign [resistor $name $x 3.0 19] bx by tx ty
+foreach {name ring x length} [list R_B_SERIES $ring_x -14.0 19 R_B_SHUNT [mirror $ring_x] [expr {[mirror -14.0] - 0.35}] 1.9] {
+    lassign [resistor $name $x [expr {22.0 - $length}] $length] bx by tx ty
     li_to_m2 $ring 25.0
     m1_to_m2 $tx $ty
     shape m2 [expr {min($ring, $tx) - 0.2}] 24.8 [expr {max($ring, $tx) + 0.2}] 25.2
@@ -218,9 +218,10 @@ foreach {name ring x} [list R_B_SERIES $ring_x -14.0 R_B_SHUNT [mirror $ring_x] 
     }
 }
 
-# DC paths of the stacks' middles: metal3 out between the rows to R_SM and R_PM, far ends to the substrate ring
-foreach {name x} [list R_SM -17.0 R_PM [expr {[mirror -17.0] - 0.35}]] {
-    lassign [resistor $name $x -10.0 19] bx by tx ty
+# DC paths of the stacks' middles: metal3 out between the rows to R_SM (19 um, 20 kOhm) and R_PM (1.9 um,
+# 2 kOhm), far ends to the substrate ring; each top pad stays at y 12.08
+foreach {name x length} [list R_SM -17.0 19 R_PM [expr {[mirror -17.0] - 0.35}] 1.9] {
+    lassign [resistor $name $x [expr {9.0 - $length}] $length] bx by tx ty
     m1_to_m3 $tx $ty
     if {$x < 0} {
         shape m3 [expr {$tx - 0.3}] 11.5 0.5 13.5
@@ -248,8 +249,8 @@ shape m3 [expr {$body_x - 0.6}] -12.0 62.5 -9.0
 shape via3 [expr {$body_x - 0.3}] -11.7 62.2 -9.3
 shape m4 [expr {$body_x - 0.6}] -12.0 [expr {$bootstrap_x + 1.0}] -9.0
 
-# R_B_TOP from the lower well's body line to the substrate ring
-lassign [resistor R_B_TOP 57.0 -32.0 19] bx by tx ty
+# R_B_TOP (4.75 um, 5 kOhm) from the lower well's body line to the substrate ring; its top pad stays at y -9.92
+lassign [resistor R_B_TOP 57.0 [expr {-13.0 - 4.75}] 4.75] bx by tx ty
 m1_to_m2 $body_x $ty
 shape m1 [expr {$tx - 0.225}] [expr {$ty - 0.3}] [expr {$body_x + 0.225}] [expr {$ty + 0.3}]
 shape m1 [expr {$bx - 0.3}] [expr {$outer_y0 + 0.25}] [expr {$bx + 0.3}] $by

@@ -14,13 +14,13 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, shunt_off, guard, bias_en, lna_
   electrical tx_lag, shunt_lag, guard_lag, bias_lag, lna_lag;
 
   // Defaults are the fit at tt. The time constants are the tt design values, each a 1 % settling time over
-  // ln 100: M_T's gate 69 ns, the shunt's gate 72 ns, the guard gates 12 ns, the bias 250 ns and the LNA 300 ns.
+  // ln 100: M_T's gate 69 ns, the shunt's gate 88 ns, the guard gates 12 ns, the bias 250 ns and the LNA 300 ns.
 
   // controls
   (* type="instance" *) parameter real vdd = 1.8 from (0:inf);
   (* type="instance" *) parameter real threshold_width = 0.05 from (0:0.5);
   (* type="instance" *) parameter real tau_tx = 14.98n from (0:inf);
-  (* type="instance" *) parameter real tau_sh = 15.6n from (0:inf);
+  (* type="instance" *) parameter real tau_sh = 19.09n from (0:inf);
   (* type="instance" *) parameter real tau_guard = 2.606n from (0:inf);
   (* type="instance" *) parameter real tau_bias = 54.29n from (0:inf);
   (* type="instance" *) parameter real tau_lna = 65.14n from (0:inf);

@@ -35,10 +35,7 @@ xbias iref vbias vcascode vdd vddh vss bias_en lna_en bias
 
 * gate drivers, 1.8 V logic to vddh
 xdrive_tx tx_on gate_tx vdd vddh vss gate_driver
-xdrive_guard guard guard_drive vdd vddh vss gate_driver
-* R_GG, about 1.5 kOhm: slows the guard gates' rising edge so that it does not lift the receive switch's floating
-* bodies 0.35 V forward at the cold corners; the gates still settle within N_GUARD at ss_hot
-xr_gg guard_drive gate_guard vss sky130_fd_pr__res_high_po W=0.35 L=1.5 mult=1 m=1
+xdrive_guard guard gate_guard vdd vddh vss gate_driver
 xdrive_shunt shunt_off gate_shunt shunt_bias vdd vddh vss shunt_driver
 
 * antenna DC return, 10 kohm so the antenna loses little

@@ -71,31 +71,31 @@ C {lab_pin.sym} 1200 370 0 0 {name=l30 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1200 430 0 0 {name=l31 sig_type=std_logic lab=gate_shunt2}
 C {lab_pin.sym} 1180 400 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {4 kOhm, gate floats at RF} 1260 440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 -200 0 0 {name=R_B_TOP W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 -200 0 0 {name=R_B_TOP W=0.35 L=4.75 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -230 0 0 {name=l33 sig_type=std_logic lab=body_top}
 C {lab_pin.sym} 1700 -170 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 -200 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {20 kOhm, body floats at RF, at vss in DC} 1760 -160 0 0 0.25 0.25 {}
+T {5 kOhm, body floats at RF; 20 kOhm let the guard's edges lift it 0.3 V forward} 1760 -160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1700 0 0 0 {name=R_B_SERIES W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l36 sig_type=std_logic lab=body_series}
 C {lab_pin.sym} 1700 30 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 0 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {20 kOhm, body floats at RF, at vss in DC} 1760 40 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1700 200 0 0 {name=R_B_SHUNT W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1700 200 0 0 {name=R_B_SHUNT W=0.35 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1700 170 0 0 {name=l39 sig_type=std_logic lab=body_shunt}
 C {lab_pin.sym} 1700 230 0 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1680 200 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {20 kOhm, body floats at RF, at vss in DC} 1760 240 0 0 0.25 0.25 {}
+T {2 kOhm, body floats at RF; holds it and the shunt middle together on the guard's edges} 1760 240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 -200 0 0 {name=R_SM W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -230 0 0 {name=l42 sig_type=std_logic lab=series_middle}
 C {lab_pin.sym} 2200 -170 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 -200 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {20 kOhm, DC path for the series middle} 2260 -160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=R_PM W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=R_PM W=0.35 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -30 0 0 {name=l45 sig_type=std_logic lab=shunt_middle}
 C {lab_pin.sym} 2200 30 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 0 0 0 {name=l47 sig_type=std_logic lab=vss}
-T {20 kOhm, DC path for the shunt middle} 2260 40 0 0 0.25 0.25 {}
+T {2 kOhm, DC path for the shunt middle, held with the shunt body on the guard's edges} 2260 40 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 200 0 0 {name=R_M W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 170 0 0 {name=l48 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 2200 230 0 0 {name=l49 sig_type=std_logic lab=vss}

@@ -63,10 +63,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=C_WS model=cap_mim_m3_1 W=2 
 C {lab_pin.sym} 600 370 0 0 {name=l33 sig_type=std_logic lab=shifted_b}
 C {lab_pin.sym} 600 430 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {wire load estimate} 660 440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=C_WT model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=C_WT model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l35 sig_type=std_logic lab=shifted}
 C {lab_pin.sym} 1000 430 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire load estimate} 1060 440 0 0 0.25 0.25 {}
+T {1.3 pF: at power-up with vddh first, shifted stays low against C_DLY on shifted_b, so the shunt starts on} 1060 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=C_WO model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 370 0 0 {name=l37 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1400 430 0 0 {name=l38 sig_type=std_logic lab=vss}
