@@ -575,8 +575,8 @@ A/2 below the bias plus its threshold, its junctions stay off for A/2 below the 
 oxide sees about the bias plus A/2: 5.05 V at ff_cold, against 5.5 V. vddh itself as the bias would give 6 V
 there.
 
-The new leaf cell shunt_driver takes tx_on, so the sequencer needs no new output. It gives the inverted
-gate and the bias, a divider of vddh that draws 0.8 mA in TX only. The gate falls about 35 ns after the bias
+The new leaf cell shunt_driver first took tx_on, so that the sequencer needed no new output; it now takes
+the sequencer's own shunt_off (below, Shunt on before M_T turns off). It gives the inverted gate and the bias, a divider of vddh that draws 0.8 mA in TX only. The gate falls about 35 ns after the bias
 rises, so that the channel carries the bias onto C_SD before the shunt turns off, and R_SD (6.3 kOhm) only
 trims the drain. Measured against the source's level, the ends first settled in 107 ns with R_SD at 10
 kOhm, past N_GAP, because the channel's precharge stops a body-raised threshold below vddh (about 1.9 V at
@@ -657,3 +657,71 @@ them, or onto their inverters' 0 V outputs, put the 1.8 V enable switches and in
 and M_LD read 1.9803 V in TX. Every device tied to these nodes is now thick oxide. A replica ratio of 7.75 x
 iref to centre M1 put 7 of 60 mismatch samples outside the lna_current band against 3 at 7.5, so the ratio
 stays 7.5. M1 leaks 41 nA in TX at ss_hot (17 nA before), from the wider thick M2 at 125 C.
+
+Shunt on before M_T turns off
+-----------------------------
+The shunt's driver first took tx_on. Back to RX, M_T's gate fell below 0.7 V about 25 ns after tx_on (ss_cold),
+while the shunt's gate came up only after its 35 ns delay. Its ends, at 0.78 vddh through the TX, then
+drained through C_SD into sd, which nothing held any more: sd went to -0.45 V, and M_T's source and drain
+junctions read 0.39 V forward at ss_cold, 0.39 V at ff_cold and 0.37 V at tt, above 0.3 V for 241 ns, with
+the antenna idle. The same charge came back at power-up whenever the driver had started in the TX state.
+That charge must leave through M_T while it still conducts. The sequencer now has an output shunt_off for the
+shunt's driver and a step SHUNT_ON between PA_STOP and SWITCH_OFF: pa_en falls, N_PA later the shunt turns on
+with M_T still on and the PA stopped, and N_GAP later M_T turns off. RX to TX is unchanged: tx_on and
+shunt_off rise together, and pa_en N_GAP later. TX to RX takes N_GAP (93.75 ns) longer, 707 ns from tx_req
+to ready. The shunt's ends drain within N_GAP at every corner (row shunt_settle_drain, 88.3 ns at ss_hot),
+and its gate is fully on within 120 ns, before the guard opens 2 N_GAP after shunt_off falls (shunt_settle_on).
+In switch_stress at every corner M_T's junctions stay within 0.23 V through the mode changes.
+
+The Verilog-A model takes shunt_off with its own lag (tau_sh, from gate_drive's slower shunt edge) and brings
+out shunt_state, and the sequencer bench checks that M_T turns off only with the shunt on and that the shunt
+is off while pa_en is high (figures tx_off_shunt_state_max and pa_en_shunt_state_min). A reset gives the
+power-down levels at once, so tx_on and shunt_off fall together there, as pa_en and tx_on already do.
+
+Receive switch bodies on the guard's edges
+------------------------------------------
+The guard's rising edge lifted the floating bodies of the receive switches through their gate capacitance.
+With the bodies and the stacks' middles on 20 kOhm, M_RP2's body (its source on vss) read 0.35 V forward at
+ss_cold, 0.34 V at ff_cold and 0.30 V at tt (switch_stress, mode changes). The step is a capacitive divider:
+the body's time constant is far longer than the edge. A series 1.5 kOhm at the guard driver's output slowed
+the gates threefold but took only 0.03 V off (0.319 V at ss_cold), and it put guard_settle at 77 ns at
+ss_hot, past N_GUARD's 62.5 ns; it was dropped. With M_RP2's body on 2 kOhm and the upper well's on 5 kOhm the
+rising edge was held, but the falling edge then dipped the shunt stack's middle 0.345 V below the held body.
+With the shunt middle on 2 kOhm as well (R_B_SHUNT and R_PM 1.9 um, R_B_TOP 4.75 um of res_high_po 0.35)
+the worst is 0.265 V at ss_cold. The bodies still float at 2.44 GHz (2 kOhm against a few pF is a corner near
+10 MHz). The noise figure at ss_hot rose from 5.47 to 5.61 dB and S11 from -13.75 to -13.53 dB; TX loss,
+the RX-mode isolation, tx_stress and rx_blocker did not move by more than 0.01 dB or 0.01 V (`signoff sim
+signoff/shivra.toml rx_nf rx_s11 tx_il rx_tx_isolation tx_stress rx_blocker --corner ss_hot,ff_cold` on a
+copy with the new resistors).
+
+Shunt driver at power-up
+------------------------
+With vddh 500 ns ahead of vdd, the shunt driver's level shifter latched in the TX state: C_DLY behind R_DLY
+and the bias inverter's gates load shifted_b, so shifted won the race. The bias then came up at 2.9 V, and
+when vdd arrived the driver flipped and drained the shunt's ends into sd with M_T off: M_T's junction read
+0.37 V at ff_cold, and the driver's input pfet drain 0.63 V above its unpowered n-well. C_WT on shifted, 1.3
+pF (26 um square), now outweighs them, so the shifter starts in the RX state and nothing flips when vdd
+arrives (switch_stress, power-up with vddh first: 0.25 V at worst). At 2 pF it also held, but the weak pull-up
+of shifted then charged it so slowly that the shunt's ends drained in 91 ns at ss_hot, against N_GAP's
+93.75 ns; 1.3 pF gives 88.3 ns and M_T's gate 85.3 ns (gate_drive).
+
+With vdd first and vddh still at 0 V, the thick pfet diodes M_PCD and M_PLD of the bias, whose n-well is on
+vddh, forward 0.80 V at ff_cold into the unpowered vddh, about 0.13 uA through the cascode gate branches.
+The datasheet therefore states the supply order: vddh before vdd, or both together. switch_stress runs both
+of these orders and the mode changes.
+
+Switching bench
+---------------
+tx_stress and rx_blocker read the devices in steady TX and RX only. switch_stress runs the front-end through
+every mode change in the sequencer's order and counts (wake, RX to TX, TX held 100 ns, back to RX, power-down,
+each control through 100 Ohm with 200 ps edges), and through power-up from 0 V with vddh 500 ns before vdd
+and with both together, antenna idle and PA off, one ngspice run a case (benches/switch_stress.sh). The same
+post as tx_stress reads every transistor and well junction over each whole record. Its figures hold at half
+the step and with Gear (doc/run_tables.rst). The 1.8 V devices' check now also takes drain and source to body,
+which it had left out; no figure moved.
+
+The bias's thin reference devices (M_NR, M_NM, M_NC, M_NL) have their gates on the iref pin, which the
+bench's reference pulls to vdd once bias_en cuts the mirror in power-down: 1.98 V at ff_cold, the rating
+itself. On bias_en's rising edge the pin goes 22 mV higher, and the vdd pin rings to 1.9814 V on the same
+edge, so switch_stress_thin reads 2.0021 V at ff_cold and stays listed in signoff/pending with its attempts.
+

@@ -254,3 +254,59 @@ the benches or the documents; no limit was eased.
      - Absolute maximum ratings from the stress benches in the datasheet and the README; the model's P1dB is
        given as a figure of the model beyond them.
      - doc/datasheet.rst, Absolute maximum ratings; tx_stress and rx_blocker at every corner.
+   * - G8
+     - medium
+     - TX at +20 dBm into 150 Ohm at ss and 125 C with low resistors and capacitors: the LNA gate at 1.009 V
+       against the 1.0 V of lna_gate_peak, which the sequence bench judged only into 50 Ohm.
+     - The stacked guard of G1, with M_RP at 520 um a switch; lna_gate_peak_tx judges the static TX cases too.
+     - tx_stress at every corner, row lna_gate_peak_tx; make crossings (ss_hot_low_rc) in doc/run_tables.rst.
+   * - G9
+     - medium
+     - RX mode: the off M_T couples the antenna to the PA port, 8.88 dB of isolation at ss_hot against the
+       stretch 12 dB.
+     - The RX-mode shunt M_SH at M_T's PA side between C_SD and C_SB, biased off in TX by its own driver.
+     - rx_tx_isolation at every corner, row tx_isolation_rx; tx_il at every corner.
+   * - H1
+     - high
+     - TX to RX with the antenna idle: the shunt, driven from tx_on, turned on about 30 ns after M_T was off,
+       and its ends drained through C_SD into the floating sd: M_T's junction 0.39 V forward at ss_cold (0.39
+       V at ff_cold, 0.37 V at tt) for 241 ns; holds at half the step and with Gear.
+     - The sequencer's own shunt_off and a SHUNT_ON step of N_GAP before SWITCH_OFF: the shunt turns on and
+       drains while M_T still conducts.
+     - switch_stress at every corner (mode changes), row switch_stress_junctions; rows shunt_settle_drain and
+       shunt_settle_on; sequencer_bench's checks shunt_before_switch_off and pa_en_shunt_settled.
+   * - H2
+     - low
+     - The guard's rising edge lifted M_RP2's floating body 0.35 V forward at ss_cold (0.34 V at ff_cold,
+       0.30 V at tt), a capacitive step through the gate.
+     - M_RP2's body and the shunt stack's middle on 2 kOhm, the upper well's body on 5 kOhm (a slower guard
+       edge, tried first, took 0.03 V off and broke N_GUARD).
+     - switch_stress at every corner, row switch_stress_junctions (0.265 V at ss_cold).
+   * - H3
+     - medium
+     - Power-up with vddh 500 ns before vdd at ff_cold: the shunt driver's level shifter latched in the TX
+       state, and when vdd arrived it flipped and repeated H1 (0.364 V); its input pfet drain 0.63 V above its
+       unpowered n-well. With vdd first, the bias's thick pfet diodes forward 0.80 V into the unpowered vddh.
+     - C_WT, 1.3 pF on the shifter's shifted node, so that it starts in the RX state. The datasheet states the
+       supply order: vddh before vdd, or together.
+     - switch_stress at every corner, power-up with vddh first and with both together.
+   * - H4
+     - medium
+     - The shunt's settling was printed by gate_drive but gated by no row, so a slow shunt would have passed
+       every row.
+     - Rows on the shunt's gate and ends against the sequencer's steps.
+     - gate_drive at every corner, rows shunt_settle_off, shunt_settle_bias, shunt_settle_on and
+       shunt_settle_drain.
+   * - H5
+     - low
+     - The 1.8 V devices across vdd have no margin at ff_cold, where vdd is 1.98 V, the rating itself:
+       tx_stress_thin reads 1.97991 V, and an edge with the bias off rang them to 1.9825 V.
+     - Not mended: switch_stress_thin reads 2.0021 V at ff_cold on bias_en's edge and is listed in
+       signoff/pending with its attempts.
+     - Rows tx_stress_thin, rx_blocker_thin and switch_stress_thin at every corner.
+   * - H6
+     - low
+     - The stress post's 1.8 V check left out drain to body and source to body.
+     - meas/stress.py takes every pair of terminals of a 1.8 V device.
+     - tests/test_stress.py, test_thin_body_only_overstress (a pfet stressed only between drain or source
+       and body).
