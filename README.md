@@ -95,18 +95,19 @@ doc/datasheet.rst holds every row, the curves and the timing.
 
 ## Modes
 
-| Mode | tx_on (M_T) | shunt M_SH | guard (M_RS, M_RP) | bias_en | lna_en | pa_en |
+| Mode | tx_on (M_T) | shunt_off (M_SH) | guard (M_RS, M_RP) | bias_en | lna_en | pa_en |
 |---|---|---|---|---|---|---|
-| PD | 0 | on | 1 | 0 | 0 | 0 |
-| RX | 0 | on | 0 | 1 | 1 | 0 |
-| TX | 1 | off | 1 | 1 | 0 | 1 |
+| PD | 0 | 0 (on) | 1 | 0 | 0 | 0 |
+| RX | 0 | 0 (on) | 0 | 1 | 1 | 0 |
+| TX | 1 | 1 (off) | 1 | 1 | 0 | 1 |
 
 The guard is on whenever the LNA is not receiving. Every change breaks before it makes: going to TX the
-LNA is cut and the guard closed, M_T turns on N_GAP later, and pa_en and ready rise another N_GAP later.
-Going back to RX, pa_en falls first and M_T turns off N_PA later, so an off M_T never meets a driving PA.
-The counts are parameters of rtl/sequencer.sv in 32 MHz cycles, sized from M_T's gate time constant at
-ss_hot. The shunt follows tx_on through its own driver, which biases its ends before its gate falls, so it is
-off and biased within N_GAP, before pa_en rises.
+LNA is cut and the guard closed, M_T turns on and the shunt turns off N_GAP later, and pa_en and ready rise
+another N_GAP later. Going back to RX, pa_en falls first, the shunt turns on N_PA later while M_T still
+conducts, so that the charge of its biased ends leaves through M_T, and M_T turns off N_GAP after that; an
+off M_T never meets a driving PA. The counts are parameters of rtl/sequencer.sv in 32 MHz cycles, sized from
+the gates' and the shunt's settling at ss_hot. The shunt's own driver biases its ends before its gate falls,
+so it is off and biased within N_GAP, before pa_en rises. At power-up vddh comes before vdd, or with it.
 
 ## What was not run
 
