@@ -20,25 +20,27 @@ corner's transistor runs. OpenVAF compiles model/shivra.va into build/model/shiv
    * - vss
      - inout
      - ground of the model
-   * - tx_on, guard, bias_en, lna_en
+   * - tx_on, shunt_off, guard, bias_en, lna_en
      - in
      - control voltages at logic levels, 0 to vdd; they draw no current
-   * - tx_state, guard_state, rx_state
+   * - tx_state, shunt_state, guard_state, rx_state
      - out
-     - monitors from 0 to 1 V: how far M_T is on, how far M_RS and M_RP are on, and the fraction of the RX gain
-       reached
+     - monitors from 0 to 1 V: how far M_T is on, how far the RX-mode shunt is off, how far M_RS and M_RP are
+       on, and the fraction of the RX gain reached
 
 Equations
 ---------
 Each control passes a tanh step at vdd/2, a twentieth of vdd wide, and then a first-order lag with its own time
-constant. The lags give tx_state, guard_state and the states of the bias and of the LNA, and rx_state is the
-product of the last two. Every RF element that a mode changes is scaled by its state, so the paths blend
+constant. The lags give tx_state, shunt_state, guard_state and the states of the bias and of the LNA, and
+rx_state is the product of the last two. Every RF element that a mode changes is scaled by its state, so the paths blend
 smoothly between the modes.
 
 In the TX path, the PA port reaches the channel through Cs. The channel conducts tx_state / r_on in TX, and its
 current follows Rapp's law: it saturates at v_sat / r_on, with a knee whose sharpness is rapp. This is the only
 nonlinear element of the model and it sets the TX compression. C_off lies across the channel, so an off M_T
-still couples the antenna to the PA port in RX. R_DS holds both sides at the same DC level.
+still couples the antenna to the PA port in RX. R_DS holds both sides at the same DC level. The RX-mode
+shunt joins sd to ground through r_sh in series with c_sh, scaled by 1 - shunt_state, so it is open in TX;
+R_SD holds its far side at DC.
 
 The antenna node has C_ant (the wells, the pad side of the switches and the wiring) and R_D. L_RS, with its series
 loss at Q 5, leads to node B. In TX the guard puts C_RS across L_RS, which makes the parallel tank, and r_rp from
@@ -73,7 +75,8 @@ The small-signal values come from one least-squares fit of the model's network t
 whole sweep, with the band 2.3 to 2.6 GHz weighted twenty times. The fit runs on a numpy copy of the model's
 equations, which the tests hold to the compiled model within 1e-5. gamma is then the least-squares match of the
 input noise over the band. Each time constant is the 1 % settling time over ln 100: M_T's gate for tau_tx, the
-guard gates for tau_guard, vbias for tau_bias and M1's current for tau_lna. For the compression, the compiled
+guard gates for tau_guard, the shunt's gate on its slower edge for tau_sh, vbias for tau_bias and M1's
+current for tau_lna. For the compression, the compiled
 model is swept at v_sat = 1 V for each rapp of a grid (1 to 25). Every voltage of the model scales with v_sat,
 so v_sat moves the model's 1 dB point onto the transistors' exactly, and rapp is the grid value whose shifted
 curve lies closest to the transistors' drops. Finally the compiled model runs over the same sweep in both modes

@@ -281,7 +281,8 @@ def bench(corner):
     params = fit.fit_small_signal(SWEEP, measured, corner.temp)
     params["gamma"] = fit.fit_gamma(SWEEP, params, measured_noise, corner.temp)
     params.update(tau_tx=fit.settle_tau(gates["tx_settle_ns"] * 1e-9),
-                  tau_sh=fit.settle_tau(max(gates["shunt_off_ns"], gates["shunt_on_ns"]) * 1e-9),
+                  tau_sh_off=fit.settle_tau(max(gates["shunt_off_ns"], gates["shunt_bias_ns"]) * 1e-9),
+                  tau_sh_on=fit.settle_tau(max(gates["shunt_on_ns"], gates["shunt_drain_ns"]) * 1e-9),
                   tau_guard=fit.settle_tau(gates["guard_settle_ns"] * 1e-9), **enable_taus(folder / "wake"))
     compression, transistor_p1db = fit_compression(corner, params, drops)
     params.update(compression)

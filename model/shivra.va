@@ -14,13 +14,15 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, shunt_off, guard, bias_en, lna_
   electrical tx_lag, shunt_lag, guard_lag, bias_lag, lna_lag;
 
   // Defaults are the fit at tt. The time constants are the tt design values, each a 1 % settling time over
-  // ln 100: M_T's gate 69 ns, the shunt's gate 88 ns, the guard gates 12 ns, the bias 250 ns and the LNA 300 ns.
+  // ln 100: M_T's gate 69 ns, the guard gates 12 ns, the bias 250 ns and the LNA 300 ns; the shunt turns off (gate and
+  // bias) in 62 ns and on (gate and drained ends) in 88 ns.
 
   // controls
   (* type="instance" *) parameter real vdd = 1.8 from (0:inf);
   (* type="instance" *) parameter real threshold_width = 0.05 from (0:0.5);
   (* type="instance" *) parameter real tau_tx = 14.98n from (0:inf);
-  (* type="instance" *) parameter real tau_sh = 19.09n from (0:inf);
+  (* type="instance" *) parameter real tau_sh_off = 13.46n from (0:inf);
+  (* type="instance" *) parameter real tau_sh_on = 19.09n from (0:inf);
   (* type="instance" *) parameter real tau_guard = 2.606n from (0:inf);
   (* type="instance" *) parameter real tau_bias = 54.29n from (0:inf);
   (* type="instance" *) parameter real tau_lna = 65.14n from (0:inf);
@@ -66,6 +68,7 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, shunt_off, guard, bias_en, lna_
   (* type="instance" *) parameter real c_out = 0.791p from [0:inf);
 
   real target_tx, target_sh, target_guard, target_bias, target_lna;
+  real tau_sh;
   real s_tx, s_sh, s_guard, s_rx;
   real v_ch, i_ch;
   real r_rs, r_s, r_dl;
@@ -82,7 +85,10 @@ module shivra_model(ant, tx, rx_out, vss, tx_on, shunt_off, guard, bias_en, lna_
     target_bias = 0.5 * (1 + tanh((V(bias_en, vss) - 0.5 * vdd) / (threshold_width * vdd)));
     target_lna = 0.5 * (1 + tanh((V(lna_en, vss) - 0.5 * vdd) / (threshold_width * vdd)));
     I(tx_lag, vss) <+ V(tx_lag, vss) - target_tx + ddt(tau_tx * V(tx_lag, vss));
-    I(shunt_lag, vss) <+ V(shunt_lag, vss) - target_sh + ddt(tau_sh * V(shunt_lag, vss));
+    // the shunt's lag takes tau_sh_off towards off (state 1) and tau_sh_on towards on, blended over 10 mV of the
+    // difference; the charge term keeps a fixed time constant, so that a change of direction moves no charge
+    tau_sh = tau_sh_on + (tau_sh_off - tau_sh_on) * 0.5 * (1 + tanh((target_sh - V(shunt_lag, vss)) / 0.01));
+    I(shunt_lag, vss) <+ (V(shunt_lag, vss) - target_sh) * tau_sh_on / tau_sh + ddt(tau_sh_on * V(shunt_lag, vss));
     I(guard_lag, vss) <+ V(guard_lag, vss) - target_guard + ddt(tau_guard * V(guard_lag, vss));
     I(bias_lag, vss) <+ V(bias_lag, vss) - target_bias + ddt(tau_bias * V(bias_lag, vss));
     I(lna_lag, vss) <+ V(lna_lag, vss) - target_lna + ddt(tau_lna * V(lna_lag, vss));

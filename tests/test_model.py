@@ -74,12 +74,13 @@ def test_small_tone_does_not_compress(model_corner):
 
 
 def test_mode_controls_lag_by_their_time_constants(model_corner):
-    # tx_on and guard step at 10 ns, shunt_off at 50 ns, bias_en at 10 ns and lna_en at 200 ns; edges of 10 ps
-    taus = {"tau_tx": 15e-9, "tau_sh": 25e-9, "tau_guard": 3e-9, "tau_bias": 20e-9, "tau_lna": 35e-9}
+    # tx_on and guard step at 10 ns, shunt_off up at 50 ns and down at 250 ns, bias_en at 10 ns and lna_en at
+    # 200 ns; edges of 10 ps
+    taus = {"tau_tx": 15e-9, "tau_sh_off": 25e-9, "tau_sh_on": 40e-9, "tau_guard": 3e-9, "tau_bias": 20e-9, "tau_lna": 35e-9}
     lines = [model.instance("m", "tx_on shunt_off guard bias_en lna_en", {**KNOWN, **taus}, model_corner),
              "rant_m ant_m 0 50", "rtx_m tx_m 0 50", "rout_m out_m 0 1k",
              "vtx tx_on 0 pwl(0 0 10n 0 10.01n 1.8)", "vguard guard 0 pwl(0 0 10n 0 10.01n 1.8)",
-             "vsh shunt_off 0 pwl(0 0 50n 0 50.01n 1.8)",
+             "vsh shunt_off 0 pwl(0 0 50n 0 50.01n 1.8 250n 1.8 250.01n 0)",
              "vbias bias_en 0 pwl(0 0 10n 0 10.01n 1.8)", "vlna lna_en 0 pwl(0 0 200n 0 200.01n 1.8)"]
     control = ["tran 0.1n 400n 0 0.1n", "let itx = i(vtx)", "let iguard = i(vguard)",
                "let ish = i(vsh)",
@@ -95,6 +96,9 @@ def test_mode_controls_lag_by_their_time_constants(model_corner):
     assert at("v(m_tx_state)", edge + 15e-9) == pytest.approx(1 - np.exp(-1), abs=0.01)
     assert at("v(m_shunt_state)", 49e-9) == pytest.approx(0, abs=1e-6)
     assert at("v(m_shunt_state)", 50.005e-9 + 25e-9) == pytest.approx(1 - np.exp(-1), abs=0.01)
+    # each direction its own time constant
+    start = at("v(m_shunt_state)", 250e-9)
+    assert at("v(m_shunt_state)", 250.005e-9 + 40e-9) == pytest.approx(start * np.exp(-1), abs=0.01)
     assert at("v(m_guard_state)", edge + 3e-9) == pytest.approx(1 - np.exp(-1), abs=0.01)
     # the RX state is the product of the bias's and the LNA's
     bias = 1 - np.exp(-(200.005e-9 + 35e-9 - edge) / 20e-9)
