@@ -3,10 +3,12 @@
 .param t_bias=20n t_lna=520n
 
 vtx_on tx_on_level 0 0
+vshunt_off shunt_off_level 0 0
 vguard guard_level 0 0
 vbias_en bias_level 0 pwl(0 0 {t_bias} 0 {t_bias+200p} {vdd})
 vlna_en lna_level 0 pwl(0 0 {t_lna} 0 {t_lna+200p} {vdd})
 rtx_on tx_on_level tx_on 100
+rshunt_off shunt_off_level shunt_off 100
 rguard guard_level guard 100
 rbias_en bias_level bias_en 100
 rlna_en lna_level lna_en 100

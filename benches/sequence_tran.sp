@@ -5,7 +5,7 @@
 
 * -40 dBm and +20 dBm available from 50 ohm, as EMF amplitudes
 .param tone_emf=6.3246m pa_emf=6.3246
-.param t_en=60n t_tx=0.9u t_rx=1.2u t_stop=1.9u
+.param t_en=60n t_tx=0.9u t_rx=1.2u t_stop=2.1u
 
 * supplies through the package
 vvdd vdd_source 0 {vdd}
@@ -78,7 +78,7 @@ save v(pa_envelope) v(xsh.xfe.xtx.g_shunt) v(xsh.xfe.xtx.drain_shunt) v(xsh.xfe.
 * The step limit, about 55 points a cycle, is no round number. With 5 ps, a co-simulation output that
 * fell an exact number of steps after a breakpoint left a gap of 1e-22 s, and the run stopped with a
 * timestep too small.
-tran 5p 1.9u 0 7.4903p
+tran 5p 2.1u 0 7.4903p
 let vout = v(rx_out)
 let vemf = v(tone)
 let vgate = v(xsh.xfe.xlna.gate)

@@ -17,7 +17,6 @@ viref iref_source iref 0
 xbond board ant bondwire
 xmixer rx_out mixer
 
-* the RX-mode shunt is off exactly when M_T is on, in every static mode and in the gate edges
-xfe ant tx rx_out vdd vddh 0 iref tx_on tx_on guard bias_en lna_en frontend
+xfe ant tx rx_out vdd vddh 0 iref tx_on shunt_off guard bias_en lna_en frontend
 
 .include well_diodes.sp

@@ -667,14 +667,25 @@ junctions read 0.39 V forward at ss_cold, 0.39 V at ff_cold and 0.37 V at tt, ab
 the antenna idle. The same charge came back at power-up whenever the driver had started in the TX state.
 That charge must leave through M_T while it still conducts. The sequencer now has an output shunt_off for the
 shunt's driver and a step SHUNT_ON between PA_STOP and SWITCH_OFF: pa_en falls, N_PA later the shunt turns on
-with M_T still on and the PA stopped, and N_GAP later M_T turns off. RX to TX is unchanged: tx_on and
-shunt_off rise together, and pa_en N_GAP later. TX to RX takes N_GAP (93.75 ns) longer, 707 ns from tx_req
-to ready. The shunt's ends drain within N_GAP at every corner (row shunt_settle_drain, 88.3 ns at ss_hot),
-and its gate is fully on within 120 ns, before the guard opens 2 N_GAP after shunt_off falls (shunt_settle_on).
-In switch_stress at every corner M_T's junctions stay within 0.23 V through the mode changes.
+with M_T still on and the PA stopped, and N_SHUNT later M_T turns off. RX to TX is unchanged: tx_on and
+shunt_off rise together, and pa_en N_GAP later. SHUNT_ON first held N_GAP, sized on the shunt's turn-off edge
+with the driver tied to tx_on. In the sequencer's own order the shunt's ends drained in 94 ns and its gate
+settled in 125.5 ns at ss_hot, past N_GAP's 93.75 ns, and the sequencer bench with those time constants
+failed 46 times. SHUNT_ON now holds N_SHUNT, 5 cycles (156.25 ns), and gate_drive runs the edges in the
+sequencer's order: shunt_off falls N_SHUNT before tx_on, and M_T's rising edge is judged up to that edge,
+since the shunt's turn-on moves M_T's gate by more than 1 % of vddh. The rows shunt_settle_on and
+shunt_settle_drain hold the shunt's gate and ends to N_SHUNT (123 ns and 92.5 ns at ss_hot). TX to RX takes
+N_SHUNT longer, about 770 ns from tx_req falling to ready. In switch_stress at every corner M_T's junctions
+stay within 0.23 V through the mode changes.
 
-The Verilog-A model takes shunt_off with its own lag (tau_sh, from gate_drive's slower shunt edge) and brings
-out shunt_state, and the sequencer bench checks that M_T turns off only with the shunt on and that the shunt
+A reset still gives the power-down levels at once, as the architecture sets, so a reset in TX drops tx_on
+and shunt_off together and repeats the first fault once: switch_stress's reset case reads 0.417 V at ss_cold,
+0.411 V at ff_cold and 0.390 V at tt (0.289 V at ss_hot), about 12 pC through the junction with the antenna
+idle. It is printed apart (reset_junction_forward_v), gates no row, and stands in signoff/pending as a listed
+case; the datasheet asks for en or tx_req low, and ready, before a reset in TX.
+
+The Verilog-A model takes shunt_off with its own lag, tau_sh_off towards off and tau_sh_on towards on (from
+gate_drive's shunt figures on each edge), and brings out shunt_state, and the sequencer bench checks that M_T turns off only with the shunt on and that the shunt
 is off while pa_en is high (figures tx_off_shunt_state_max and pa_en_shunt_state_min). A reset gives the
 power-down levels at once, so tx_on and shunt_off fall together there, as pa_en and tx_on already do.
 
@@ -708,20 +719,28 @@ of shifted then charged it so slowly that the shunt's ends drained in 91 ns at s
 With vdd first and vddh still at 0 V, the thick pfet diodes M_PCD and M_PLD of the bias, whose n-well is on
 vddh, forward 0.80 V at ff_cold into the unpowered vddh, about 0.13 uA through the cascode gate branches.
 The datasheet therefore states the supply order: vddh before vdd, or both together. switch_stress runs both
-of these orders and the mode changes.
+of these orders and the mode changes. A review case with vdd 100 ns into vddh's ramp read 0.248 V at ff_cold,
+and with vddh ramping over 20 us the shifter still started in the RX state (no mismatch samples).
 
 Switching bench
 ---------------
 tx_stress and rx_blocker read the devices in steady TX and RX only. switch_stress runs the front-end through
 every mode change in the sequencer's order and counts (wake, RX to TX, TX held 100 ns, back to RX, power-down,
-each control through 100 Ohm with 200 ps edges), and through power-up from 0 V with vddh 500 ns before vdd
-and with both together, antenna idle and PA off, one ngspice run a case (benches/switch_stress.sh). The same
+each control through 100 Ohm with 200 ps edges), through power-up from 0 V with vddh 500 ns before vdd and
+with both together, and through a reset in TX, antenna idle and PA off, one ngspice run a case
+(benches/switch_stress.sh). The same
 post as tx_stress reads every transistor and well junction over each whole record. Its figures hold at half
 the step and with Gear (doc/run_tables.rst). The 1.8 V devices' check now also takes drain and source to body,
 which it had left out; no figure moved.
 
 The bias's thin reference devices (M_NR, M_NM, M_NC, M_NL) have their gates on the iref pin, which the
 bench's reference pulls to vdd once bias_en cuts the mirror in power-down: 1.98 V at ff_cold, the rating
-itself. On bias_en's rising edge the pin goes 22 mV higher, and the vdd pin rings to 1.9814 V on the same
-edge, so switch_stress_thin reads 2.0021 V at ff_cold and stays listed in signoff/pending with its attempts.
+itself. On bias_en's rising edge the pin goes 22 mV higher, so switch_stress_thin reads 2.0021 V at ff_cold.
+The vdd pin itself reaches 1.9814 V on the guard's edge and 1.983 V after the power-up ramps, so every 1.8 V
+device across vdd is a few mV over its rating there. Three attempts, each switch_stress at ff_cold on a
+copy: the four reference devices thick (2.0003 V, then at M_VP and M_VC on bias_off's edge, 1.9826 V at
+power-up, and M1 down to 8.20 mA at ss_cold, 0.1 mA inside lna_current); half of vdd's decoupling behind
+2.4 Ohm (no change: the pin rises by charge that the gate edges push into vdd, not by the feed's ring); and
+1 pF on the iref pin (the slower reference let vcasc rise to vddh at wake, M_VC at 3.31 V). None is kept,
+and the row stays listed in signoff/pending.
 

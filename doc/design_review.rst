@@ -15,8 +15,10 @@ large-signal figures were checked at half the step and with Gear. G rows are the
 drawn design at 3:1, in overdrive and with RX blockers, and whose failing cases the safe-operating-area cut
 mends. That cut changed the architecture again (the deep n-well at half the swing, the RX-mode shunt and its
 driver, the stacked receive switch, the thick-oxide cascode and its bias from vddh), and a fresh reviewer who
-had only the specification and the change reviewed it (H rows). Every finding below changed the design,
-the benches or the documents; no limit was eased.
+had only the specification and the change reviewed it (H rows). Mending H1 changed the sequencer's order (the
+shunt's own output and the SHUNT_ON step), and a second fresh reviewer with the specification and that change
+reviewed it (K rows); its fix of K3 gave SHUNT_ON its own count. Every finding below changed the design, the
+benches or the documents, or stands listed in signoff/pending where the row says so; no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +312,40 @@ the benches or the documents; no limit was eased.
      - meas/stress.py takes every pair of terminals of a 1.8 V device.
      - tests/test_stress.py, test_thin_body_only_overstress (a pfet stressed only between drain or source
        and body).
+   * - K1
+     - high
+     - The sequence bench's record (1.9 us) ended before ready rose after TX, since SHUNT_ON added N_GAP to
+       TX to RX: wakeup, rx_gain, rx_gain_typical and lna_gate_peak went unmeasured at every corner.
+     - The record runs to 2.1 us.
+     - sequence at every corner, rows wakeup, rx_gain, rx_gain_typical and lna_gate_peak.
+   * - K2
+     - medium
+     - A reset in TX gives the power-down levels at once, so tx_on and shunt_off fall together and H1
+       returns once: M_T's junction 0.416 V forward at ss_cold, sd at -0.478 V, the same at half the step and
+       with Gear.
+     - Not mended: the architecture sets a reset to give the power-down levels at once. The datasheet asks
+       for en or tx_req low before a reset in TX.
+     - switch_stress's reset case at every corner, printed as reset_junction_forward_v; listed in
+       signoff/pending (switch_stress_reset_in_tx).
+   * - K3
+     - medium
+     - SHUNT_ON's N_GAP was sized on the shunt's turn-off edge with its driver tied to tx_on. In the
+       sequencer's order the ends drained in 93.96 ns and the gate settled in 125.5 ns at ss_hot, and the
+       sequencer bench with the fitted time constant failed 46 times.
+     - SHUNT_ON holds its own count N_SHUNT = 5 (156.25 ns); gate_drive runs the sequencer's order; the model
+       has a lag for each direction of the shunt; the sequencer bench takes gate_drive's ss_hot figures.
+     - gate_drive at every corner, rows shunt_settle_on and shunt_settle_drain against N_SHUNT;
+       sequencer_bench, checks shunt_before_switch_off and pa_en_shunt_settled.
+   * - K4
+     - low
+     - Power-up with vdd 500 ns before vddh at ff_cold: the bias's thick pfet diodes M_PCD and M_PLD 0.80 V
+       forward into the unpowered vddh (about 0.1 uA); no document stated a supply order.
+     - The datasheet and README state the supply order: vddh before vdd, or together.
+     - switch_stress at every corner, power-up with vddh first and with both together.
+   * - K5
+     - low
+     - Stale text: the design notes still said the shunt's driver took tx_on, the sequencer bench's comment
+       gave the guard 14.4 ns (36.5 ns at ss_hot now), and the pending row blamed only bias_en's edge.
+     - The notes, the bench's time constants and comment, and the pending row follow the design.
+     - doc/design_notes.rst, benches/sequencer_bench.sp, signoff/pending.
+

@@ -124,9 +124,13 @@ def gate_drive(folder):
     if None in (on, off):
         raise DataError("the record lacks the control edges")
     # each gate within 1 % of vddh of the level that its driver should give: vddh after the rising control
-    # edge, 0 V after the falling one; a gate that never gets there reads the whole half
+    # edge, up to the next edge of any control (in the sequencer's order shunt_off falls first, and the shunt's
+    # turn-on moves M_T's gate), and 0 V after the falling one; a gate that never gets there reads the whole span
+    shunt = read(folder / "shunt.txt", "time", "vcontrol")
+    shunt_fall = rf.crossing(shunt["time"], shunt["vcontrol"], 0.5 * np.max(shunt["vcontrol"]), rising=False, after=on)
+    first = off if shunt_fall is None else min(off, shunt_fall)
     tolerance = 0.01 * np.min(data["vhigh"])
-    settle = {name: max(rf.level_settle_time(time, data[name], data["vhigh"], tolerance, on, off) - on,
+    settle = {name: max(rf.level_settle_time(time, data[name], data["vhigh"], tolerance, on, first) - on,
                         rf.level_settle_time(time, data[name], 0.0, tolerance, off, time[-1]) - off)
               for name in ("vswitch", *guard)}
     high = min(rf.at_time(time, data[name], off) / rf.at_time(time, data["vhigh"], off) for name in settle)
@@ -169,7 +173,13 @@ def tx_stress(folder):
 
 @bench
 def switch_stress(folder):
-    return stress.stress(stress.cases(folder, "case_*.raw"))
+    """The rows' cases (mode changes, power-up in the stated orders), then the reset in TX apart as reset_*."""
+    records = stress.cases(folder, "case_*.raw")
+    if len(records) != 4:
+        raise DataError(f"{folder}: {len(records)} switch_stress records, not 4")
+    figures = stress.stress(records[:3])
+    figures.update({f"reset_{name}": value for name, value in stress.stress(records[3:]).items() if name != "drift_v"})
+    return figures
 
 
 @bench

@@ -495,6 +495,25 @@ def test_gate_settling_is_the_slower_edge(tmp_path):
         assert figures["high_fraction"] == pytest.approx(1.0, abs=1e-4)
 
 
+def test_gate_settling_stops_at_the_shunt_edge(tmp_path):
+    from meas.__main__ import gate_drive, read
+    # in the sequencer's order shunt_off falls at 150 ns, before tx_on at 220 ns, and kicks M_T's gate 0.1 V
+    # there; the rising edge's settling is judged up to the shunt's edge, so the kick does not count
+    write_gates(tmp_path, 15e-9, 10e-9)
+    gates = read(tmp_path / "gates.txt", "time", "vcontrol", "vswitch", "vseries1", "vseries2", "vshunt1", "vshunt2",
+                 "vhigh")
+    time = gates["time"]
+    kicked = gates["vswitch"] - 0.1 * ((time > 150e-9) & (time < 160e-9))
+    write(tmp_path / "gates.txt", ["time", "vcontrol", "vswitch", "vseries1", "vseries2", "vshunt1", "vshunt2", "vhigh"],
+          np.column_stack([time, gates["vcontrol"], kicked, gates["vseries1"], gates["vseries2"], gates["vshunt1"],
+                           gates["vshunt2"], gates["vhigh"]]))
+    write_shunt(tmp_path, time, 1.8 * ((time > 20e-9) & (time < 150e-9)))
+    assert gate_drive(tmp_path)["tx_settle_ns"] == pytest.approx(15 * np.log(100), abs=0.2)
+    # with shunt_off falling together with tx_on, the same kick is inside the span and counts
+    write_shunt(tmp_path, time, gates["vcontrol"])
+    assert gate_drive(tmp_path)["tx_settle_ns"] > 135
+
+
 def test_shunt_gate_and_bias_settling(tmp_path):
     from meas.__main__ import gate_drive
     # gate within 1 % of vddh: tau ln(100) on each edge; bias and drain within 10 %: tau ln(10) of the slower

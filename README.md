@@ -104,7 +104,7 @@ doc/datasheet.rst holds every row, the curves and the timing.
 The guard is on whenever the LNA is not receiving. Every change breaks before it makes: going to TX the
 LNA is cut and the guard closed, M_T turns on and the shunt turns off N_GAP later, and pa_en and ready rise
 another N_GAP later. Going back to RX, pa_en falls first, the shunt turns on N_PA later while M_T still
-conducts, so that the charge of its biased ends leaves through M_T, and M_T turns off N_GAP after that; an
+conducts, so that the charge of its biased ends leaves through M_T, and M_T turns off N_SHUNT after that; an
 off M_T never meets a driving PA. The counts are parameters of rtl/sequencer.sv in 32 MHz cycles, sized from
 the gates' and the shunt's settling at ss_hot. The shunt's own driver biases its ends before its gate falls,
 so it is off and biased within N_GAP, before pa_en rises. At power-up vddh comes before vdd, or with it.
