@@ -10,6 +10,8 @@ module sequencer #(
     parameter int unsigned N_BIAS  = 8,   // planned bias start-up of 250 ns
     parameter int unsigned N_GUARD = 2,   // guard gates settle near 10 ns at ss_hot
     parameter int unsigned N_GAP   = 3,   // M_T gate within 1 % of its level in 81 ns at ss_hot (gate_drive, extracted tx_switch)
+    parameter int unsigned N_SHUNT = 5,   // shunt gate within 1 % of vddh in 125.5 ns, its ends drained in 94 ns,
+                                          // at ss_hot in the sequencer's order (gate_drive)
     parameter int unsigned N_PA    = 2,   // PA ramp of 50 ns
     parameter int unsigned N_LNA   = 10   // planned LNA settling of 300 ns at ss_cold
 ) (
@@ -40,8 +42,9 @@ module sequencer #(
         SWITCH_OFF
     } state_t;
 
-    localparam int unsigned COUNT_MAX = (N_BIAS > N_LNA ? N_BIAS : N_LNA) > N_GAP ?
-                                        (N_BIAS > N_LNA ? N_BIAS : N_LNA) : N_GAP;
+    localparam int unsigned COUNT_BIAS_LNA = N_BIAS > N_LNA ? N_BIAS : N_LNA;
+    localparam int unsigned COUNT_GAP_SHUNT = N_GAP > N_SHUNT ? N_GAP : N_SHUNT;
+    localparam int unsigned COUNT_MAX = COUNT_BIAS_LNA > COUNT_GAP_SHUNT ? COUNT_BIAS_LNA : COUNT_GAP_SHUNT;
     localparam int unsigned COUNT_BITS = $clog2(COUNT_MAX + 1);
 
     state_t state, state_next;
@@ -96,9 +99,10 @@ module sequencer #(
             GUARD_RELEASE:                      count_load = COUNT_BITS'(N_GUARD - 1);
             LNA_SETTLE:                         count_load = COUNT_BITS'(N_LNA - 1);
             GUARD_CLOSE, SWITCH_ON, SWITCH_OFF: count_load = COUNT_BITS'(N_GAP - 1);
-            // the shunt's ends discharge through M_T while it still conducts: gate_drive reads the
-            // shunt's gate settled in 76.8 ns and its ends in 82.4 ns at ss_hot, within N_GAP's 93.75 ns
-            SHUNT_ON:                           count_load = COUNT_BITS'(N_GAP - 1);
+            // the shunt's ends discharge through M_T while it still conducts: in the sequencer's order
+            // gate_drive reads the shunt's gate settled in 125.5 ns and its ends in 94 ns at ss_hot,
+            // within N_SHUNT's 156.25 ns
+            SHUNT_ON:                           count_load = COUNT_BITS'(N_SHUNT - 1);
             PA_STOP:                            count_load = COUNT_BITS'(N_PA - 1);
             default:                            count_load = '0;
         endcase
@@ -166,7 +170,7 @@ module sequencer #(
                 if (count_done && transmit_wanted) state_next = TRANSMIT;
                 else if (count_done)               state_next = SHUNT_ON;
 
-            // the shunt on with M_T still on and the PA stopped; M_T turns off one N_GAP later
+            // the shunt on with M_T still on and the PA stopped; M_T turns off N_SHUNT later
             SHUNT_ON:
                 if (count_done) begin
                     if (transmit_wanted) state_next = SWITCH_ON;

@@ -222,7 +222,7 @@ module sequencer_reset_tb;
     endfunction
 
     // long enough for the slowest step at the module's counts
-    int unsigned step_cycles = 2 * (dut.N_BIAS + dut.N_GUARD + dut.N_LNA + 3 * dut.N_GAP + dut.N_PA) + 8;
+    int unsigned step_cycles = 2 * (dut.N_BIAS + dut.N_GUARD + dut.N_LNA + 2 * dut.N_GAP + dut.N_SHUNT + dut.N_PA) + 8;
 
     int unsigned state_count;
     logic [$bits(dut.state)-1:0] state_value [64];
