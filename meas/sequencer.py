@@ -13,7 +13,7 @@ from .ngdata import DataError, read
 SEED = 2440
 PERIOD = 31.25e-9
 SYNC_FLOPS = 2
-COUNTS = {"N_BIAS": 8, "N_GUARD": 2, "N_GAP": 3, "N_PA": 2, "N_LNA": 10}
+COUNTS = {"N_BIAS": 8, "N_GUARD": 2, "N_GAP": 3, "N_SHUNT": 5, "N_PA": 2, "N_LNA": 10}
 
 OUTPUTS = ("tx_on", "shunt_off", "guard", "bias_en", "lna_en", "pa_en", "ready")
 INPUTS = ("rst_n", "en", "tx_req")
@@ -29,7 +29,7 @@ STEPS = {
     "SWITCH_ON":     ((1, 1, 1, 1, 0, 0, 0), "N_GAP"),
     "TRANSMIT":      ((1, 1, 1, 1, 0, 1, 1), None),
     "PA_STOP":       ((1, 1, 1, 1, 0, 0, 0), "N_PA"),
-    "SHUNT_ON":      ((1, 0, 1, 1, 0, 0, 0), "N_GAP"),
+    "SHUNT_ON":      ((1, 0, 1, 1, 0, 0, 0), "N_SHUNT"),
     "SWITCH_OFF":    ((0, 0, 1, 1, 0, 0, 0), "N_GAP"),
 }
 POWER_DOWN = STEPS["POWER_DOWN"][0]

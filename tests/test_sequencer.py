@@ -9,8 +9,9 @@ from meas.sequencer import COUNTS, EDGE_TIME, PERIOD, Plan, check, coverage_miss
 VDD = 1.8
 STEP = 0.1e-9
 LN100 = np.log(100)
-TAU = {"tx": 81e-9 / LN100, "shunt": 82.4e-9 / LN100, "guard": 14.4e-9 / LN100, "bias": 250e-9 / LN100,
-       "lna": 300e-9 / LN100}
+# the bench's ss_hot figures: M_T's gate, the shunt turning off and on in the sequencer's order, the guard gates
+TAU = {"tx": 85.3e-9 / LN100, "shunt_off": 82.9e-9 / LN100, "shunt_on": 125.5e-9 / LN100, "guard": 36.5e-9 / LN100,
+       "bias": 250e-9 / LN100, "lna": 300e-9 / LN100}
 START_LEVELS = {"rst_n": 0, "en": 0, "tx_req": 0}
 
 
@@ -47,7 +48,7 @@ def threshold(values):
     return 0.5 * (1 + np.tanh((values - VDD / 2) / (0.05 * VDD)))
 
 
-def synthetic(changes, cycles, counts=COUNTS, tau=None, tx_rise=None, shunt_rise=None, ramp_ns=50.0,
+def synthetic(changes, cycles, counts=COUNTS, tau=None, tx_rise=None, ramp_ns=50.0,
               reset_delays=None):
     """Record of the bench for input changes (time, input, level) placed as in Plan, over cycles clock cycles."""
     tau = dict(TAU, **(tau or {}))
@@ -79,7 +80,7 @@ def synthetic(changes, cycles, counts=COUNTS, tau=None, tx_rise=None, shunt_rise
 
     trace["tx_state"] = lag(time, threshold(trace["tx_on"]), tx_rise or tau["tx"], tau["tx"])
     # the shunt's state rises as it turns off
-    trace["shunt_state"] = lag(time, threshold(trace["shunt_off"]), shunt_rise or tau["shunt"], tau["shunt"])
+    trace["shunt_state"] = lag(time, threshold(trace["shunt_off"]), tau["shunt_off"], tau["shunt_on"])
     trace["guard_state"] = lag(time, threshold(trace["guard"]), tau["guard"])
     bias = lag(time, threshold(trace["bias_en"]), tau["bias"])
     lna = lag(time, threshold(trace["lna_en"]), tau["lna"])
@@ -130,8 +131,8 @@ def test_reference_counts_of_each_change():
     # each change is first sampled on the edge after it, edge 5, 61, 91, 131 and 161
     assert first_edge(result, "RECEIVE") - 5 == 2 + 8 + 2 + 10
     assert first_edge(result, "TRANSMIT") - 61 == 2 + 3 + 3
-    assert first_edge(result, "RECEIVE", 91) - 91 == 2 + 2 + 3 + 3 + 2 + 10
-    assert first_edge(result, "POWER_DOWN", 161) - 161 == 2 + 2 + 3 + 3
+    assert first_edge(result, "RECEIVE", 91) - 91 == 2 + 2 + 5 + 3 + 2 + 10
+    assert first_edge(result, "POWER_DOWN", 161) - 161 == 2 + 2 + 5 + 3
     # TX to RX turns the shunt on a step before M_T turns off
     order = []
     for step in result.steps[91:]:
@@ -214,10 +215,9 @@ def test_full_stimulus_passes(plan):
     settled = np.exp(-3 * PERIOD / TAU["tx"])
     assert figures["pa_en_tx_state_min"] == pytest.approx(1 - settled, abs=2e-4)
     assert figures["guard_open_tx_state_max"] == pytest.approx(settled, abs=2e-4)
-    # the shunt has N_GAP cycles to turn off before pa_en, and to turn on before M_T turns off
-    shunt_settled = np.exp(-3 * PERIOD / TAU["shunt"])
-    assert figures["pa_en_shunt_state_min"] == pytest.approx(1 - shunt_settled, abs=2e-4)
-    assert figures["tx_off_shunt_state_max"] == pytest.approx(shunt_settled, abs=2e-4)
+    # the shunt has N_GAP cycles to turn off before pa_en, and N_SHUNT to turn on before M_T turns off
+    assert figures["pa_en_shunt_state_min"] == pytest.approx(1 - np.exp(-3 * PERIOD / TAU["shunt_off"]), abs=2e-4)
+    assert figures["tx_off_shunt_state_max"] == pytest.approx(np.exp(-5 * PERIOD / TAU["shunt_on"]), abs=2e-4)
     assert figures["pa_en_shunt_off_low_ns"] == 0.0
     # ready in RX comes N_LNA cycles after lna_en
     assert figures["ready_rx_state_min"] == pytest.approx(1 - np.exp(-10 * PERIOD / TAU["lna"]), abs=2e-4)
@@ -287,10 +287,10 @@ def test_guard_released_with_switch_off_fails(monkeypatch):
 
 
 def test_slow_pa_ramp_fails_pa_check_alone():
-    checks, failures, figures = failed(synthetic(short_changes(), 120, ramp_ns=200.0))
+    checks, failures, figures = failed(synthetic(short_changes(), 120, ramp_ns=250.0))
     assert checks == {"pa_before_switch_off"}
-    # N_PA and N_GAP, 5 cycles, of a 200 ns ramp leave 0.219 of the envelope when M_T turns off
-    assert figures["tx_off_envelope_max"] == pytest.approx(1 - 5 * PERIOD / 200e-9, abs=0.01)
+    # N_PA and N_SHUNT, 7 cycles, of a 250 ns ramp leave 0.125 of the envelope when M_T turns off
+    assert figures["tx_off_envelope_max"] == pytest.approx(1 - 7 * PERIOD / 250e-9, abs=0.01)
 
 
 def test_slow_lna_fails_ready_alone():
@@ -302,7 +302,7 @@ def test_slow_lna_fails_ready_alone():
 def test_shunt_following_tx_on_fails(short):
     # the shunt's driver on tx_on: the shunt turns on only as M_T turns off
     trace = dict(short, shunt_off=short["tx_on"])
-    trace["shunt_state"] = lag(trace["time"], threshold(trace["shunt_off"]), TAU["shunt"])
+    trace["shunt_state"] = lag(trace["time"], threshold(trace["shunt_off"]), TAU["shunt_off"], TAU["shunt_on"])
     checks, failures, figures = failed(trace)
     assert checks == {"shunt_before_switch_off", "order_and_counts"}
     assert [failure.check for failure in failures].count("shunt_before_switch_off") == 2
@@ -310,20 +310,29 @@ def test_shunt_following_tx_on_fails(short):
 
 
 def test_shunt_slow_to_turn_on_fails_its_check_alone():
-    trace = synthetic(short_changes(), 120, tau={"shunt": 2 * TAU["shunt"]}, shunt_rise=TAU["shunt"])
+    trace = synthetic(short_changes(), 120, tau={"shunt_on": 2 * TAU["shunt_on"]})
     checks, failures, figures = failed(trace)
     assert checks == {"shunt_before_switch_off"}
     assert all("M_T turns off with the shunt's state" in failure.text for failure in failures)
-    # N_GAP cycles of twice the shunt's time constant leave 0.073 of its state
-    assert figures["tx_off_shunt_state_max"] == pytest.approx(np.exp(-3 * PERIOD / (2 * TAU["shunt"])), abs=2e-3)
+    # N_SHUNT cycles of twice the shunt's turn-on time constant leave 0.057 of its state
+    assert figures["tx_off_shunt_state_max"] == pytest.approx(np.exp(-5 * PERIOD / (2 * TAU["shunt_on"])), abs=2e-3)
+
+
+def test_shunt_on_for_n_gap_fails():
+    # SHUNT_ON held for N_GAP, in both the record and the reference: 3 cycles leave 0.032 of the shunt's state
+    counts = dict(COUNTS, N_SHUNT=COUNTS["N_GAP"])
+    checks, failures, figures = failed(synthetic(short_changes(), 120, counts=counts), counts=counts)
+    assert checks == {"shunt_before_switch_off"}
+    assert [failure.check for failure in failures].count("shunt_before_switch_off") == 2
+    assert figures["tx_off_shunt_state_max"] == pytest.approx(np.exp(-3 * PERIOD / TAU["shunt_on"]), abs=2e-3)
 
 
 def test_shunt_slow_to_turn_off_fails_pa_en_alone():
-    trace = synthetic(short_changes(), 120, shunt_rise=2 * TAU["shunt"])
+    trace = synthetic(short_changes(), 120, tau={"shunt_off": 2 * TAU["shunt_off"]})
     checks, failures, figures = failed(trace)
     assert checks == {"pa_en_shunt_settled"}
     assert [failure.check for failure in failures].count("pa_en_shunt_settled") == 2
-    assert figures["pa_en_shunt_state_min"] == pytest.approx(1 - np.exp(-3 * PERIOD / (2 * TAU["shunt"])),
+    assert figures["pa_en_shunt_state_min"] == pytest.approx(1 - np.exp(-3 * PERIOD / (2 * TAU["shunt_off"])),
                                                              abs=2e-3)
 
 
@@ -348,7 +357,7 @@ def test_shunt_off_glitch_under_the_pa_fails(short):
         start = trace["time"][(first + last) // 2]
         shunt_off[(trace["time"] >= start) & (trace["time"] < start + length - STEP / 2)] = 0.0
     trace["shunt_off"] = shunt_off
-    trace["shunt_state"] = lag(trace["time"], threshold(shunt_off), TAU["shunt"])
+    trace["shunt_state"] = lag(trace["time"], threshold(shunt_off), TAU["shunt_off"], TAU["shunt_on"])
     checks, failures, figures = failed(trace)
     assert checks == {"pa_en_shunt_off", "pa_en_shunt_settled", "order_and_counts"}
     assert [failure.check for failure in failures].count("pa_en_shunt_off") == 2
@@ -381,7 +390,8 @@ def test_late_reset_outputs_fail():
     assert figures["reset_outputs_ns"] == pytest.approx(3.1, abs=0.05)
 
 
-@pytest.mark.parametrize("counts", [dict(COUNTS, N_GAP=4), dict(COUNTS, N_LNA=9), dict(COUNTS, N_BIAS=16)])
+@pytest.mark.parametrize("counts", [dict(COUNTS, N_GAP=4), dict(COUNTS, N_SHUNT=3), dict(COUNTS, N_SHUNT=6),
+                                    dict(COUNTS, N_LNA=9), dict(COUNTS, N_BIAS=16)])
 def test_wrong_count_fails(counts):
     checks, failures, _ = failed(synthetic(short_changes(), 120, counts=counts))
     assert "order_and_counts" in checks
