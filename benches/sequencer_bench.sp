@@ -1,11 +1,13 @@
 * sequencer bench: the sequencer under Icarus drives the front-end's model through every mode change
 .include fixtures.sp
 
-* The model takes M_T's, the shunt's and the guard's time constants from ss_hot, where N_GAP and N_GUARD are
-* tightest (M_T's gate within 1 % in 81 ns, the shunt's slowest edge, its ends, in 82.4 ns, the guard gates in
-* 14.4 ns). The bias and the LNA keep the model's own.
+* The model takes M_T's, the shunt's and the guard's time constants from gate_drive's figures at ss_hot, where
+* N_GAP, N_SHUNT and N_GUARD are tightest: M_T's gate in 85.3 ns, the guard gates in 36.5 ns, the shunt's gate
+* and bias turning off in 82.9 ns, and the shunt's gate and drain turning on in 125.5 ns in the sequencer's
+* order. The bias and the LNA keep the model's own.
 .param vdd=1.8
-.param tau_tx={81n / ln(100)} tau_sh={82.4n / ln(100)} tau_guard={14.4n / ln(100)}
+.param tau_tx={85.3n / ln(100)} tau_guard={36.5n / ln(100)}
+.param tau_sh_off={82.9n / ln(100)} tau_sh_on={125.5n / ln(100)}
 .param pa_emf=6.3246
 
 * logic inputs, 200 ps edges through 100 ohm; rst_n, en and tx_req come from stimulus.sp
@@ -28,7 +30,7 @@ aseq_out [tx_on_d shunt_off_d guard_d bias_en_d lna_en_d pa_en_d ready_d gated_c
 
 * front-end model
 nfrontend ant tx rx_out 0 tx_on shunt_off guard bias_en lna_en tx_state shunt_state guard_state rx_state frontend
-+ vdd={vdd} tau_tx={tau_tx} tau_sh={tau_sh} tau_guard={tau_guard}
++ vdd={vdd} tau_tx={tau_tx} tau_sh_off={tau_sh_off} tau_sh_on={tau_sh_on} tau_guard={tau_guard}
 .model frontend shivra_model
 
 * antenna behind the package, mixer load
