@@ -2,11 +2,12 @@
 .include fixtures.sp
 
 * The model takes M_T's, the shunt's and the guard's time constants from gate_drive at ss_hot, where the counts
-* are tightest: M_T's gate within 1 % in 85.3 ns, the guard gates in 36.5 ns, the shunt's gate and bias turning
-* off in 82.9 ns, and its gate and drained ends turning on in 125.5 ns in the sequencer's order. The bias and
-* the LNA keep the model's own.
+* are tightest, each the slowest of the nominal run and 8 mismatch samples (`signoff sim signoff/shivra.toml
+* gate_drive --corner ss_hot --samples 8`): M_T's gate within 1 % in 85.1 ns, the guard gates in 37.0 ns, the
+* shunt's gate and bias turning off in 84.2 ns, and its gate and drained ends turning on in 124.5 ns in the
+* sequencer's order. The bias and the LNA keep the model's own.
 .param vdd=1.8
-.param tau_tx={85.3n / ln(100)} tau_guard={36.5n / ln(100)} tau_sh_off={82.9n / ln(100)} tau_sh_on={125.5n / ln(100)}
+.param tau_tx={85.1n / ln(100)} tau_guard={37.0n / ln(100)} tau_sh_off={84.2n / ln(100)} tau_sh_on={124.5n / ln(100)}
 .param pa_emf=6.3246
 
 * logic inputs, 200 ps edges through 100 ohm; rst_n, en and tx_req come from stimulus.sp

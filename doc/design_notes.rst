@@ -674,7 +674,8 @@ settled in 125.5 ns at ss_hot, past N_GAP's 93.75 ns, and the sequencer bench wi
 failed 46 times. SHUNT_ON now holds N_SHUNT, 5 cycles (156.25 ns), and gate_drive runs the edges in the
 sequencer's order: shunt_off falls N_SHUNT before tx_on, and M_T's rising edge is judged up to that edge,
 since the shunt's turn-on moves M_T's gate by more than 1 % of vddh. The rows shunt_settle_on and
-shunt_settle_drain hold the shunt's gate and ends to N_SHUNT (123 ns and 92.5 ns at ss_hot). TX to RX takes
+shunt_settle_drain hold the shunt's gate and ends to N_SHUNT (123.3 ns and 92.5 ns at ss_hot, 124.5 ns and
+94.0 ns over 8 mismatch samples). TX to RX takes
 N_SHUNT longer, about 770 ns from tx_req falling to ready. In switch_stress at every corner M_T's junctions
 stay within 0.23 V through the mode changes.
 
@@ -714,7 +715,7 @@ when vdd arrived the driver flipped and drained the shunt's ends into sd with M_
 pF (26 um square), now outweighs them, so the shifter starts in the RX state and nothing flips when vdd
 arrives (switch_stress, power-up with vddh first: 0.25 V at worst). At 2 pF it also held, but the weak pull-up
 of shifted then charged it so slowly that the shunt's ends drained in 91 ns at ss_hot, against N_GAP's
-93.75 ns; 1.3 pF gives 88.3 ns and M_T's gate 85.3 ns (gate_drive).
+93.75 ns; 1.3 pF gives 88.3 ns and M_T's gate 85.3 ns (gate_drive, with the shunt then still tied to tx_on).
 
 With vdd first and vddh still at 0 V, the thick pfet diodes M_PCD and M_PLD of the bias, whose n-well is on
 vddh, forward 0.80 V at ff_cold into the unpowered vddh, about 0.13 uA through the cascode gate branches.

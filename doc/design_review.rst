@@ -17,7 +17,8 @@ mends. That cut changed the architecture again (the deep n-well at half the swin
 driver, the stacked receive switch, the thick-oxide cascode and its bias from vddh), and a fresh reviewer who
 had only the specification and the change reviewed it (H rows). Mending H1 changed the sequencer's order (the
 shunt's own output and the SHUNT_ON step), and a second fresh reviewer with the specification and that change
-reviewed it (K rows); its fix of K3 gave SHUNT_ON its own count. Every finding below changed the design, the
+reviewed it (K rows); its fix of K3 gave SHUNT_ON its own count, which a third fresh reviewer with the
+specification and that change reviewed (L rows). Every finding below changed the design, the
 benches or the documents, or stands listed in signoff/pending where the row says so; no limit was eased.
 
 .. list-table::
@@ -348,4 +349,22 @@ benches or the documents, or stands listed in signoff/pending where the row says
        gave the guard 14.4 ns (36.5 ns at ss_hot now), and the pending row blamed only bias_en's edge.
      - The notes, the bench's time constants and comment, and the pending row follow the design.
      - doc/design_notes.rst, benches/sequencer_bench.sp, signoff/pending.
+   * - L1
+     - medium
+     - The notes closed K2 and K4 with rules that the datasheet was said to state, but the datasheet then
+       had neither rule, no shunt_off column and no SHUNT_ON step, and read 613 ns from tx_req low to ready
+       where the sequence bench now reads 769 ns.
+     - The datasheet, written from the CI run of the landed commit, states the supply order and the rule
+       before a reset in TX, the shunt_off column, N_SHUNT and the latencies of that run.
+     - doc/datasheet.rst (Absolute maximum ratings, Modes and timing), from the CI run's sequence at every
+       corner.
+   * - L2
+     - low
+     - Figures quoted in the sequencer's comments and the sequencer bench no longer matched gate_drive
+       (83.85, 123.27 and 92.52 ns at ss_hot), and under mismatch the shunt's bias settled in 84.20 ns against
+       the bench's 82.9 ns.
+     - The bench takes the slowest of the nominal run and 8 mismatch samples at ss_hot (85.1, 37.0, 84.2 and
+       124.5 ns), the comments quote them, and model.rst describes the two shunt lags.
+     - sequencer_bench (failures 0 with those constants); gate_drive at ss_hot with 8 samples, rows
+       gate_settle_tx_mismatch and gate_settle_guard_mismatch.
 

@@ -75,9 +75,9 @@ The small-signal values come from one least-squares fit of the model's network t
 whole sweep, with the band 2.3 to 2.6 GHz weighted twenty times. The fit runs on a numpy copy of the model's
 equations, which the tests hold to the compiled model within 1e-5. gamma is then the least-squares match of the
 input noise over the band. Each time constant is the 1 % settling time over ln 100: M_T's gate for tau_tx, the
-guard gates for tau_guard, the shunt's gate on its slower edge for tau_sh, vbias for tau_bias and M1's
-current for tau_lna. For the compression, the compiled
-model is swept at v_sat = 1 V for each rapp of a grid (1 to 25). Every voltage of the model scales with v_sat,
+guard gates for tau_guard, the shunt's gate and bias turning off for tau_sh_off and its gate and drained
+ends turning on for tau_sh_on, vbias for tau_bias and M1's current for tau_lna. For the compression, the
+compiled model is swept at v_sat = 1 V for each rapp of a grid (1 to 25). Every voltage of the model scales with v_sat,
 so v_sat moves the model's 1 dB point onto the transistors' exactly, and rapp is the grid value whose shifted
 curve lies closest to the transistors' drops. Finally the compiled model runs over the same sweep in both modes
 and over -10 to +40 dBm, and the bench prints its figures beside the transistors'.
@@ -87,15 +87,29 @@ negative gamma, or a TX path that does not compress by +40 dBm stops the bench w
 
 Fitted parameters
 -----------------
-From `signoff sim signoff/shivra.toml model --corner X --out build/runs/model_X` on commit 866befe. Values
-marked fixed are the same at every corner. The model's defaults are the fit at tt, with the design's time
-constants.
+From `make sweeps` (benches/model_sweeps.py, which runs `signoff sim signoff/shivra.toml model --corner X`) on
+a clean clone of commit ea1ff5b. Values marked fixed are the same at every corner. The model's defaults are
+the fit at tt, with the design's time constants.
 
 .. list-table::
    :header-rows: 1
    :widths: 14 38 12 12 12 12
 
-   * - Parameter
+The fitted values are those of the model's few elements, so some are effective values. c_s comes out near
+14 pF against the drawn 15 pF, r_rp and c_rs absorb M_RS's resistance, which the model leaves out, and
+r_sh and c_sh stand for the shunt with both its capacitors and its ends' bias resistors. rapp sits at 2,
+the softest knee of the grid but one: the transistors now compress gradually from about +24 dBm. The time
+constants of the bias and the LNA are shorter than the design's allowances for them (250 ns and 300 ns to
+settle), which include margin.
+
+Figures at each corner
+----------------------
+The same runs. Each figure is the model's, with the transistors' from the bench's own runs in brackets, and
+each band figure is the worst across 2.40 to 2.484 GHz. The bench took 83 to 93 s of wall time a corner,
+with its four corners one after another beside other runs on the machine; most of it is the transistors'
+TX transients.
+
+* - Parameter
      - Part
      - tt
      - ss_hot
@@ -103,224 +117,174 @@ constants.
      - ff_cold
    * - c_s (pF)
      - Cs, as seen in series with M_T
-     - 6.07
-     - 5.99
-     - 6.55
-     - 6.09
+     - 14.17
+     - 12.99
+     - 16.11
+     - 14.33
    * - r_on (Ohm)
      - M_T on
-     - 3.60
-     - 4.94
-     - 3.36
-     - 3.37
+     - 4.55
+     - 5.89
+     - 4.40
+     - 4.10
    * - c_off (pF)
      - M_T off
-     - 0.676
-     - 0.756
-     - 0.667
-     - 0.639
+     - 0.602
+     - 0.686
+     - 0.625
+     - 0.536
    * - v_sat (V)
      - M_T's channel saturation
-     - 0.615
-     - 0.774
-     - 0.554
-     - 0.614
+     - 0.658
+     - 0.798
+     - 0.617
+     - 0.633
    * - rapp
      - sharpness of its knee
-     - 25
-     - 25
-     - 25
-     - 25
+     - 2
+     - 2
+     - 2
+     - 2
+   * - r_sh (Ohm)
+     - RX-mode shunt on
+     - 6.28
+     - 10.45
+     - 5.80
+     - 3.26
+   * - c_sh (pF)
+     - C_SD and C_SB through the shunt
+     - 2.58
+     - 2.98
+     - 2.98
+     - 2.15
    * - c_ant (pF)
      - antenna node
-     - 0.449
-     - 0.466
-     - 0.462
-     - 0.428
+     - 0.487
+     - 0.506
+     - 0.504
+     - 0.472
    * - c_rs (pF)
      - C_RS through M_RS
-     - 0.496
-     - 0.547
-     - 0.540
-     - 0.443
+     - 0.475
+     - 0.531
+     - 0.516
+     - 0.421
    * - r_rp (Ohm)
      - M_RP on
-     - 13.9
-     - 27.7
-     - 12.8
-     - 8.3
+     - 13.0
+     - 26.1
+     - 11.7
+     - 8.0
    * - c_b (pF)
      - node B
-     - 0.337
-     - 0.347
-     - 0.350
-     - 0.331
+     - 0.203
+     - 0.208
+     - 0.245
+     - 0.190
    * - c_gs (pF)
      - M1
-     - 0.560
-     - 0.633
-     - 0.564
-     - 0.499
+     - 0.927
+     - 1.003
+     - 0.886
+     - 0.878
    * - gm (mS)
      - M1
-     - 77.9
-     - 69.0
-     - 85.4
-     - 83.2
+     - 89.4
+     - 84.3
+     - 98.5
+     - 90.6
    * - gamma
      - M1's channel noise
-     - 1.77
-     - 1.68
+     - 1.84
      - 1.73
-     - 1.94
+     - 1.73
+     - 1.66
    * - r_l (Ohm)
      - LNA load
-     - 143
-     - 173
-     - 155
-     - 122
+     - 154
+     - 174
+     - 169
+     - 131
    * - c_out (pF)
      - LNA output
-     - 0.795
-     - 0.851
-     - 0.853
-     - 0.747
+     - 0.936
+     - 1.037
+     - 0.987
+     - 0.867
    * - tau_tx (ns)
      - M_T's gate
-     - 15.0
-     - 17.6
-     - 15.7
-     - 13.0
+     - 15.5
+     - 18.2
+     - 16.2
+     - 13.3
+   * - tau_sh_off (ns)
+     - the shunt turning off
+     - 13.5
+     - 18.0
+     - 17.4
+     - 10.7
+   * - tau_sh_on (ns)
+     - the shunt turning on
+     - 19.6
+     - 26.8
+     - 22.1
+     - 14.8
    * - tau_guard (ns)
      - guard gates
-     - 2.62
-     - 3.12
-     - 2.77
-     - 2.21
+     - 6.18
+     - 7.94
+     - 6.39
+     - 5.00
    * - tau_bias (ns)
      - vbias after bias_en
-     - 21.0
-     - 24.1
-     - 23.2
-     - 18.3
+     - 17.1
+     - 19.2
+     - 18.1
+     - 15.2
    * - tau_lna (ns)
      - M1's current after lna_en
-     - 35.3
-     - 32.5
-     - 34.1
-     - 33.0
+     - 46.5
+     - 51.9
+     - 51.2
+     - 42.6
    * - fixed
-     - L_RS 7.5 nH Q 5, L_S 0.3 nH Q 10, L_D 4 nH Q 10, C_C 1.985 pF, R_DS 20 kOhm, R_D and R_B 10 kOhm
+     - L_RS 7.5 nH Q 5, L_S 0.3 nH Q 10, L_D 4 nH Q 10, C_C 1.985 pF, R_DS 20 kOhm, R_D and R_B 10 kOhm, R_SD 6.3 kOhm
      -
      -
      -
      -
-
-The fitted values are those of the model's few elements, so some are effective values. c_s comes out near
-6 pF against the drawn 9.8 pF, and r_rp and c_rs absorb M_RS's resistance, which the model leaves out. The
-time constants of the bias and the LNA are shorter than the design's allowances for them (250 ns and 300 ns to
-settle), which include margin.
-
-Figures at each corner
-----------------------
-The same runs. Each figure is the model's, with the transistors' from the bench's own runs in brackets, and
-each band figure is the worst across 2.40 to 2.484 GHz. The run time is the wall time of one corner, with two
-corners run side by side on a shared machine.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 17 17 17 17
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - rx_gain_error_db at 2.44 GHz (row at most 0.5)
-     - 0.026
-     - 0.031
-     - 0.029
-     - 0.020
-   * - rx_gain_min_db (row at least 16)
-     - 21.89 (21.90)
-     - 21.36 (21.40)
-     - 22.90 (22.93)
-     - 21.92 (21.92)
-   * - p1db_dbm (row at least +20)
-     - 32.24 (32.23)
-     - 31.73 (31.73)
-     - 31.83 (31.84)
-     - 32.77 (32.77)
-   * - gain drop at +20 dBm (dB)
-     - 0.000 (0.010)
-     - 0.000 (0.021)
-     - 0.000 (0.013)
-     - 0.000 (0.005)
-   * - nf_db
-     - 4.17 (4.16)
-     - 5.50 (5.49)
-     - 3.45 (3.44)
-     - 3.30 (3.30)
-   * - s11_db
-     - -20.6 (-20.2)
-     - -17.1 (-16.8)
-     - -20.6 (-20.2)
-     - -21.7 (-21.6)
-   * - tx_il_db
-     - 0.990 (0.996)
-     - 1.137 (1.143)
-     - 0.992 (0.997)
-     - 0.936 (0.941)
-   * - tx_isolation_db, TX port to LNA gate
-     - 34.1 (34.3)
-     - 30.2 (30.1)
-     - 35.9 (35.8)
-     - 36.1 (36.4)
-   * - rx_tx_isolation_db, antenna to PA port
-     - 10.02 (10.04)
-     - 8.84 (8.88)
-     - 9.91 (9.95)
-     - 10.86 (10.88)
-   * - run time of the bench
-     - 66 s
-     - 57 s
-     - 57 s
-     - 65 s
-
-About 45 s of each run are the transistors' TX transients. The fit, the rapp grid and the model's own runs take
-about 10 s.
 
 Sweeps
 ------
 `make sweeps` (benches/model_sweeps.py) runs the model bench through signoff sim at each corner, then sweeps the
 model with that corner's fit: 1 to 5 GHz in both modes, and the TX power from -10 to +40 dBm at 2.44 GHz. It
 writes the tables to build/sweeps/ and prints them. `make datasheet` (doc/datasheet.py, on matplotlib) draws
-the pictures below from those tables, beside the datasheet's own. The sweeps were run on commit 866befe, and
-every corner was swept with no failure.
+the pictures below from those tables, beside the datasheet's own. The sweeps were run on a clean clone of
+commit ea1ff5b, and every corner was swept with no failure.
 
 .. image:: model_rx.png
 .. image:: model_tx.png
 .. image:: model_compression.png
 
-In band the model follows the transistors within 0.08 dB of RX gain, 0.01 dB of noise figure and TX loss,
-0.41 dB of S11 and of TX isolation, and 0.07 dB of the antenna to PA-port isolation, at every corner. Away from
-the band it drifts. At 5 GHz the model's RX gain is up to 2.9 dB high and its noise figure up to 2.9 dB low
-(ss_hot). Its TX isolation is up to 2.4 to 4.0 dB low out of band (near 1.5 GHz at ss_hot, near 4 GHz at the
-other corners), which errs on the safe side.
+In band the model follows the transistors within 0.17 dB of RX gain, 0.03 dB of noise figure, 0.01 dB of TX
+loss, 0.36 dB of S11, 0.47 dB of TX isolation and 0.02 dB of the antenna to PA-port isolation, at every
+corner. Away from the band it drifts. At 5 GHz the model's RX gain is up to 4.1 dB high and its noise figure
+up to 2.9 dB low (ss_hot). Its TX isolation is up to 2.5 to 3.9 dB low near 3.5 GHz, which errs on the safe
+side, and its RX-mode isolation up to 1.2 dB high near 1.7 GHz.
 
-The TX sweep extends past +30 dBm because the 1 dB point lies near +32 dBm at every corner. Up to +28 dBm the
-model's gain is flat, while the transistors' falls slowly, by 0.005 to 0.021 dB at +20 dBm and 0.04 to 0.10 dB
-at +28 dBm. Their knee is sharper than the sharpest of the grid, so the model drops more just below the 1 dB
-point (0.14 dB against 0.08 dB at +30 dBm at tt). From +30 to +34 dBm the two agree within 0.12 dB. We did not check
-the device voltages of the transistor runs above +20 dBm against the kit's ratings.
+The TX sweep extends past +30 dBm because the 1 dB point lies near +30 to +31 dBm: +30.52 dBm at tt, +30.13
+at ss_hot, +30.21 at ss_cold and +31.00 at ff_cold, within 0.01 dB of the transistors' own at each corner. The
+transistors lose 0.003 to 0.012 dB at +20 dBm and 0.05 to 0.27 dB at +28 dBm, and the fitted model follows
+them within 0.04 dB from +20 to +31 dBm and 0.06 dB at +32 dBm. These transistor runs go past the absolute
+maximum ratings (+23 dBm into 50 Ohm); the stress benches check the devices only up to the ratings, so the
+model's P1dB is a figure of the model, not a rating.
 
 Where the model misses a row
 ----------------------------
-Every binding row of the specification holds on the model at every corner. The stretch row on TX isolation in
-RX mode (at least 12 dB) is missed by the model as it is by the transistors, with 8.84 to 10.86 dB. The model
-does not cover power-down current, wake-up timing beyond its four time constants, RX linearity, harmonics other
-than those of M_T's channel, or the DC levels of the pins (rx_out sits at 0 V DC in the model and at vdd in the
-macro).
+Every binding row of the specification holds on the model at every corner, and so does the stretch row on
+TX isolation in RX mode (at least 12 dB), with 15.51 to 16.57 dB. The model does not cover power-down current,
+wake-up timing beyond its time constants, RX linearity, device voltages, harmonics other than those of M_T's
+channel, or the DC levels of the pins (rx_out sits at 0 V DC in the model and at vdd in the macro).
 
 Planted fault
 -------------

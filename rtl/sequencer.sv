@@ -9,9 +9,9 @@
 module sequencer #(
     parameter int unsigned N_BIAS  = 8,   // planned bias start-up of 250 ns
     parameter int unsigned N_GUARD = 2,   // guard gates settle near 10 ns at ss_hot
-    parameter int unsigned N_GAP   = 3,   // M_T gate within 1 % of its level in 81 ns at ss_hot (gate_drive, extracted tx_switch)
-    parameter int unsigned N_SHUNT = 5,   // shunt gate within 1 % of vddh in 125.5 ns, its ends drained in 94 ns,
-                                          // at ss_hot in the sequencer's order (gate_drive)
+    parameter int unsigned N_GAP   = 3,   // M_T gate within 1 % of its level in 85 ns at ss_hot (gate_drive, extracted tx_switch)
+    parameter int unsigned N_SHUNT = 5,   // shunt gate within 1 % of vddh in 124.5 ns, its ends drained in 94.0 ns,
+                                          // at ss_hot in the sequencer's order (gate_drive, 8 mismatch samples)
     parameter int unsigned N_PA    = 2,   // PA ramp of 50 ns
     parameter int unsigned N_LNA   = 10   // planned LNA settling of 300 ns at ss_cold
 ) (
@@ -100,7 +100,7 @@ module sequencer #(
             LNA_SETTLE:                         count_load = COUNT_BITS'(N_LNA - 1);
             GUARD_CLOSE, SWITCH_ON, SWITCH_OFF: count_load = COUNT_BITS'(N_GAP - 1);
             // the shunt's ends discharge through M_T while it still conducts: in the sequencer's order
-            // gate_drive reads the shunt's gate settled in 125.5 ns and its ends in 94 ns at ss_hot,
+            // gate_drive reads the shunt's gate settled in 124.5 ns and its ends in 94.0 ns at ss_hot,
             // within N_SHUNT's 156.25 ns
             SHUNT_ON:                           count_load = COUNT_BITS'(N_SHUNT - 1);
             PA_STOP:                            count_load = COUNT_BITS'(N_PA - 1);

@@ -10,7 +10,7 @@ VDD = 1.8
 STEP = 0.1e-9
 LN100 = np.log(100)
 # the bench's ss_hot figures: M_T's gate, the shunt turning off and on in the sequencer's order, the guard gates
-TAU = {"tx": 85.3e-9 / LN100, "shunt_off": 82.9e-9 / LN100, "shunt_on": 125.5e-9 / LN100, "guard": 36.5e-9 / LN100,
+TAU = {"tx": 85.1e-9 / LN100, "shunt_off": 84.2e-9 / LN100, "shunt_on": 124.5e-9 / LN100, "guard": 37.0e-9 / LN100,
        "bias": 250e-9 / LN100, "lna": 300e-9 / LN100}
 START_LEVELS = {"rst_n": 0, "en": 0, "tx_req": 0}
 
