@@ -43,11 +43,13 @@ rm -f case_*.raw
 for index in "${!cases[@]}"; do
   stop=${cases[$index]%%|*}
   levels=${cases[$index]#*|}
+  # a 12.5 ps step limit: the 200 ps control edges kick floating bias nodes for about 100 ps, whose peak grew
+  # from 1.84 to 1.93 V as the limit went from 50 to 6.25 ps (doc/run_tables.rst)
   {
     printf '* switch_stress case %s at %s: %s\n.include %s\n.include %s\n' \
       "$index" "$SIGNOFF_CORNER" "${names[$index]}" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"
     printf '%s\n.include %s\n' "$levels" "$root/benches/switch_stress.sp"
-    printf '.control\nset num_threads=1\nlisting expand\nsave all\ntran 50p %s 0 50p\nwrite stress.raw\n.endc\n.end\n' "$stop"
+    printf '.control\nset num_threads=1\nlisting expand\nsave all\ntran 12.5p %s 0 12.5p\nwrite stress.raw\n.endc\n.end\n' "$stop"
   } > "case_$index.sp"
   # stderr apart: its warnings, unbuffered, would land inside the listing that the post reads
   if ! ngspice -b "case_$index.sp" > "case_$index.log" 2> "case_$index.err" \

@@ -730,8 +730,11 @@ every mode change in the sequencer's order and counts (wake, RX to TX, TX held 1
 each control through 100 Ohm with 200 ps edges), through power-up from 0 V with vddh 500 ns before vdd and
 with both together, and through a reset in TX, antenna idle and PA off, one ngspice run a case
 (benches/switch_stress.sh). The same
-post as tx_stress reads every transistor and well junction over each whole record. Its figures hold at half
-the step and with Gear (doc/run_tables.rst). The 1.8 V devices' check now also takes drain and source to body,
+post as tx_stress reads every transistor and well junction over each whole record. At a 50 ps step limit its
+1.8 V figure moved with the step: bias_en's 200 ps edge lifts the floating cascode_copy node of the bias for
+about 100 ps before M_ENC pulls it down, and M_NC's drain to body read 1.837 V at tt, 1.906 V at 25 ps,
+1.925 V at 12.5 ps and 1.931 V at 6.25 ps (1.906 V with Gear at 12.5 ps). The bench now runs at 12.5 ps, and
+its figures hold at half the step and with Gear (doc/run_tables.rst). The 1.8 V devices' check now also takes drain and source to body,
 which it had left out; no figure moved.
 
 The bias's thin reference devices (M_NR, M_NM, M_NC, M_NL) have their gates on the iref pin, which the
