@@ -700,7 +700,7 @@ the gates threefold but took only 0.03 V off (0.319 V at ss_cold), and it put gu
 ss_hot, past N_GUARD's 62.5 ns; it was dropped. With M_RP2's body on 2 kOhm and the upper well's on 5 kOhm the
 rising edge was held, but the falling edge then dipped the shunt stack's middle 0.345 V below the held body.
 With the shunt middle on 2 kOhm as well (R_B_SHUNT and R_PM 1.9 um, R_B_TOP 4.75 um of res_high_po 0.35)
-the worst is 0.265 V at ss_cold. The bodies still float at 2.44 GHz (2 kOhm against a few pF is a corner near
+the worst is 0.285 V at ss_cold (0.265 V at the bench's first 50 ps step). The bodies still float at 2.44 GHz (2 kOhm against a few pF is a corner near
 10 MHz). The noise figure at ss_hot rose from 5.47 to 5.61 dB and S11 from -13.75 to -13.53 dB; TX loss,
 the RX-mode isolation, tx_stress and rx_blocker did not move by more than 0.01 dB or 0.01 V (`signoff sim
 signoff/shivra.toml rx_nf rx_s11 tx_il rx_tx_isolation tx_stress rx_blocker --corner ss_hot,ff_cold` on a
@@ -739,7 +739,8 @@ which it had left out; no figure moved.
 
 The bias's thin reference devices (M_NR, M_NM, M_NC, M_NL) have their gates on the iref pin, which the
 bench's reference pulls to vdd once bias_en cuts the mirror in power-down: 1.98 V at ff_cold, the rating
-itself. On bias_en's rising edge the pin goes 22 mV higher, so switch_stress_thin reads 2.0021 V at ff_cold.
+itself. On bias_en's rising edge the pin goes 22 mV higher, and the floating cascode_copy node above it, so
+switch_stress_thin reads 2.011 V at ff_cold (2.0021 V at the first 50 ps step).
 The vdd pin itself reaches 1.9814 V on the guard's edge and 1.983 V after the power-up ramps, so every 1.8 V
 device across vdd is a few mV over its rating there. Three attempts, each switch_stress at ff_cold on a
 copy: the four reference devices thick (2.0003 V, then at M_VP and M_VC on bias_off's edge, 1.9826 V at

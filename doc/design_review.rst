@@ -284,7 +284,7 @@ benches or the documents, or stands listed in signoff/pending where the row says
        0.30 V at tt), a capacitive step through the gate.
      - M_RP2's body and the shunt stack's middle on 2 kOhm, the upper well's body on 5 kOhm (a slower guard
        edge, tried first, took 0.03 V off and broke N_GUARD).
-     - switch_stress at every corner, row switch_stress_junctions (0.265 V at ss_cold).
+     - switch_stress at every corner, row switch_stress_junctions (0.285 V at ss_cold).
    * - H3
      - medium
      - Power-up with vddh 500 ns before vdd at ff_cold: the shunt driver's level shifter latched in the TX
@@ -304,7 +304,7 @@ benches or the documents, or stands listed in signoff/pending where the row says
      - low
      - The 1.8 V devices across vdd have no margin at ff_cold, where vdd is 1.98 V, the rating itself:
        tx_stress_thin reads 1.97991 V, and an edge with the bias off rang them to 1.9825 V.
-     - Not mended: switch_stress_thin reads 2.0021 V at ff_cold on bias_en's edge and is listed in
+     - Not mended: switch_stress_thin reads 2.011 V at ff_cold on bias_en's edge and is listed in
        signoff/pending with its attempts.
      - Rows tx_stress_thin, rx_blocker_thin and switch_stress_thin at every corner.
    * - H6
