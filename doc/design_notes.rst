@@ -388,7 +388,8 @@ the record showed where the time went: about 65,000 during the +20 dBm burst, 23
 - R_G, R_B and R_W went to 5 kOhm, about 200 times 1/(wC) of their nodes instead of about a thousand
   times (R_B stays above the specification's 1.8 kOhm at low resistors); the third cut has R_B at 10 kOhm and
   R_W at 20 kOhm (Deep n-well at half the swing). M_T's gate then settles in
-  81 ns at ss_hot (gate_drive, extracted), N_GAP is 3 cycles, and the record is 1.9 us.
+  81 ns at ss_hot (gate_drive, extracted), N_GAP is 3 cycles, and the record is 1.9 us (2.1 us since
+  SHUNT_ON took N_SHUNT; Shunt on before M_T turns off).
 - The whole-circuit benches take the switches from layout/extract.tcl, which is Magic's extraction with
   each transistor's parallel fingers merged into one instance (M=150 for M_T). Signoff's own extraction,
   finger by finger, took 72 s for 200 ns of the record against 20.6 s merged, which would have been about

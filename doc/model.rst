@@ -95,21 +95,7 @@ the fit at tt, with the design's time constants.
    :header-rows: 1
    :widths: 14 38 12 12 12 12
 
-The fitted values are those of the model's few elements, so some are effective values. c_s comes out near
-14 pF against the drawn 15 pF, r_rp and c_rs absorb M_RS's resistance, which the model leaves out, and
-r_sh and c_sh stand for the shunt with both its capacitors and its ends' bias resistors. rapp sits at 2,
-the softest knee of the grid but one: the transistors now compress gradually from about +24 dBm. The time
-constants of the bias and the LNA are shorter than the design's allowances for them (250 ns and 300 ns to
-settle), which include margin.
-
-Figures at each corner
-----------------------
-The same runs. Each figure is the model's, with the transistors' from the bench's own runs in brackets, and
-each band figure is the worst across 2.40 to 2.484 GHz. The bench took 83 to 93 s of wall time a corner,
-with its four corners one after another beside other runs on the machine; most of it is the transistors'
-TX transients.
-
-* - Parameter
+   * - Parameter
      - Part
      - tt
      - ss_hot
@@ -253,6 +239,75 @@ TX transients.
      -
      -
      -
+
+The fitted values are those of the model's few elements, so some are effective values. c_s comes out near
+14 pF against the drawn 15 pF, r_rp and c_rs absorb M_RS's resistance, which the model leaves out, and
+r_sh and c_sh stand for the shunt with both its capacitors and its ends' bias resistors. rapp sits at 2,
+the softest knee of the grid but one: the transistors now compress gradually from about +24 dBm. The time
+constants of the bias and the LNA are shorter than the design's allowances for them (250 ns and 300 ns to
+settle), which include margin.
+
+Figures at each corner
+----------------------
+The same runs. Each figure is the model's, with the transistors' from the bench's own runs in brackets, and
+each band figure is the worst across 2.40 to 2.484 GHz. The bench took 83 to 93 s of wall time a corner,
+with its four corners one after another beside other runs on the machine; most of it is the transistors'
+TX transients.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - rx_gain_error_db at 2.44 GHz (row at most 0.5)
+     - 0.050
+     - 0.038
+     - 0.039
+     - 0.049
+   * - rx_gain_min_db (row at least 16)
+     - 21.33 (21.38)
+     - 20.42 (20.52)
+     - 22.32 (22.38)
+     - 21.06 (21.08)
+   * - p1db_dbm (row at least +20)
+     - 30.52 (30.51)
+     - 30.13 (30.12)
+     - 30.21 (30.20)
+     - 31.00 (31.00)
+   * - gain drop at +20 dBm (dB)
+     - 0.002 (0.006)
+     - 0.003 (0.012)
+     - 0.002 (0.007)
+     - 0.001 (0.003)
+   * - nf_db
+     - 4.37 (4.35)
+     - 5.63 (5.61)
+     - 3.57 (3.56)
+     - 3.34 (3.32)
+   * - s11_db
+     - -15.2 (-15.0)
+     - -13.5 (-13.5)
+     - -14.5 (-14.4)
+     - -17.0 (-16.8)
+   * - tx_il_db
+     - 1.004 (1.001)
+     - 1.145 (1.151)
+     - 1.007 (1.010)
+     - 0.945 (0.942)
+   * - tx_isolation_db, TX port to LNA gate
+     - 35.2 (35.4)
+     - 31.7 (31.6)
+     - 37.3 (37.3)
+     - 37.0 (37.1)
+   * - rx_tx_isolation_db, antenna to PA port
+     - 16.30 (16.30)
+     - 15.51 (15.53)
+     - 16.54 (16.55)
+     - 16.57 (16.57)
 
 Sweeps
 ------

@@ -24,56 +24,84 @@ every mode change and tells the PA when it may drive.
 
 ## Results
 
-Every row of signoff/shivra.toml at every corner, from the CI run of commit b83a65e (`.ci/run` on a clean
-clone, 388 s of wall time on 8 cores). All three configurations end SIGNOFF PASS; signoff/pending still lists
-the stretch row that is not met and one listed miss of the reset test. The transistor figures simulate
-tx_switch and rx_switch from the capacitance extraction of their layouts with merged fingers, and the LNA,
-the bias and the gate drivers from their schematics. The model figures are the Verilog-A model fitted at
-that corner from the same bench's transistor runs. Each figure is the worst in band at that corner; the
-sequencer's rows run once, without a process corner. Figures in bold miss a stretch row; every binding row
-and every project row is met.
+Every row of signoff/shivra.toml at every corner, from the CI run of commit f46dc33 (`.ci/run` on a clean
+clone with an empty HOME, 929 s of wall time on 8 cores). rx_switch and tx_switch end SIGNOFF PASS and shivra
+SIGNOFF OPEN: the one row that fails, switch_stress_thin, is listed in signoff/pending with its best figure and
+three attempts, beside two listed test cases (a reset in TX, and the reset test's stopped-clock case) and the
+logic's power-down current, which is not built yet. The transistor figures simulate tx_switch and rx_switch
+from the capacitance extraction of their layouts with merged fingers, and the LNA, the bias and the gate
+drivers from their schematics. The model figures are the Verilog-A model fitted at that corner from the same
+bench's transistor runs. Each figure is the worst in band at that corner; the sequencer's rows run once,
+without a process corner. The figure in bold misses its row.
 
 | Figure | Limit | View | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| rx_nf.nf_db (dB) | at most 6.5 | extracted switches | 4.16 | 5.49 | 3.44 | 3.30 |
-| rx_s11.s11_db (dB) | at most -7 | extracted switches | -20.2 | -16.8 | -20.2 | -21.6 |
-| rx_s11.nodeb_pf, off rx_switch at node B (pF) | budget 0.3 | extracted switches | 0.261 | 0.265 | 0.264 | 0.248 |
-| rx_stability.mu_min, 0.1 to 10 GHz | at least 1.0 | extracted switches | 1.216 | 1.226 | 1.224 | 1.220 |
-| tx_il.il_db (dB) | at most 1.5 | extracted switches | 1.00 | 1.14 | 1.00 | 0.94 |
-| tx_isolation.iso_db, TX port to LNA gate (dB) | at least 20 | extracted switches | 34.3 | 30.1 | 35.8 | 36.4 |
-| tx_compression.gain_drop_db at +20 dBm (dB) | at most 1.0 | extracted switches | 0.010 | 0.021 | 0.013 | 0.005 |
-| tx_compression.body_forward_v (V), project row | at most 0.3 | extracted switches | 0.114 | 0.136 | 0.102 | 0.109 |
-| tx_compression.dnw_min_v (V) | printed | extracted switches | 0.518 | 0.213 | 0.166 | 0.854 |
-| rx_tx_isolation.iso_db (dB), stretch | at least 12 | extracted switches | **10.04** | **8.88** | **9.95** | **10.88** |
-| rx_current.idd_ma (mA) | at most 11 at tt | extracted switches | 9.58 | 9.40 | 9.05 | 10.03 |
-| rx_current.m1_ma, M1's current (mA), project row | 8.1 to 9.9 | extracted switches | 8.90 | 8.75 | 8.41 | 9.33 |
-| pd_current.idd_ua at 125 C (uA), stretch | at most 1 at ff | extracted switches |  |  |  | 0.038 |
-| pd_current.iref_pin_v in PD (V), project row | at most 2.1 | extracted switches | 1.80 | 1.62 | 1.62 | 1.98 |
-| gate_drive.tx_settle_ns (ns), project row | at most 93.75 | extracted switches | 69.3 | 81.0 | 72.3 | 59.7 |
-| gate_drive.guard_settle_ns (ns), project row | at most 62.5 | extracted switches | 12.1 | 14.4 | 12.8 | 10.2 |
-| sequence.wake_ns (ns) | at most 1000 | extracted switches | 474 | 496 | 486 | 461 |
-| sequence.rx_gain_db (dB), after PD-RX-TX-RX | at least 20 at tt, 16 | extracted switches | 22.09 | 21.98 | 23.06 | 21.99 |
-| sequence.final_gain_db, static RX front-end (dB) | printed | extracted switches | 22.09 | 21.97 | 23.06 | 21.99 |
-| sequence.lna_gate_peak_v (V), project row | at most 1.0 | extracted switches | 0.904 | 0.946 | 0.950 | 0.886 |
-| sequence.ready_rx_ns / ready_tx_ns / ready_rx_again_ns | printed | extracted switches | 691 / 257 / 613 | 691 / 257 / 613 | 691 / 257 / 613 | 691 / 257 / 613 |
-| model.rx_gain_error_db, against the transistors (dB) | at most 0.5 | model, fitted at the corner | 0.026 | 0.031 | 0.029 | 0.020 |
-| model.p1db_dbm, TX 1 dB compression (dBm), project row | at least 20 | model, fitted at the corner | 32.2 | 31.7 | 31.8 | 32.8 |
-| model.rx_gain_min_db, 2.40 to 2.484 GHz (dB), project row | at least 16 | model, fitted at the corner | 21.89 | 21.36 | 22.90 | 21.92 |
+| rx_nf.nf_db (dB) | at most 6.5 | extracted switches | 4.35 | 5.61 | 3.56 | 3.32 |
+| rx_s11.s11_db (dB) | at most -7 | extracted switches | -15.0 | -13.5 | -14.4 | -16.8 |
+| rx_s11.nodeb_pf, off rx_switch at node B (pF) | budget 0.3 | extracted switches | 0.262 | 0.283 | 0.264 | 0.254 |
+| rx_stability.mu_min, 0.1 to 10 GHz | at least 1.0 | extracted switches | 1.167 | 1.174 | 1.170 | 1.172 |
+| tx_il.il_db (dB) | at most 1.5 | extracted switches | 1.00 | 1.15 | 1.01 | 0.94 |
+| tx_isolation.iso_db, TX port to LNA gate (dB) | at least 20 | extracted switches | 35.4 | 31.6 | 37.3 | 37.1 |
+| rx_tx_isolation.iso_db, antenna to PA port in RX (dB), stretch | at least 12 | extracted switches | 16.30 | 15.53 | 16.55 | 16.57 |
+| tx_compression.gain_drop_db at +20 dBm (dB) | at most 1.0 | extracted switches | 0.006 | 0.012 | 0.007 | 0.003 |
+| tx_compression.body_forward_v (V), project row | at most 0.3 | extracted switches | 0.169 | 0.161 | 0.152 | 0.184 |
+| tx_stress.junction_forward_v, +20 dBm into 50 Ohm and 3:1, +23 dBm into 50 Ohm (V) | at most 0.3 | extracted switches | 0.233 | 0.219 | 0.201 | 0.240 |
+| tx_stress.junction_forward_v at 125 C (V) | at most 0.3 | extracted switches | 0.238 |  |  | 0.258 |
+| tx_stress.thick_gate_v / thick_drain_v (V) | at most 5.5 / 10.5 | extracted switches | 4.76 / 4.23 | 4.47 / 4.24 | 4.53 / 4.23 | 5.06 / 4.21 |
+| tx_stress.thin_v (V) | at most 1.98 | extracted switches | 1.800 | 1.699 | 1.702 | 1.980 |
+| tx_stress.lna_gate_peak_v (V) | at most 1.0 | extracted switches | 0.924 | 0.965 | 0.962 | 0.895 |
+| rx_blocker.junction_forward_v, 0 dBm at the antenna (V) | at most 0.3 | extracted switches | 0.236 | 0.237 | 0.250 | 0.239 |
+| rx_blocker.thick_gate_v / thin_v (V) | at most 5.5 / 1.98 | extracted switches | 3.32 / 1.798 | 2.99 / 1.699 | 2.99 / 1.702 | 3.65 / 1.978 |
+| switch_stress.junction_forward_v, mode changes and power-up (V) | at most 0.3 | extracted switches | 0.225 | 0.207 | 0.285 | 0.253 |
+| switch_stress.thick_gate_v (V) | at most 5.5 | extracted switches | 3.62 | 3.20 | 3.22 | 4.07 |
+| switch_stress.thin_v (V) | at most 1.98 | extracted switches | 1.925 | 1.786 | 1.783 | **2.011** |
+| switch_stress.reset_junction_forward_v, reset in TX (V), listed | printed | extracted switches | 0.390 | 0.289 | 0.417 | 0.411 |
+| rx_current.idd_ma (mA) | at most 11 at tt | extracted switches | 9.67 | 9.57 | 9.15 | 9.92 |
+| rx_current.m1_ma, M1's current (mA), project row | 8.1 to 9.9 | extracted switches | 8.88 | 8.80 | 8.40 | 9.12 |
+| pd_current.idd_ua at 125 C (uA), stretch | at most 1 at ff | extracted switches |  |  |  | 0.102 |
+| gate_drive.tx_settle_ns / guard_settle_ns (ns), project rows | at most 93.75 / 62.5 | extracted switches | 71.2 / 28.4 | 83.8 / 36.5 | 74.5 / 29.4 | 61.2 / 23.0 |
+| gate_drive.shunt_off_ns / shunt_bias_ns (ns), project rows | at most 93.75 | extracted switches | 61.9 / 59.1 | 77.3 / 82.8 | 72.4 / 80.0 | 49.4 / 41.7 |
+| gate_drive.shunt_on_ns / shunt_drain_ns (ns), project rows | at most 156.25 | extracted switches | 90.1 / 62.2 | 123.3 / 92.5 | 101.6 / 72.7 | 68.4 / 43.9 |
+| sequence.wake_ns (ns) | at most 1000 | extracted switches | 500 | 524 | 516 | 488 |
+| sequence.rx_gain_db (dB), after PD-RX-TX-RX | at least 20 at tt, 16 | extracted switches | 21.56 | 20.77 | 22.65 | 21.19 |
+| sequence.lna_gate_peak_v (V), project row | at most 1.0 | extracted switches | 0.899 | 0.921 | 0.944 | 0.900 |
+| sequence.ready_rx_ns / ready_tx_ns / ready_rx_again_ns | printed | extracted switches | 691 / 257 / 769 | 691 / 257 / 769 | 691 / 257 / 769 | 691 / 257 / 769 |
+| model.rx_gain_error_db, against the transistors (dB) | at most 0.5 | model, fitted at the corner | 0.050 | 0.038 | 0.039 | 0.049 |
+| model.p1db_dbm, TX 1 dB compression (dBm), a figure of the model beyond the ratings | at least 20 | model, fitted at the corner | 30.5 | 30.1 | 30.2 | 31.0 |
+| model.rx_gain_min_db, 2.40 to 2.484 GHz (dB), project row | at least 16 | model, fitted at the corner | 21.33 | 20.42 | 22.32 | 21.06 |
 | sequencer_bench.failures | at most 0 | RTL with the model | 0 |  |  |  |
 | sequencer_reset.unknown_outputs / wrong_levels | at most 0 | RTL | 0 / 0 |  |  |  |
 | sequencer_flow.violations | at most 0 | routed layout | 0 |  |  |  |
-| sequencer_flow.setup_slack_ns / hold_slack_ns, worst of ss and ff (ns) | at least 0 | routed layout | 3.10 / 0.16 |  |  |  |
-| sequencer_flow.leakage_nw at ff, 100 C (nW), estimate | printed | routed netlist | 1837 |  |  |  |
+| sequencer_flow.setup_slack_ns / hold_slack_ns, worst of ss and ff (ns) | at least 0 | routed layout | 3.39 / 0.16 |  |  |  |
+| sequencer_flow.leakage_nw at ff, 100 C (nW), estimate | printed | routed netlist | 1940 |  |  |  |
 
-Under mismatch (8 fixed-seed samples a corner) the RX current at tt spans 9.41 to 10.11 mA against the
-specification's 11 mA, the RX gain from .ac spans 21.50 to 23.26 dB over all four corners, M_T's gate settles
-in 69.9 to 82.1 ns and the guard gates in 12.7 to 14.5 ns at ss_hot and ss_cold. Both drawn switches pass
-DRC, LVS and their own rows in signoff/tx_switch.toml (insertion loss of the extracted cell 0.39 to
-0.46 dB against 1.5 dB) and signoff/rx_switch.toml (isolation 22.5 to 28.5 dB against 20 dB). The five
-planted faults (two gate-driver slips, the LNA load, the sequencer's guard and the tx_switch body tap) are
-each caught. The sequencer's leakage is an estimate from the kit's Liberty at its hottest corner (ff,
-100 C), 0.94 uA at 1.95 V, which with the analog 0.038 uA nearly fills the power-down stretch row's 1 uA.
-doc/datasheet.rst holds every row, the curves and the timing.
+Under mismatch (8 fixed-seed samples a corner) the RX current at tt spans 9.44 to 10.21 mA against the
+specification's 11 mA, the RX gain from .ac spans 20.79 to 22.80 dB over all four corners, M_T's gate settles
+in 73.5 to 85.1 ns and the guard gates in 28.9 to 37.0 ns at ss_hot and ss_cold. Both drawn switches pass
+DRC, LVS and their own rows in signoff/tx_switch.toml (insertion loss of the extracted cell 0.45 to 0.53 dB
+against 1.5 dB, RX-mode isolation 11.6 to 12.4 dB against 10 dB) and signoff/rx_switch.toml (isolation 24.3
+to 29.9 dB against 20 dB). The seven planted faults (two gate-driver slips, the LNA load, the sequencer's
+guard, the tx_switch body tap, the shunt driver's divider and the shunt driver on tx_on) are each caught.
+The sequencer's leakage is an estimate from the kit's Liberty at its hottest corner (ff, 100 C), 1.94 uW
+(0.99 uA at 1.95 V) over its 207 cells; with the analog 0.10 uA it would put the macro near 1.1 uA against
+the power-down stretch row's 1 uA, which is judged on the analog part alone until the logic's current from
+the kit's cell SPICE is built (signoff/pending). doc/datasheet.rst holds every row, the ratings, the curves and the
+timing; doc/run_tables.rst the run times, the step convergence and the crossings of the ranges.
+
+### Absolute maximum ratings
+
+Up to these inputs no device leaves its rating and no junction forwards by more than 0.3 V, at every corner
+and at 125 C on tt and ff_cold (tx_stress and rx_blocker in the CI run above); the benches were not run
+above them.
+
+| Input | Rating | Worst at the rating |
+|---|---|---|
+| TX, available at the tx port, antenna 50 Ohm | +23 dBm | junction 0.258 V (ff_cold, 125 C), 5 V gate 5.06 V, 1.8 V devices 1.980 V |
+| TX, antenna at 3:1 VSWR, any phase | +20 dBm | the same rows, worst over eight phases; LNA gate 0.965 V |
+| RX, in-band tone at the antenna | 0 dBm | junction 0.250 V, 5 V gate 3.65 V, 1.8 V devices 1.978 V |
+| Supplies | vdd 1.98 V, vddh 3.63 V | vddh before vdd, or together, at power-up |
+
+The model's TX compression point (+30.1 to +31.0 dBm) is a figure of the model beyond these ratings.
 
 ![tx_switch layout](doc/tx_switch_layout.png) ![rx_switch layout](doc/rx_switch_layout.png)
 
@@ -119,10 +147,13 @@ so it is off and biased within N_GAP, before pa_en rises. At power-up vddh comes
 - ngspice has no periodic noise analysis: rx_nf is a plain .noise of the RX operating point.
 - The TX compression point of the model (about +30 to +31 dBm) is a figure of the model beyond the absolute
   maximum ratings. The stress benches check the devices only at the stated maxima (+20 dBm into 50 Ohm and
-  3:1, +23 dBm into 50 Ohm, 0 dBm at the antenna in RX), not above them, and not in power-down.
+  3:1, +23 dBm into 50 Ohm, 0 dBm at the antenna in RX), not above them; switch_stress runs the mode
+  changes, power-up and a reset with the antenna idle, not with RF present.
+- Power-up with vdd before vddh is outside the stated supply order and is not in the benches; a review run
+  read the bias's pfet diodes 0.80 V forward into the unpowered vddh at ff_cold.
 - The deep n-wells' follow ratios rest on the extracted well capacitance, which Magic gives as fixed; the
   kit's junction capacitance falls with reverse voltage.
-- The model drifts out of band (up to 2.9 dB of RX gain at 5 GHz); doc/model.rst has the sweeps.
+- The model drifts out of band (up to 4.1 dB of RX gain at 5 GHz); doc/model.rst has the sweeps.
 - The sequencer's leakage is a Liberty estimate at 100 C, the hottest the kit gives, not at 125 C, and
   d_cosim draws no supply current.
 - The stock flow's KLayout DRC deck checks the metal layers and the grid only; the sequencer's layout has
