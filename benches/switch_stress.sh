@@ -3,6 +3,7 @@
 # the stated supply orders, antenna idle and PA off; then the figures over each whole record
 set -euo pipefail
 root=$PWD
+. "$root/benches/run_case.sh"
 cd "$SIGNOFF_DIR"
 
 # control levels in the sequencer's order at 32 MHz: wake at 20 ns (N_BIAS 8, N_GUARD 2), RX to TX at 700 ns
@@ -51,13 +52,7 @@ for index in "${!cases[@]}"; do
     printf '%s\n.include %s\n' "$levels" "$root/benches/switch_stress.sp"
     printf '.control\nset num_threads=1\nlisting expand\nsave all\ntran 12.5p %s 0 12.5p\nwrite stress.raw\n.endc\n.end\n' "$stop"
   } > "case_$index.sp"
-  # stderr apart: its warnings, unbuffered, would land inside the listing that the post reads
-  if ! ngspice -b "case_$index.sp" > "case_$index.log" 2> "case_$index.err" \
-      || grep -qiE 'error|timestep too small|interrupted' "case_$index.log" "case_$index.err"; then
-    echo "switch_stress: ngspice failed on case $index; see $SIGNOFF_DIR/case_$index.log and .err" >&2
-    exit 1
-  fi
-  mv stress.raw "case_$index.raw"
+  run_case switch_stress "$index"
 done
 
 cd "$root"

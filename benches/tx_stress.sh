@@ -3,6 +3,7 @@
 # A second transient in one ngspice run of this circuit stopped on a timestep too small, so each case runs apart.
 set -euo pipefail
 root=$PWD
+. "$root/benches/run_case.sh"
 cd "$SIGNOFF_DIR"
 
 # load R (ohm), L (H) and C (F) in series at the board, and the PA's EMF amplitude (V): +20 dBm available into
@@ -25,13 +26,7 @@ for index in "${!cases[@]}"; do
   printf '* tx_stress case %s at %s\n.include %s\n.include %s\n.param load_r=%s load_l=%s load_c=%s pa_emf=%s\n.include %s\n.end\n' \
     "$index" "$SIGNOFF_CORNER" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$resistance" "$inductance" "$capacitance" "$emf" \
     "$root/benches/tx_stress.sp" > "case_$index.sp"
-  # stderr apart: its warnings, unbuffered, would land inside the listing that the post reads
-  if ! ngspice -b "case_$index.sp" > "case_$index.log" 2> "case_$index.err" \
-      || grep -qiE 'error|timestep too small|interrupted' "case_$index.log" "case_$index.err"; then
-    echo "tx_stress: ngspice failed on case $index; see $SIGNOFF_DIR/case_$index.log and .err" >&2
-    exit 1
-  fi
-  mv stress.raw "case_$index.raw"
+  run_case tx_stress "$index"
 done
 
 cd "$root"

@@ -114,21 +114,28 @@ def tx_compression(folder):
             "body_forward_v": np.max(forward), "dnw_min_v": np.min(large["vdnw"])}
 
 
+def control_edges(time, control, what):
+    """The rising control edge and the falling one after it, at half the control's swing."""
+    half = 0.5 * np.max(control)
+    on = rf.crossing(time, control, half)
+    off = rf.crossing(time, control, half, rising=False, after=on)
+    if None in (on, off):
+        raise DataError(f"{what} lacks the control edges")
+    return on, off
+
+
 @bench
 def gate_drive(folder):
     guard = ("vseries1", "vseries2", "vshunt1", "vshunt2")
     data = read(folder / "gates.txt", "time", "vcontrol", "vswitch", *guard, "vhigh")
-    time, half = data["time"], 0.5 * np.max(data["vcontrol"])
-    on = rf.crossing(time, data["vcontrol"], half)
-    off = rf.crossing(time, data["vcontrol"], half, rising=False, after=on)
-    if None in (on, off):
-        raise DataError("the record lacks the control edges")
+    time = data["time"]
+    on, off = control_edges(time, data["vcontrol"], "the record")
+    shunt = read(folder / "shunt.txt", "time", "vcontrol", "vgate", "vdrain", "vsource", "vhigh")
+    shunt_on, shunt_off = control_edges(shunt["time"], shunt["vcontrol"], "the shunt record")
     # each gate within 1 % of vddh of the level that its driver should give: vddh after the rising control
     # edge, up to the next edge of any control (in the sequencer's order shunt_off falls first, and the shunt's
     # turn-on moves M_T's gate), and 0 V after the falling one; a gate that never gets there reads the whole span
-    shunt = read(folder / "shunt.txt", "time", "vcontrol")
-    shunt_fall = rf.crossing(shunt["time"], shunt["vcontrol"], 0.5 * np.max(shunt["vcontrol"]), rising=False, after=on)
-    first = off if shunt_fall is None else min(off, shunt_fall)
+    first = min(off, shunt_off)
     tolerance = 0.01 * np.min(data["vhigh"])
     settle = {name: max(rf.level_settle_time(time, data[name], data["vhigh"], tolerance, on, first) - on,
                         rf.level_settle_time(time, data[name], 0.0, tolerance, off, time[-1]) - off)
@@ -136,11 +143,12 @@ def gate_drive(folder):
     high = min(rf.at_time(time, data[name], off) / rf.at_time(time, data["vhigh"], off) for name in settle)
     figures = {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle[name] for name in guard) * 1e9,
                "high_fraction": high}
-    return {**figures, **shunt_drive(folder)}
+    return {**figures, **shunt_drive(shunt, shunt_on, shunt_off)}
 
 
-def shunt_drive(folder):
-    """The TX shunt's gate against the inverted control, and both its ends rising to their TX bias.
+def shunt_drive(data, on, off):
+    """The TX shunt's gate against the inverted control, and both its ends rising to their TX bias, from the
+    shunt record and its control edges.
 
     The shunt is off once its gate stays within 1 % of vddh of 0 V after the rising control edge, and on once
     it stays within 1 % of vddh after the falling one. The bias has settled once drain and source both stay
@@ -148,12 +156,7 @@ def shunt_drive(folder):
     the shunt holds the largest stated TX swing with its ends at 87 % of that level. The ends have drained once
     both stay within 10 % of that level of 0 V after the falling edge.
     """
-    data = read(folder / "shunt.txt", "time", "vcontrol", "vgate", "vdrain", "vsource", "vhigh")
-    time, half = data["time"], 0.5 * np.max(data["vcontrol"])
-    on = rf.crossing(time, data["vcontrol"], half)
-    off = rf.crossing(time, data["vcontrol"], half, rising=False, after=on)
-    if None in (on, off):
-        raise DataError("the shunt record lacks the control edges")
+    time = data["time"]
     tolerance = 0.01 * np.min(data["vhigh"])
     shunt_off = rf.level_settle_time(time, data["vgate"], 0.0, tolerance, on, off) - on
     shunt_on = rf.level_settle_time(time, data["vgate"], data["vhigh"], tolerance, off, time[-1]) - off

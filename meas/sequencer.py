@@ -550,30 +550,30 @@ class Checks:
                   "pa_en high while the guard is not closed", "guard_state", min)
         self.figures["pa_en_tx_state_min"] = self.worst(tx_state, driving & self.late, min)
 
-        # a reset gives the power-down levels at once, so M_T may open under a ramping PA there
-        envelope = []
+        self.figures["tx_off_envelope_max"] = self.at_switch_off("pa_envelope", ENVELOPE_TOLERANCE,
+                                                                 "pa_before_switch_off", "the PA envelope")
+
+    def at_switch_off(self, name, tolerance, check, what):
+        """The largest level of a trace at M_T's turn-offs (tx_on falling), each above tolerance a failure of check.
+
+        A reset gives the power-down levels at once, so M_T may open under a ramping PA and with the shunt still
+        off there; turn-offs under a reset are left out.
+        """
+        levels = []
         for when in rf.crossings(self.time, self.trace["tx_on"], self.half, rising=False):
             if when < START or self.level("rst_n", when) < self.half:
                 continue
-            level = float(self.level("pa_envelope", when))
-            envelope.append(level)
-            if level > ENVELOPE_TOLERANCE:
-                self.fail("pa_before_switch_off", when, f"M_T turns off with the PA envelope at {level:.4f}")
-        self.figures["tx_off_envelope_max"] = max(envelope) if envelope else float("nan")
+            level = float(self.level(name, when))
+            levels.append(level)
+            if level > tolerance:
+                self.fail(check, when, f"M_T turns off with {what} at {level:.4f}")
+        return max(levels) if levels else float("nan")
 
     def shunt(self):
         """The RX-mode shunt on before M_T turns off, and off while the PA drives."""
         shunt_state = self.trace["shunt_state"]
-        # a reset gives the power-down levels at once, so M_T and the shunt move together there
-        states = []
-        for when in rf.crossings(self.time, self.trace["tx_on"], self.half, rising=False):
-            if when < START or self.level("rst_n", when) < self.half:
-                continue
-            level = float(self.level("shunt_state", when))
-            states.append(level)
-            if level > STATE_TOLERANCE:
-                self.fail("shunt_before_switch_off", when, f"M_T turns off with the shunt's state at {level:.4f}")
-        self.figures["tx_off_shunt_state_max"] = max(states) if states else float("nan")
+        self.figures["tx_off_shunt_state_max"] = self.at_switch_off("shunt_state", STATE_TOLERANCE,
+                                                                    "shunt_before_switch_off", "the shunt's state")
 
         driving = self.high("pa_en")
         self.flag("pa_en_shunt_settled", driving & (shunt_state < 1 - STATE_TOLERANCE),

@@ -433,79 +433,64 @@ def windows(mask):
     return sequencer.runs(mask)
 
 
+def with_spans(trace, name, spans, values):
+    """A copy of the trace with name set to one value over each of two spans of samples."""
+    assert len(spans) == 2
+    changed = dict(trace)
+    changed[name] = trace[name].copy()
+    for (first, last), value in zip(spans, values):
+        changed[name][first:last + 1] = value
+    return changed
+
+
+def with_switch_off_values(trace, name, values):
+    """A copy of the trace with name set to one value within 1 ns of each of M_T's two turn-offs."""
+    falls = rf.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
+    assert len(falls) == 2
+    changed = dict(trace)
+    changed[name] = trace[name].copy()
+    for when, value in zip(falls, values):
+        changed[name][np.abs(trace["time"] - when) < 1e-9] = value
+    return changed
+
+
 @pytest.mark.parametrize("values", [(0.993, 0.996), (0.996, 0.993)])
 def test_pa_en_worst_in_both_orders(short, values):
-    trace = dict(short)
-    state = trace["tx_state"].copy()
-    spans = windows(trace["pa_en"] > VDD / 2)
-    assert len(spans) == 2
-    for (first, last), value in zip(spans, values):
-        state[first:last + 1] = value
-    trace["tx_state"] = state
+    trace = with_spans(short, "tx_state", windows(short["pa_en"] > VDD / 2), values)
     assert failed(trace)[2]["pa_en_tx_state_min"] == pytest.approx(0.993)
 
 
 @pytest.mark.parametrize("values", [(0.006, 0.008), (0.008, 0.006)])
 def test_guard_open_worst_in_both_orders(short, values):
-    trace = dict(short)
-    state = trace["tx_state"].copy()
-    spans = [span for span in windows(trace["guard"] < VDD / 2) if trace["time"][span[0]] > sequencer.START]
-    assert len(spans) == 2
-    for (first, last), value in zip(spans, values):
-        state[first:last + 1] = value
-    trace["tx_state"] = state
+    spans = [span for span in windows(short["guard"] < VDD / 2) if short["time"][span[0]] > sequencer.START]
+    trace = with_spans(short, "tx_state", spans, values)
     assert failed(trace)[2]["guard_open_tx_state_max"] == pytest.approx(0.008)
 
 
 @pytest.mark.parametrize("values", [(0.0004, 0.0007), (0.0007, 0.0004)])
 def test_envelope_worst_in_both_orders(short, values):
-    trace = dict(short)
-    envelope = trace["pa_envelope"].copy()
-    falls = rf.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
-    assert len(falls) == 2
-    for when, value in zip(falls, values):
-        envelope[np.abs(trace["time"] - when) < 1e-9] = value
-    trace["pa_envelope"] = envelope
-    checks, _, figures = failed(trace)
+    checks, _, figures = failed(with_switch_off_values(short, "pa_envelope", values))
     assert figures["tx_off_envelope_max"] == pytest.approx(0.0007)
     assert checks == set()
 
 
 @pytest.mark.parametrize("values", [(0.993, 0.996), (0.996, 0.993)])
 def test_pa_en_shunt_worst_in_both_orders(short, values):
-    trace = dict(short)
-    state = trace["shunt_state"].copy()
-    spans = windows(trace["pa_en"] > VDD / 2)
-    assert len(spans) == 2
-    for (first, last), value in zip(spans, values):
-        state[first:last + 1] = value
-    trace["shunt_state"] = state
+    trace = with_spans(short, "shunt_state", windows(short["pa_en"] > VDD / 2), values)
     assert failed(trace)[2]["pa_en_shunt_state_min"] == pytest.approx(0.993)
 
 
 @pytest.mark.parametrize("values", [(0.004, 0.007), (0.007, 0.004)])
 def test_switch_off_shunt_worst_in_both_orders(short, values):
-    trace = dict(short)
-    state = trace["shunt_state"].copy()
-    falls = rf.crossings(trace["time"], trace["tx_on"], VDD / 2, rising=False)
-    assert len(falls) == 2
-    for when, value in zip(falls, values):
-        state[np.abs(trace["time"] - when) < 1e-9] = value
-    trace["shunt_state"] = state
-    checks, _, figures = failed(trace)
+    checks, _, figures = failed(with_switch_off_values(short, "shunt_state", values))
     assert figures["tx_off_shunt_state_max"] == pytest.approx(0.007)
     assert checks == set()
 
 
 @pytest.mark.parametrize("values", [(0.993, 0.996), (0.996, 0.993)])
 def test_ready_worst_in_both_orders(short, values):
-    trace = dict(short)
-    state = trace["rx_state"].copy()
-    spans = [span for span in windows(trace["ready"] > VDD / 2) if trace["lna_en"][span[0] + 20] > VDD / 2]
-    assert len(spans) == 2
-    for (first, last), value in zip(spans, values):
-        state[first:last + 1] = value
-    trace["rx_state"] = state
+    spans = [span for span in windows(short["ready"] > VDD / 2) if short["lna_en"][span[0] + 20] > VDD / 2]
+    trace = with_spans(short, "rx_state", spans, values)
     assert failed(trace)[2]["ready_rx_state_min"] == pytest.approx(0.993)
 
 
