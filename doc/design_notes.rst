@@ -388,8 +388,9 @@ the record showed where the time went: about 65,000 during the +20 dBm burst, 23
 - R_G, R_B and R_W went to 5 kOhm, about 200 times 1/(wC) of their nodes instead of about a thousand
   times (R_B stays above the specification's 1.8 kOhm at low resistors); the third cut has R_B at 10 kOhm and
   R_W at 20 kOhm (Deep n-well at half the swing). M_T's gate then settles in
-  81 ns at ss_hot (gate_drive, extracted), N_GAP is 3 cycles, and the record is 1.9 us (2.1 us since
-  SHUNT_ON took N_SHUNT; Shunt on before M_T turns off).
+  81 ns at ss_hot (gate_drive, extracted), N_GAP is 3 cycles, and the record is 1.9 us. With the SHUNT_ON
+  step that record ended before ready rose after TX, and wake-up, the RX gain and the LNA gate peak went
+  unmeasured at every corner (the second review's run at ss_hot on commit 97dadf4); it is now 2.1 us.
 - The whole-circuit benches take the switches from layout/extract.tcl, which is Magic's extraction with
   each transistor's parallel fingers merged into one instance (M=150 for M_T). Signoff's own extraction,
   finger by finger, took 72 s for 200 ns of the record against 20.6 s merged, which would have been about
@@ -661,7 +662,10 @@ stays 7.5. M1 leaks 41 nA in TX at ss_hot (17 nA before), from the wider thick M
 
 Shunt on before M_T turns off
 -----------------------------
-The shunt's driver first took tx_on. Back to RX, M_T's gate fell below 0.7 V about 25 ns after tx_on (ss_cold),
+The figures of this note and the next three simulate the LNA, the bias and the drivers from their schematics
+with the extracted switches; each names its run. The shunt's driver first took tx_on. In the fresh review's
+deck of the sequencer's edges on the design of commit bf06653, back to RX, M_T's gate fell below 0.7 V about
+25 ns after tx_on (ss_cold),
 while the shunt's gate came up only after its 35 ns delay. Its ends, at 0.78 vddh through the TX, then
 drained through C_SD into sd, which nothing held any more: sd went to -0.45 V, and M_T's source and drain
 junctions read 0.39 V forward at ss_cold, 0.39 V at ff_cold and 0.37 V at tt, above 0.3 V for 241 ns, with
@@ -672,37 +676,40 @@ with M_T still on and the PA stopped, and N_SHUNT later M_T turns off. RX to TX 
 shunt_off rise together, and pa_en N_GAP later. SHUNT_ON first held N_GAP, sized on the shunt's turn-off edge
 with the driver tied to tx_on. In the sequencer's own order the shunt's ends drained in 94 ns and its gate
 settled in 125.5 ns at ss_hot, past N_GAP's 93.75 ns, and the sequencer bench with those time constants
-failed 46 times. SHUNT_ON now holds N_SHUNT, 5 cycles (156.25 ns), and gate_drive runs the edges in the
+failed 46 times (the second review's runs on commit 97dadf4). SHUNT_ON now holds N_SHUNT, 5 cycles (156.25 ns), and gate_drive runs the edges in the
 sequencer's order: shunt_off falls N_SHUNT before tx_on, and M_T's rising edge is judged up to that edge,
 since the shunt's turn-on moves M_T's gate by more than 1 % of vddh. The rows shunt_settle_on and
-shunt_settle_drain hold the shunt's gate and ends to N_SHUNT (123.3 ns and 92.5 ns at ss_hot, 124.5 ns and
-94.0 ns over 8 mismatch samples). TX to RX takes
-N_SHUNT longer, about 770 ns from tx_req falling to ready. In switch_stress at every corner M_T's junctions
-stay within 0.23 V through the mode changes.
+shunt_settle_drain hold the shunt's gate and ends to N_SHUNT (123.3 ns and 92.5 ns at ss_hot in the CI run of
+commit f46dc33; 124.5 ns and 94.0 ns over 8 mismatch samples of `signoff sim signoff/shivra.toml gate_drive
+--corner ss_hot --samples 8` on commit cdd20ed). TX to RX takes N_SHUNT longer, 769 ns from tx_req falling
+to ready (sequence, same CI run). In that run's switch_stress M_T's junctions stay within 0.228 V (ff_cold)
+through the mode changes.
 
 A reset still gives the power-down levels at once, as the architecture sets, so a reset in TX drops tx_on
-and shunt_off together and repeats the first fault once: switch_stress's reset case reads 0.417 V at ss_cold,
+and shunt_off together and repeats the first fault once: switch_stress's reset case in the CI run of commit
+f46dc33 reads 0.417 V at ss_cold,
 0.411 V at ff_cold and 0.390 V at tt (0.289 V at ss_hot), about 12 pC through the junction with the antenna
 idle. It is printed apart (reset_junction_forward_v), gates no row, and stands in signoff/pending as a listed
 case; the datasheet asks for en or tx_req low, and ready, before a reset in TX.
 
 The Verilog-A model takes shunt_off with its own lag, tau_sh_off towards off and tau_sh_on towards on (from
-gate_drive's shunt figures on each edge), and brings out shunt_state, and the sequencer bench checks that M_T turns off only with the shunt on and that the shunt
-is off while pa_en is high (figures tx_off_shunt_state_max and pa_en_shunt_state_min). A reset gives the
+gate_drive's shunt figures on each edge), and brings out shunt_state, and the sequencer bench checks that M_T
+turns off only with the shunt on and that the shunt is off while pa_en is high (figures tx_off_shunt_state_max and pa_en_shunt_state_min). A reset gives the
 power-down levels at once, so tx_on and shunt_off fall together there, as pa_en and tx_on already do.
 
 Receive switch bodies on the guard's edges
 ------------------------------------------
 The guard's rising edge lifted the floating bodies of the receive switches through their gate capacitance.
 With the bodies and the stacks' middles on 20 kOhm, M_RP2's body (its source on vss) read 0.35 V forward at
-ss_cold, 0.34 V at ff_cold and 0.30 V at tt (switch_stress, mode changes). The step is a capacitive divider:
+ss_cold, 0.34 V at ff_cold and 0.30 V at tt (the first fresh review's deck, and switch_stress's mode changes
+on copies of commit 97dadf4 at the bench's first 50 ps step). The step is a capacitive divider:
 the body's time constant is far longer than the edge. A series 1.5 kOhm at the guard driver's output slowed
 the gates threefold but took only 0.03 V off (0.319 V at ss_cold), and it put guard_settle at 77 ns at
 ss_hot, past N_GUARD's 62.5 ns; it was dropped. With M_RP2's body on 2 kOhm and the upper well's on 5 kOhm the
 rising edge was held, but the falling edge then dipped the shunt stack's middle 0.345 V below the held body.
 With the shunt middle on 2 kOhm as well (R_B_SHUNT and R_PM 1.9 um, R_B_TOP 4.75 um of res_high_po 0.35)
-the worst is 0.285 V at ss_cold (0.265 V at the bench's first 50 ps step). The bodies still float at 2.44 GHz (2 kOhm against a few pF is a corner near
-10 MHz). The noise figure at ss_hot rose from 5.47 to 5.61 dB and S11 from -13.75 to -13.53 dB; TX loss,
+the worst is 0.285 V at ss_cold in the CI run of commit f46dc33 (0.265 V at the bench's first 50 ps step).
+The bodies still float at 2.44 GHz (2 kOhm against a few pF is a corner near 10 MHz). The noise figure at ss_hot rose from 5.47 to 5.61 dB and S11 from -13.75 to -13.53 dB; TX loss,
 the RX-mode isolation, tx_stress and rx_blocker did not move by more than 0.01 dB or 0.01 V (`signoff sim
 signoff/shivra.toml rx_nf rx_s11 tx_il rx_tx_isolation tx_stress rx_blocker --corner ss_hot,ff_cold` on a
 copy with the new resistors).
@@ -714,7 +721,7 @@ and the bias inverter's gates load shifted_b, so shifted won the race. The bias 
 when vdd arrived the driver flipped and drained the shunt's ends into sd with M_T off: M_T's junction read
 0.37 V at ff_cold, and the driver's input pfet drain 0.63 V above its unpowered n-well. C_WT on shifted, 1.3
 pF (26 um square), now outweighs them, so the shifter starts in the RX state and nothing flips when vdd
-arrives (switch_stress, power-up with vddh first: 0.25 V at worst). At 2 pF it also held, but the weak pull-up
+arrives (switch_stress on copies at 50 ps, power-up with vddh first: 0.25 V at worst). At 2 pF it also held, but the weak pull-up
 of shifted then charged it so slowly that the shunt's ends drained in 91 ns at ss_hot, against N_GAP's
 93.75 ns; 1.3 pF gives 88.3 ns and M_T's gate 85.3 ns (gate_drive, with the shunt then still tied to tx_on).
 
@@ -730,21 +737,22 @@ tx_stress and rx_blocker read the devices in steady TX and RX only. switch_stres
 every mode change in the sequencer's order and counts (wake, RX to TX, TX held 100 ns, back to RX, power-down,
 each control through 100 Ohm with 200 ps edges), through power-up from 0 V with vddh 500 ns before vdd and
 with both together, and through a reset in TX, antenna idle and PA off, one ngspice run a case
-(benches/switch_stress.sh). The same
-post as tx_stress reads every transistor and well junction over each whole record. At a 50 ps step limit its
-1.8 V figure moved with the step: bias_en's 200 ps edge lifts the floating cascode_copy node of the bias for
+(benches/switch_stress.sh). The same post as tx_stress reads every transistor and well junction over each
+whole record. At a 50 ps step limit its 1.8 V figure moved with the step (case 0 at tt, rerun from `make
+convergence` on a clean clone of commit ea1ff5b): bias_en's 200 ps edge lifts the floating cascode_copy node of the bias for
 about 100 ps before M_ENC pulls it down, and M_NC's drain to body read 1.837 V at tt, 1.906 V at 25 ps,
 1.925 V at 12.5 ps and 1.931 V at 6.25 ps (1.906 V with Gear at 12.5 ps). The bench now runs at 12.5 ps, and
-its figures hold at half the step and with Gear (doc/run_tables.rst). The 1.8 V devices' check now also takes drain and source to body,
-which it had left out; no figure moved.
+its figures hold at half the step and with Gear (doc/run_tables.rst). The 1.8 V devices' check now also
+takes drain and source to body, which it had left out; no figure moved.
 
 The bias's thin reference devices (M_NR, M_NM, M_NC, M_NL) have their gates on the iref pin, which the
 bench's reference pulls to vdd once bias_en cuts the mirror in power-down: 1.98 V at ff_cold, the rating
 itself. On bias_en's rising edge the pin goes 22 mV higher, and the floating cascode_copy node above it, so
-switch_stress_thin reads 2.011 V at ff_cold (2.0021 V at the first 50 ps step).
+switch_stress_thin reads 2.011 V at ff_cold in the CI run of commit f46dc33 (2.0021 V at the first 50 ps
+step).
 The vdd pin itself reaches 1.9814 V on the guard's edge and 1.983 V after the power-up ramps, so every 1.8 V
 device across vdd is a few mV over its rating there. Three attempts, each switch_stress at ff_cold on a
-copy: the four reference devices thick (2.0003 V, then at M_VP and M_VC on bias_off's edge, 1.9826 V at
+copy of commit 97dadf4 at 50 ps: the four reference devices thick (2.0003 V, then at M_VP and M_VC on bias_off's edge, 1.9826 V at
 power-up, and M1 down to 8.20 mA at ss_cold, 0.1 mA inside lna_current); half of vdd's decoupling behind
 2.4 Ohm (no change: the pin rises by charge that the gate edges push into vdd, not by the feed's ring); and
 1 pF on the iref pin (the slower reference let vcasc rise to vddh at wake, M_VC at 3.31 V). None is kept,
