@@ -33,7 +33,7 @@ include $(wildcard layout/*.mk)
 layout: $(LAYOUTS)
 
 # the committed pictures of the drawn cells, outside CI
-pictures: doc/tx_switch_layout.png doc/rx_switch_layout.png
+pictures: $(DRAWN:%=doc/%_layout.png)
 doc/%_layout.png: $(BUILD)/layout/%.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 

@@ -37,8 +37,8 @@ xdut ant nodeb gate_guard vddh 0 body_top body_series body_shunt dnw rx_switch
 xdrive guard gate_guard vdd vddh 0 gate_driver
 
 * node B load: the LNA with its bias, inductors and mixer
-xlna nodeb rx_out src vddl vdd 0 vbias vcascode bias_en lna
-xbias iref vbias vcascode vdd vddh 0 bias_en lna_en bias
+xlna nodeb rx_out src vddl vdd 0 vbias vcascode bias_en vcasc lna
+xbias iref vbias vcascode vdd vddh 0 bias_en lna_en vcasc bias
 ls src ls_loss {l_s}
 rls ls_loss 0 {w0*l_s/10}
 ld vddl ld_loss {l_d}

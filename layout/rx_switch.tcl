@@ -5,46 +5,7 @@
 # and M_RP1, whose drains are node B, in one well; the upper row holds M_RS2 and M_RP2, each in its own.
 # The series stack is on the left, the shunt stack on the right, and each side's resistors stand beside it.
 
-proc shape {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc ring {layer x0 y0 x1 y1 width} {
-    shape $layer $x0 $y0 $x1 [expr {$y0 + $width}]
-    shape $layer $x0 [expr {$y1 - $width}] $x1 $y1
-    shape $layer $x0 $y0 [expr {$x0 + $width}] $y1
-    shape $layer [expr {$x1 - $width}] $y0 $x1 $y1
-}
-
-# tap ring: diffusion, a contact line along its middle and li, with metal1 on top if asked
-proc tap_ring {diffusion contact x0 y0 x1 y1 width with_metal} {
-    ring $diffusion $x0 $y0 $x1 $y1 $width
-    set inset [expr {($width - 0.17) / 2}]
-    ring $contact [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}] 0.17
-    ring li $x0 $y0 $x1 $y1 $width
-    if {$with_metal} {
-        ring mcon [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}] 0.17
-        ring m1 $x0 $y0 $x1 $y1 $width
-    }
-}
-
-proc grown {area by} {
-    lassign $area x0 y0 x1 y1
-    return [list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-proc place {device name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$device $name {*}$args
-    select clear
-}
+source [file join [file dirname [info script]] cell.tcl]
 
 # via stacks centred on (x, y): li ring to metal2, metal1 to metal2, metal1 to metal3
 proc li_to_m2 {x y} {
@@ -311,9 +272,5 @@ box 20.0um 30.0um 20.2um 30.2um
 label mid c m3
 
 # one flat cell
-flatten rx_switch
-load rx_switch
-cellname delete rx_switch_draw
-select top cell
-gds write build/layout/rx_switch.gds
+write_cell rx_switch
 quit -noprompt

@@ -1,46 +1,7 @@
 # tx_switch layout in Magic with the kit's device generators (make layout)
 # Coordinates are in um, with the origin at the lower left of M_T's first row.
 
-proc shape {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-proc ring {layer x0 y0 x1 y1 width} {
-    shape $layer $x0 $y0 $x1 [expr {$y0 + $width}]
-    shape $layer $x0 [expr {$y1 - $width}] $x1 $y1
-    shape $layer $x0 $y0 [expr {$x0 + $width}] $y1
-    shape $layer [expr {$x1 - $width}] $y0 $x1 $y1
-}
-
-# tap ring: diffusion, a contact line along its middle and li, with metal1 on top if asked
-proc tap_ring {diffusion contact x0 y0 x1 y1 width with_metal} {
-    ring $diffusion $x0 $y0 $x1 $y1 $width
-    set inset [expr {($width - 0.17) / 2}]
-    ring $contact [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}] 0.17
-    ring li $x0 $y0 $x1 $y1 $width
-    if {$with_metal} {
-        ring mcon [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$x1 - $inset}] [expr {$y1 - $inset}] 0.17
-        ring m1 $x0 $y0 $x1 $y1 $width
-    }
-}
-
-proc grown {area by} {
-    lassign $area x0 y0 x1 y1
-    return [list [expr {$x0 - $by}] [expr {$y0 - $by}] [expr {$x1 + $by}] [expr {$y1 + $by}]]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    port make
-}
-
-proc place {device name x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sky130::$device $name {*}$args
-    select clear
-}
+source [file join [file dirname [info script]] cell.tcl]
 
 # MIM capacitor layer with its contact strips; the caller draws the metal3 and metal4 plates
 proc mim {x0 y0 x1 y1} {
@@ -326,9 +287,5 @@ box 20.0um 74.0um 22.0um 76.0um
 label drain_shunt c m3
 
 # one flat cell
-flatten tx_switch
-load tx_switch
-cellname delete tx_switch_draw
-select top cell
-gds write build/layout/tx_switch.gds
+write_cell tx_switch
 quit -noprompt

@@ -119,9 +119,15 @@ def ranked(record, found, figure="junction", count=4):
 
 
 def drivers(found):
-    """{output node: supply node} of the gate drivers: the drain and n-well of each one's output pfet."""
-    outputs = {nodes[0]: nodes[3] for name, kind_class, nodes in found
-               if kind_class == "pfet_g5v0d10v5" and re.search(r"\.xdrive\w*\.xmpo\.", name)}
+    """{output node: supply node} of the gate drivers: the drain and n-well of each one's output pfet, the
+    thick pfet of a driver instance (xdrive...) whose drain is a net outside that instance.
+
+    The pfet is found by its nets rather than by its name, which an extracted driver renumbers."""
+    outputs = {}
+    for name, kind_class, nodes in found:
+        instance = re.match(r"(.*\.xdrive\w*)\.", name)
+        if kind_class == "pfet_g5v0d10v5" and instance and not nodes[0].startswith(instance.group(1) + "."):
+            outputs[nodes[0]] = nodes[3]
     if not outputs:
         raise DataError("the listing holds no gate driver output")
     return outputs

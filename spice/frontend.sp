@@ -29,9 +29,9 @@ xd_rx_series rx_body_series rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn a
 xd_rx_shunt rx_body_shunt rx_dnw sky130_fd_pr__model__parasitic__diode_pw2dn area=702.28 perim=123.30
 xd_rx_sub vss rx_dnw sky130_fd_pr__model__parasitic__diode_ps2dn area=2960.10 perim=242.50
 
-* LNA and its bias
-xlna nodeb rx_out src vddl vdd vss vbias vcascode bias_en lna
-xbias iref vbias vcascode vdd vddh vss bias_en lna_en bias
+* LNA and its bias; M1's replica stands in the LNA beside M1, fed from the bias's mirror
+xlna nodeb rx_out src vddl vdd vss vbias vcascode bias_en vcasc lna
+xbias iref vbias vcascode vdd vddh vss bias_en lna_en vcasc bias
 
 * gate drivers, 1.8 V logic to vddh
 xdrive_tx tx_on gate_tx vdd vddh vss gate_driver

@@ -12,6 +12,7 @@ C {iopin.sym} 0 -240 0 0 {name=p5 lab=vddh}
 C {iopin.sym} 0 -200 0 0 {name=p6 lab=vss}
 C {ipin.sym} 0 -160 0 0 {name=p7 lab=bias_en}
 C {ipin.sym} 0 -120 0 0 {name=p8 lab=lna_en}
+C {opin.sym} 0 -80 0 0 {name=p9 lab=vcasc}
 T {Cascode mirror bias for the LNA} -20 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M_NR L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
@@ -61,18 +62,6 @@ C {lab_pin.sym} 1480 300 0 0 {name=l30 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1520 330 0 0 {name=l31 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1520 300 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {7.5 x iref into the replica} 1550 350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M_R L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l33 sig_type=std_logic lab=middle}
-C {lab_pin.sym} 280 600 0 0 {name=l34 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 320 630 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 320 600 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {M1 over 24, same fingers} 350 650 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 600 0 0 {name=M_RC L=0.5 W=36 nf=9 ad=10 as=10 pd=45 ps=45 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 720 570 0 0 {name=l37 sig_type=std_logic lab=vbias}
-C {lab_pin.sym} 680 600 0 0 {name=l38 sig_type=std_logic lab=vcasc}
-C {lab_pin.sym} 720 630 0 0 {name=l39 sig_type=std_logic lab=middle}
-C {lab_pin.sym} 720 600 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {M2 over 24 and a finger more, for M2 DIBL at its higher drain voltage} 750 650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 600 0 0 {name=C_F model=cap_mim_m3_1 W=49.85 L=49.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 0 {name=l41 sig_type=std_logic lab=vbias}
 C {lab_pin.sym} 1100 630 0 0 {name=l42 sig_type=std_logic lab=vss}

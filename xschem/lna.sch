@@ -13,6 +13,7 @@ C {iopin.sym} 0 -200 0 0 {name=p6 lab=vss}
 C {ipin.sym} 0 -160 0 0 {name=p7 lab=vbias}
 C {ipin.sym} 0 -120 0 0 {name=p8 lab=vcascode}
 C {ipin.sym} 0 -80 0 0 {name=p9 lab=bias_en}
+C {ipin.sym} 0 -40 0 0 {name=p10 lab=vcasc}
 T {Inductively degenerated cascode LNA} -20 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C_C model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 sig_type=std_logic lab=in}
@@ -35,6 +36,18 @@ C {lab_pin.sym} 1480 0 0 0 {name=l11 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1520 30 0 0 {name=l12 sig_type=std_logic lab=middle}
 C {lab_pin.sym} 1520 0 0 0 {name=l13 sig_type=std_logic lab=vss}
 T {thick oxide, takes the output swing} 1550 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 0 0 0 {name=M_R L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 -30 0 0 {name=l53 sig_type=std_logic lab=replica_middle}
+C {lab_pin.sym} 1880 0 0 0 {name=l54 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1920 30 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1920 0 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {replica of M1 over 24, same fingers, drawn between M1 halves} 1950 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 300 0 0 {name=M_RC L=0.5 W=36 nf=9 ad=10 as=10 pd=45 ps=45 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1920 270 0 0 {name=l57 sig_type=std_logic lab=vbias}
+C {lab_pin.sym} 1880 300 0 0 {name=l58 sig_type=std_logic lab=vcasc}
+C {lab_pin.sym} 1920 330 0 0 {name=l59 sig_type=std_logic lab=replica_middle}
+C {lab_pin.sym} 1920 300 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {M2 over 24 and a finger more, for M2 DIBL at its higher drain voltage} 1950 350 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 300 300 0 0 {name=R_CG W=0.69 L=9.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 270 0 0 {name=l14 sig_type=std_logic lab=vcascode}
 C {lab_pin.sym} 300 330 0 0 {name=l15 sig_type=std_logic lab=cascode}

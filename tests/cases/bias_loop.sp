@@ -8,7 +8,7 @@ rant board 0 50
 xpa tx pa_off
 iprobe_bias 0 xfe.vbias dc 0 ac 0
 iprobe_casc 0 xfe.vcascode dc 0 ac 0
-iprobe_repl 0 xfe.xbias.vcasc dc 0 ac 0
+iprobe_repl 0 xfe.vcasc dc 0 ac 0
 
 .control
 set num_threads=1
@@ -27,7 +27,7 @@ meas ac vcascode_z_peak max z
 alter @iprobe_casc[acmag] = 0
 alter @iprobe_repl[acmag] = 1
 ac dec 50 1e3 1e10
-let z = abs(v(xfe.xbias.vcasc))
+let z = abs(v(xfe.vcasc))
 meas ac vcasc_z_low find z at=1e3
 meas ac vcasc_z_peak max z
 .endc

@@ -13,16 +13,16 @@ op
 let rx_im1_ma = 1e3 * i(l.xfe.ls)
 let rx_vbias = v(xfe.vbias)
 let rx_vcascode = v(xfe.vcascode)
-let rx_vcasc_replica = v(xfe.xbias.vcasc)
+let rx_vcasc_replica = v(xfe.vcasc)
 let rx_m1_drain = v(xfe.xlna.middle)
-let rx_replica_drain = v(xfe.xbias.middle)
-let rx_drain_offset_mv = 1e3 * (v(xfe.xlna.middle) - v(xfe.xbias.middle))
+let rx_replica_drain = v(xfe.xlna.replica_middle)
+let rx_drain_offset_mv = 1e3 * (v(xfe.xlna.middle) - v(xfe.xlna.replica_middle))
 let rx_cascode_supply_mv = 1e3 * (v(vdd) - v(xfe.vcascode))
 let rx_pgate = v(xfe.xbias.pgate)
 let rx_lna_step = v(xfe.xbias.lna_step)
 let rx_lna_branch_ua = 1e6 * @r.xfe.xbias.xr_lb.rbody[i]
 let rx_replica_branch_ua = 1e6 * @r.xfe.xbias.xr_cb.rbody[i]
-let rx_replica_ua = 1e6 * @m.xfe.xbias.xm_r.msky130_fd_pr__nfet_01v8[id]
+let rx_replica_ua = 1e6 * @m.xfe.xlna.xm_r.msky130_fd_pr__nfet_01v8[id]
 print rx_lna_branch_ua rx_replica_branch_ua rx_replica_ua
 print rx_im1_ma rx_vbias rx_vcascode rx_vcasc_replica rx_m1_drain rx_replica_drain rx_drain_offset_mv
 print rx_cascode_supply_mv rx_pgate rx_lna_step

@@ -22,7 +22,7 @@ xpa tx pa_off
 
 .control
 set num_threads=1
-save i(l.xfe.ls) v(xfe.vbias) v(xfe.vcascode) v(xfe.xbias.vcasc) v(xfe.xbias.pgate) v(xfe.xlna.middle)
+save i(l.xfe.ls) v(xfe.vbias) v(xfe.vcascode) v(xfe.vcasc) v(xfe.xbias.pgate) v(xfe.xlna.middle)
 tran 100p 2u
 let im1 = i(l.xfe.ls)
 meas tran im1_final_ma avg im1 from=1.8u to=2u
