@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIG := signoff/shivra.toml
 
 .PHONY: all netlist rtl layout model test sequence flow signoff convergence crossings sweeps datasheet clean
-all: netlist rtl layout model
+all: netlist rtl layout model flow
 
 netlist: $(NETLISTS)
 
@@ -45,8 +45,10 @@ test:
 sequence: all
 	signoff sim $(CONFIG) sequence --corner tt
 
-# the sequencer through the stock OpenROAD flow, its timing at each corner and its leakage (build/flow)
-flow:
+# the sequencer through the stock OpenROAD flow (build/flow): routed layout, DRC and CDL netlist
+FLOW_RESULTS := $(BUILD)/flow/orfs/results/sky130hd/sequencer/base
+flow: $(FLOW_RESULTS)/6_final.cdl
+$(FLOW_RESULTS)/6_final.cdl: $(RTL_SOURCES) flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/run.sh
 	flow/run.sh
 
 signoff: all

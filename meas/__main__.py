@@ -210,8 +210,60 @@ def rx_current(folder):
 
 @bench
 def pd_current(folder):
-    current, _, pin = supply(folder)
-    return {"idd_ua": current * 1e6, "iref_pin_v": pin}
+    """The front-end's power-down current, the routed sequencer's with its clock stopped and the bound of the
+    sequencer's junctions, and their sum, which is the macro's."""
+    analog, _, pin = supply(folder)
+    logic = idle_logic(folder)
+    junctions = read(folder / "junctions.txt", "time", "in", "ip")
+    bound = junctions["in"][-1] + junctions["ip"][-1]
+    if bound < 0:
+        raise DataError("the junction bound's diodes carry a negative current, so they are not reverse biased")
+    return {"idd_ua": (analog + logic["idle"] + bound) * 1e6, "idd_analog_ua": analog * 1e6,
+            "idd_logic_ua": logic["idle"] * 1e6, "logic_junction_bound_ua": bound * 1e6,
+            "idd_logic_drift_ua": logic["drift"] * 1e6, "idd_logic_clock_ua": logic["clock"] * 1e6,
+            "iref_pin_v": pin}
+
+
+def idle_logic(folder):
+    """The sequencer's supply current in power-down from its record: the mean over the last 40 % of the longest
+    pause of the clock, the change between that window's halves, and the mean over the whole cycles of the
+    clock once it runs again.
+
+    The record must show a mode change (bias_en high at some point) and the power-down levels (bias_en and
+    ready low, guard high) through the pause."""
+    data = read(folder / "logic.txt", "time", "idd", "vclock", "vbias_en", "vguard", "vready")
+    time, clock = data["time"], data["vclock"]
+    half = 0.5 * np.max(clock)
+    rising = rf.crossings(time, clock, half, rising=True)
+    falling = rf.crossings(time, clock, half, rising=False)
+    if len(rising) < 3 or len(falling) < 3:
+        raise DataError("the record's clock has too few edges")
+    gaps = np.diff(rising)
+    pause = int(np.argmax(gaps))
+    if gaps[pause] < 10 * np.median(gaps):
+        raise DataError("the clock never pauses in the record")
+    stop = falling[falling < rising[pause + 1]][-1]
+    restart = rising[pause + 1]
+    again = rising[pause + 1:]
+    if len(again) < 3:
+        raise DataError("the clock runs fewer than two whole cycles after its pause")
+
+    def mean(start, end):
+        keep = (time >= start) & (time <= end)
+        if np.count_nonzero(keep) < 2:
+            raise DataError("a window of the logic record holds fewer than two points")
+        return np.trapezoid(data["idd"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+    if np.max(data["vbias_en"]) < half:
+        raise DataError("bias_en never rose, so the record holds no mode change")
+    paused = (time >= stop) & (time <= restart)
+    if (np.max(data["vbias_en"][paused]) > half or np.max(data["vready"][paused]) > half
+            or np.min(data["vguard"][paused]) < half):
+        raise DataError("the outputs leave their power-down levels while the clock is stopped")
+    start = restart - 0.4 * (restart - stop)
+    middle = 0.5 * (start + restart)
+    first, second = mean(start, middle), mean(middle, restart)
+    return {"idle": mean(start, restart), "drift": abs(second - first), "clock": mean(again[0], again[-1])}
 
 
 @bench

@@ -1,13 +1,29 @@
 `timescale 1ns / 1ps
 
-// Reset test of the sequencer: unknown outputs from power-up and from a reset in every state
+// Reset test of the sequencer: unknown outputs from power-up and from a reset in every state.
+// The outputs checked are those of DUT, the RTL by default or the routed netlist (ROUTED), and the walk
+// to each state follows an RTL reference beside it, since a netlist has no state variable to probe.
+`ifndef DUT
+`define DUT sequencer
+`endif
+
 module sequencer_reset_tb;
 
     localparam realtime PERIOD = 31.25;
     localparam realtime SAMPLE = 0.5;
     localparam int unsigned AFTER_RELEASE = 40;
     localparam int unsigned POWER_UP_CASES = 7;
-    localparam int unsigned LISTED_CASE = 6;
+    localparam int unsigned RESET_FROM_START_CASE = 6;
+    // Each view has one listed miss, a power-up case with the clock stopped that its models can't resolve.
+    // The RTL's flops see no edge with rst_n low from t = 0, where the kit's flop models reset on the level.
+    // In the routed netlist the clock gate's latch powers up unknown under a clock stopped high, and the kit's
+    // flop models turn unknown when rst_n releases under that unknown gated clock, where silicon holds a level
+    // and sees no edge.
+`ifdef ROUTED
+    localparam int unsigned LISTED_CASE = 3;
+`else
+    localparam int unsigned LISTED_CASE = RESET_FROM_START_CASE;
+`endif
     localparam int unsigned OUTPUTS = 7;
     // tx_on, shunt_off, guard, bias_en, lna_en, pa_en, ready
     localparam logic [OUTPUTS-1:0] POWER_DOWN_LEVELS = 7'b0010000;
@@ -87,7 +103,7 @@ module sequencer_reset_tb;
     // the other stopped-clock cases take rst_n falling from unknown.
     for (genvar number = 0; number < POWER_UP_CASES; number++) begin : power_up
         logic clk = (number == 3) ? 1'b1 : 1'b0;
-        logic rst_n = (number == 0 || number == LISTED_CASE) ? 1'b0 : 1'bx;
+        logic rst_n = (number == 0 || number == RESET_FROM_START_CASE) ? 1'b0 : 1'bx;
         logic en = 1'bx;
         logic tx_req = 1'bx;
         logic [OUTPUTS-1:0] outputs;
@@ -100,7 +116,7 @@ module sequencer_reset_tb;
         realtime last_unknown = -1.0;
         string label;
 
-        sequencer dut (
+        `DUT dut (
             .clk, .rst_n, .en, .tx_req,
             .tx_on(outputs[6]), .shunt_off(outputs[5]), .guard(outputs[4]), .bias_en(outputs[3]),
             .lna_en(outputs[2]), .pa_en(outputs[1]), .ready(outputs[0])
@@ -118,7 +134,7 @@ module sequencer_reset_tb;
                 2: label = "power-up, clock stopped low, rst_n unknown then low";
                 3: label = "power-up, clock stopped high, rst_n unknown then low";
                 4: label = "power-up, clock unknown, rst_n unknown then low";
-                LISTED_CASE: label = "power-up, clock stopped low, rst_n low from the start";
+                RESET_FROM_START_CASE: label = "power-up, clock stopped low, rst_n low from the start";
                 default: label = "power-up, clock running, en and tx_req high at release";
             endcase
             if (number == 4) clk = 1'bx;
@@ -178,6 +194,7 @@ module sequencer_reset_tb;
     logic en = 1'b0;
     logic tx_req = 1'b0;
     logic [OUTPUTS-1:0] outputs;
+    logic [OUTPUTS-1:0] reference_outputs;
     bit clock_running = 1'b1;
     bit checking = 1'b0;
     bit holding = 1'b0;
@@ -187,16 +204,29 @@ module sequencer_reset_tb;
     realtime last_unknown;
     string label;
 
-    sequencer dut (
+    `DUT dut (
         .clk, .rst_n, .en, .tx_req,
         .tx_on(outputs[6]), .shunt_off(outputs[5]), .guard(outputs[4]), .bias_en(outputs[3]),
         .lna_en(outputs[2]), .pa_en(outputs[1]), .ready(outputs[0])
+    );
+
+    sequencer reference (
+        .clk, .rst_n, .en, .tx_req,
+        .tx_on(reference_outputs[6]), .shunt_off(reference_outputs[5]), .guard(reference_outputs[4]),
+        .bias_en(reference_outputs[3]), .lna_en(reference_outputs[2]), .pa_en(reference_outputs[1]),
+        .ready(reference_outputs[0])
     );
 
     always begin
         #(PERIOD / 2);
         if (clock_running) clk = ~clk;
     end
+
+    // The walk finds each state in the reference, so the checked outputs must follow the reference's
+    int unsigned diverged = 0;
+    always @(negedge clk)
+        if (rst_n === 1'b1 && !$isunknown(outputs) && !$isunknown(reference_outputs) && outputs !== reference_outputs)
+            diverged++;
 
     initial begin
         #0.013;
@@ -222,10 +252,10 @@ module sequencer_reset_tb;
     endfunction
 
     // long enough for the slowest step at the module's counts
-    int unsigned step_cycles = 2 * (dut.N_BIAS + dut.N_GUARD + dut.N_LNA + 2 * dut.N_GAP + dut.N_SHUNT + dut.N_PA) + 8;
+    int unsigned step_cycles = 2 * (reference.N_BIAS + reference.N_GUARD + reference.N_LNA + 2 * reference.N_GAP + reference.N_SHUNT + reference.N_PA) + 8;
 
     int unsigned state_count;
-    logic [$bits(dut.state)-1:0] state_value [64];
+    logic [$bits(reference.state)-1:0] state_value [64];
     string state_name [64];
     bit [63:0] state_reset = '0;
 
@@ -250,8 +280,8 @@ module sequencer_reset_tb;
                 @(negedge clk);
                 {en, tx_req} = step_inputs[step];
                 #1;
-                if (dut.state_next === state_value[target] && dut.state !== state_value[target]) begin
-                    state_name[target] = dut.state_next.name();
+                if (reference.state_next === state_value[target] && reference.state !== state_value[target]) begin
+                    state_name[target] = reference.state_next.name();
                     found = 1'b1;
                 end
             end
@@ -323,10 +353,10 @@ module sequencer_reset_tb;
 
         // every value of the state type, from the reset state on
         clean_start();
-        state_count = dut.state.num();
+        state_count = reference.state.num();
         if (state_count > 64) $fatal(1, "%0d states, more than the test's tables hold", state_count);
         for (int unsigned index = 0; index < state_count; index++) begin
-            state_value[index] = dut.state.next(index);
+            state_value[index] = reference.state.next(index);
             state_name[index] = "";
         end
 
@@ -339,7 +369,7 @@ module sequencer_reset_tb;
         end
         walk_done = 1'b1;
         wait (power_up[0].done && power_up[1].done && power_up[2].done && power_up[3].done &&
-              power_up[4].done && power_up[5].done && power_up[LISTED_CASE].done);
+              power_up[4].done && power_up[5].done && power_up[RESET_FROM_START_CASE].done);
         cases += POWER_UP_CASES;
 
         missing = 1'b0;
@@ -355,7 +385,9 @@ module sequencer_reset_tb;
         $display("wrong_levels = %0d", wrong_levels);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("listed_misses = %0d", listed_misses);
+        $display("diverged = %0d", diverged);
         if (missing) $fatal(1, "some states were never reached, so they were not reset");
+        if (diverged > 0) $fatal(1, "the outputs left the reference's %0d times, so the walk's states are not the device's", diverged);
         $finish;
     end
 

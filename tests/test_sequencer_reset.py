@@ -12,11 +12,18 @@ TRANSMIT_ENTRY = "else if (count_done)  state_next = TRANSMIT;"
 POWER_DOWN_OUTPUTS = "default:       mode_outputs = 7'b0010000;"
 
 
-def run_bench(tmp_path, rtl_change=None, testbench_change=None, path=None):
-    """The reset bench on a copy of the project's RTL, with one change of text, as a fresh project root."""
+ROUTED = Path("build/flow/orfs/results/sky130hd/sequencer/base/6_final.v")
+
+
+def run_bench(tmp_path, rtl_change=None, testbench_change=None, path=None, view="rtl", netlist=None):
+    """The reset bench on a copy of the project's RTL, with one change of text, as a fresh project root; the
+    routed view takes the netlist text given, or none."""
     for name in ("rtl/sequencer.sv", "rtl/sequencer_reset_tb.sv", "benches/sequencer_reset.sh"):
         (tmp_path / name).parent.mkdir(exist_ok=True)
         shutil.copy(ROOT / name, tmp_path / name)
+    if netlist is not None:
+        (tmp_path / ROUTED).parent.mkdir(parents=True)
+        (tmp_path / ROUTED).write_text(netlist)
     for name, change in (("rtl/sequencer.sv", rtl_change), ("rtl/sequencer_reset_tb.sv", testbench_change)):
         if change:
             text = (tmp_path / name).read_text()
@@ -25,7 +32,7 @@ def run_bench(tmp_path, rtl_change=None, testbench_change=None, path=None):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     if path is not None:
         environment["PATH"] = path
-    done = subprocess.run(["bash", "benches/sequencer_reset.sh"], cwd=tmp_path, env=environment,
+    done = subprocess.run(["bash", "benches/sequencer_reset.sh", view], cwd=tmp_path, env=environment,
                           capture_output=True, text=True, timeout=120)
     figures = dict(re.findall(r"^(\w+) = (\d+)$", done.stdout, re.M))
     return done, {name: int(value) for name, value in figures.items()}
@@ -99,3 +106,41 @@ def test_kit_flop_resets_on_a_level_held_from_the_start(tmp_path):
     done = subprocess.run(["vvp", "-n", str(tmp_path / "flop.vvp")], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     assert "q in reset = 0" in done.stdout and "q after release = 0" in done.stdout
+
+
+# the same test on the routed netlist of make flow, beside the RTL reference
+
+def routed_netlist():
+    path = ROOT / ROUTED
+    assert path.is_file(), f"{path} is missing; make flow builds it"
+    return path.read_text()
+
+
+def test_routed_netlist_resets_every_state(tmp_path):
+    done, figures = run_bench(tmp_path, view="routed", netlist=routed_netlist())
+    assert done.returncode == 0, done.stderr
+    assert figures["unknown_outputs"] == 0 and figures["wrong_levels"] == 0 and figures["diverged"] == 0
+    assert len(set(re.findall(r"^state (\w+): reset$", done.stdout, re.M))) == 11
+    # the RTL's listed case passes on the kit's flop models, and the routed view lists its own
+    assert not re.search(r"(FAIL|MISS).*rst_n low from the start", done.stdout)
+    assert re.search(r"MISS \(listed\) power-up, clock stopped high", done.stdout)
+
+
+def test_routed_netlist_that_leaves_the_reference_fails(tmp_path):
+    # pa_en and ready swapped at the netlist's ports
+    text = routed_netlist()
+    swapped = text.replace("output pa_en;", "output ready_swap;").replace("output ready;", "output pa_en;")
+    swapped = swapped.replace("output ready_swap;", "output ready;")
+    swapped = re.sub(r"\bpa_en\b", "pa_en_swap", swapped, count=1)
+    header, body = swapped.split(");", 1)
+    body = re.sub(r"\.X\(pa_en\)", ".X(ready_hold)", body)
+    body = re.sub(r"\.X\(ready\)", ".X(pa_en)", body).replace(".X(ready_hold)", ".X(ready)")
+    done, _ = run_bench(tmp_path, view="routed", netlist=header.replace("pa_en_swap", "pa_en") + ");" + body)
+    assert done.returncode != 0
+    assert "left the reference" in done.stdout + done.stderr
+
+
+def test_routed_view_without_netlist_fails(tmp_path):
+    done, _ = run_bench(tmp_path, view="routed")
+    assert done.returncode != 0
+    assert "no routed netlist" in done.stderr

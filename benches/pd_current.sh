@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+# pd_current: the macro's power-down current, the analog front-end's from its deck and the routed sequencer's
+# from the kit's cell SPICE, with a bound of the junctions that the kit's cell netlists leave out
+set -euo pipefail
+root=$PWD
+cells=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+netlist=$root/build/flow/orfs/results/sky130hd/sequencer/base/6_final.cdl
+[ -f "$netlist" ] || { echo "pd_current: no routed sequencer $netlist; run make flow" >&2; exit 1; }
+[ -f "$cells" ] || { echo "pd_current: no kit cell SPICE $cells" >&2; exit 1; }
+cd "$SIGNOFF_DIR"
+
+# the front-end takes the configuration's netlist, the sequencer the kit's cells and the flow's CDL
+diffusion=$(cd "$root" && python3 -m meas.logic "$netlist" "$cells")
+printf '* pd_current, analog, at %s\n.include %s\n.include %s\n.include %s\n.end\n' "$SIGNOFF_CORNER" \
+  "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/pd_analog.sp" > pd_analog.sp
+printf '* pd_current, logic, at %s\n.include %s\n.include %s\n.include %s\n.include %s\n.end\n' "$SIGNOFF_CORNER" \
+  "$SIGNOFF_HEADER" "$cells" "$netlist" "$root/benches/pd_logic.sp" > pd_logic.sp
+printf '* pd_current, junction bound, at %s\n.include %s\n%s\n.include %s\n.end\n' "$SIGNOFF_CORNER" \
+  "$SIGNOFF_HEADER" "$diffusion" "$root/benches/pd_junctions.sp" > pd_junctions.sp
+for part in pd_analog pd_logic pd_junctions; do
+  if ! ngspice -b "$part.sp" > "$part.log" 2>&1 || grep -qiE 'error|timestep too small|interrupted' "$part.log"; then
+    echo "pd_current: ngspice failed on $part; see $SIGNOFF_DIR/$part.log" >&2
+    exit 1
+  fi
+done
+
+cd "$root"
+python3 -m meas pd_current --dir "$SIGNOFF_DIR"

@@ -1,0 +1,142 @@
+import numpy as np
+import pytest
+
+from meas import logic
+from meas.__main__ import pd_current
+from meas.ngdata import DataError
+
+from conftest import CASES
+from test_meas import write
+
+
+# cells and their transistors
+
+def test_cells_of_the_flows_cdl():
+    counts = logic.cdl_cells(CASES / "logic_cells.cdl")
+    assert counts == {"test_inv": 2, "test_nand": 1, "test_tap": 1}
+
+
+def test_widths_in_the_kits_units():
+    transistors = logic.kit_transistors(CASES / "logic_cells.spice", {"test_inv", "test_nand", "test_tap"})
+    assert transistors["test_inv"] == [("n", pytest.approx(0.65)), ("p", pytest.approx(1.0))]
+    assert sorted(transistors["test_nand"]) == [("n", pytest.approx(0.42)), ("n", pytest.approx(0.42)),
+                                                ("p", pytest.approx(1.0)), ("p", pytest.approx(2.0))]
+    assert transistors["test_tap"] == []
+
+
+def test_diffusion_bound_counts_both_sides_of_every_transistor():
+    counts = logic.cdl_cells(CASES / "logic_cells.cdl")
+    totals = logic.diffusion(counts, logic.kit_transistors(CASES / "logic_cells.spice", set(counts)))
+    extent = logic.EXTENT_UM
+    n_widths = [0.65, 0.65, 0.42, 0.42]
+    p_widths = [1.0, 1.0, 2.0, 1.0]
+    for polarity, widths in (("n", n_widths), ("p", p_widths)):
+        area, perimeter = totals[polarity]
+        assert area == pytest.approx(sum(2 * width * extent for width in widths))
+        assert perimeter == pytest.approx(sum(2 * (width + 2 * extent) for width in widths))
+
+
+def test_cell_missing_from_the_kit_fails():
+    with pytest.raises(DataError, match="no cell test_missing"):
+        logic.kit_transistors(CASES / "logic_cells.spice", {"test_inv", "test_missing"})
+
+
+def test_unknown_device_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt test_odd A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1u l=0.5u\n.ends\n")
+    with pytest.raises(DataError, match="does not know"):
+        logic.kit_transistors(path, {"test_odd"})
+
+
+def test_garbled_width_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt test_odd A Y\nX0 Y A 0 0 sky130_fd_pr__nfet_01v8 w=1x5u l=0.5u\n.ends\n")
+    with pytest.raises(DataError, match="not a number"):
+        logic.kit_transistors(path, {"test_odd"})
+
+
+def test_cdl_with_two_subcircuits_fails(tmp_path):
+    path = tmp_path / "block.cdl"
+    path.write_text(".SUBCKT a x\nX1 x c\n.ENDS\n.SUBCKT b x\nX1 x c\n.ENDS\n")
+    with pytest.raises(DataError, match="2 subcircuits"):
+        logic.cdl_cells(path)
+
+
+# power-down current of the macro
+
+# the synthetic clock's last fall before its pause, and its first rise after it
+STOP, RESTART = 35 * 31.25e-9, 2e-6 + 15.625e-9
+
+
+def logic_record(folder, idle=250e-9, clocked=400e-9, drift=0.0, guard_low_in_pause=False):
+    """A sequencer record: the clock runs to 1.1 us, pauses and runs again from 2 us; bias_en is high from 0.3
+    to 1 us, guard high outside that span; the current is idle from the clock's last fall to its next rise,
+    rising by drift each 0.9 us, and clocked while the clock runs."""
+    time = np.arange(0, 2.3125e-6, 0.1e-9)
+    running = (time < 1.1e-6) | (time >= 2e-6)
+    phase = np.mod(time, 31.25e-9)
+    clock = np.where(running & (phase >= 15.625e-9), 1.98, 0.0)
+    bias = np.where((time > 0.3e-6) & (time < 1e-6), 1.98, 0.0)
+    guard = 1.98 - bias
+    if guard_low_in_pause:
+        guard = np.where((time > 1.5e-6) & (time < 1.6e-6), 0.0, guard)
+    current = np.where((time < STOP) | (time >= RESTART), clocked, idle + drift * (time - STOP) / 0.9e-6)
+    write(folder / "logic.txt", ["time", "idd", "vclock", "vbias_en", "vguard", "vready"],
+          np.column_stack([time, current, clock, bias, guard, np.zeros_like(time)]))
+
+
+def power_down_folder(folder, analog=0.1e-6, bound=(4e-9, 8e-9), **record):
+    time = np.linspace(0, 400e-9, 401)
+    write(folder / "supply.txt", ["time", "ivdd", "ivddh", "iiref", "viref_pin", "im1"],
+          np.column_stack([time, analog / 2 * np.ones_like(time), analog / 2 * np.ones_like(time),
+                           np.zeros_like(time), 1.98 * np.ones_like(time), np.zeros_like(time)]))
+    write(folder / "junctions.txt", ["time", "in", "ip"], [[0, 0, 0], [20e-9, *bound]])
+    logic_record(folder, **record)
+    return folder
+
+
+def test_power_down_sums_the_macro(tmp_path):
+    figures = pd_current(power_down_folder(tmp_path))
+    assert figures["idd_analog_ua"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["idd_logic_ua"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["logic_junction_bound_ua"] == pytest.approx(0.012, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(0.362, rel=1e-3)
+    assert figures["idd_logic_clock_ua"] == pytest.approx(0.4, rel=1e-2)
+    assert figures["idd_logic_drift_ua"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_idle_is_taken_at_the_end_of_the_pause(tmp_path):
+    figures = pd_current(power_down_folder(tmp_path, drift=90e-9))
+    # the window is the pause's last 40 %, and its halves' means lie half a window apart on the ramp
+    window = 0.4 * (RESTART - STOP)
+    slope = 0.09 / 0.9e-6
+    assert figures["idd_logic_ua"] == pytest.approx(0.25 + slope * (RESTART - window / 2 - STOP), rel=1e-3)
+    assert figures["idd_logic_drift_ua"] == pytest.approx(slope * window / 2, rel=1e-2)
+
+
+def test_outputs_leaving_power_down_fail(tmp_path):
+    with pytest.raises(DataError, match="leave their power-down levels"):
+        pd_current(power_down_folder(tmp_path, guard_low_in_pause=True))
+
+
+def test_record_without_a_pause_fails(tmp_path):
+    power_down_folder(tmp_path)
+    time = np.arange(0, 2.3125e-6, 0.1e-9)
+    clock = np.where(np.mod(time, 31.25e-9) >= 15.625e-9, 1.98, 0.0)
+    bias = np.where((time > 0.3e-6) & (time < 1e-6), 1.98, 0.0)
+    write(tmp_path / "logic.txt", ["time", "idd", "vclock", "vbias_en", "vguard", "vready"],
+          np.column_stack([time, np.ones_like(time), clock, bias, 1.98 - bias, np.zeros_like(time)]))
+    with pytest.raises(DataError, match="never pauses"):
+        pd_current(tmp_path)
+
+
+def test_forward_junction_bound_fails(tmp_path):
+    with pytest.raises(DataError, match="not reverse biased"):
+        pd_current(power_down_folder(tmp_path, bound=(-1e-6, 1e-9)))
+
+
+def test_missing_logic_record_fails(tmp_path):
+    power_down_folder(tmp_path)
+    (tmp_path / "logic.txt").unlink()
+    with pytest.raises(DataError, match="no such file"):
+        pd_current(tmp_path)
