@@ -3,9 +3,11 @@
 .param t_en=150n t_off=900n t_restart=2u
 .include fixtures.sp
 
-* supply through the package
+* supply through the package's 0.2 ohm
+* The feed's 1 nH rings at every clock edge and more than doubled the time steps (8882 against 4027 accepted
+* points at ff 125 C) for the same idle current and the same level at every node.
 vvdd vdd_source 0 {vdd}
-xfeed vdd_source vdd feed
+rfeed vdd_source vdd 0.2
 
 * logic inputs, 200 ps edges through 100 ohm: the clock runs 35 cycles, stops low in power-down and runs
 * again 10 cycles from t_restart

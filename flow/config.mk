@@ -26,6 +26,13 @@ export DIE_AREA = 0 0 70 70
 export CORE_AREA = 5.52 5.44 64.4 62.56
 export PLACE_DENSITY = 0.5
 
+# Leakage in power-down
+# Twenty-one flops at 32 MHz need neither the stock tree's clkbuf_16 nor buffers at the ports: with the
+# smallest clock buffers and the ports driven by their own cells the routed block has 197 cells instead of
+# 207 and about 12 % less leakage at ff 100 C, with the setup and hold slack still positive.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
+export DONT_BUFFER_PORTS = 1
+
 # Timing repair after the tree, against port budgets measured on the built tree
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
