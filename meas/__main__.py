@@ -242,8 +242,14 @@ def idle_logic(folder):
     pause = int(np.argmax(gaps))
     if gaps[pause] < 10 * np.median(gaps):
         raise DataError("the clock never pauses in the record")
-    stop = falling[falling < rising[pause + 1]][-1]
-    restart = rising[pause + 1]
+    # the pause runs from the clock's last fall to its next rise, each where the clock crosses 1 % of its
+    # swing, so that no edge's charge falls inside it
+    quiet = 0.01 * np.max(clock)
+    last_fall = falling[falling < rising[pause + 1]][-1]
+    quiet_falls = rf.crossings(time, clock, quiet, rising=False)
+    quiet_rises = rf.crossings(time, clock, quiet, rising=True)
+    stop = quiet_falls[quiet_falls >= last_fall][0]
+    restart = quiet_rises[quiet_rises <= rising[pause + 1]][-1]
     again = rising[pause + 1:]
     if len(again) < 3:
         raise DataError("the clock runs fewer than two whole cycles after its pause")

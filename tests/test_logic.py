@@ -114,6 +114,18 @@ def test_idle_is_taken_at_the_end_of_the_pause(tmp_path):
     assert figures["idd_logic_drift_ua"] == pytest.approx(slope * window / 2, rel=1e-2)
 
 
+def test_charge_of_the_restarting_edge_is_left_out(tmp_path):
+    power_down_folder(tmp_path)
+    data = np.loadtxt(tmp_path / "logic.txt", skiprows=1)
+    time = data[:, 0]
+    # the first edge after the pause ramps over 200 ps and pushes 1 pC back into the supply meanwhile
+    edge = (time >= RESTART - 0.2e-9) & (time < RESTART)
+    data[edge, 2] = 1.98 * (time[edge] - (RESTART - 0.2e-9)) / 0.2e-9
+    data[edge, 1] = -1e-12 / 0.2e-9
+    write(tmp_path / "logic.txt", ["time", "idd", "vclock", "vbias_en", "vguard", "vready"], data)
+    assert pd_current(tmp_path)["idd_logic_ua"] == pytest.approx(0.25, rel=1e-3)
+
+
 def test_outputs_leaving_power_down_fail(tmp_path):
     with pytest.raises(DataError, match="leave their power-down levels"):
         pd_current(power_down_folder(tmp_path, guard_low_in_pause=True))
