@@ -215,6 +215,22 @@ def pd_current(folder):
 
 
 @bench
+def bias_replica_current(folder):
+    """Means over the last fifth of the run of the replica's current and of the two cascode gates."""
+    data = read(folder / "replica.txt", "time", "ireplica", "vcasc_v", "vcascode_v")
+    time = data["time"]
+    window = time >= time[-1] - 0.2 * (time[-1] - time[0])
+    if np.count_nonzero(window) < 2:
+        raise DataError(f"{folder / 'replica.txt'}: too few points in the settled end of the run")
+
+    def mean(values):
+        return np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
+
+    return {"replica_ua": mean(data["ireplica"]) * 1e6, "vcasc_v": mean(data["vcasc_v"]),
+            "vcascode_v": mean(data["vcascode_v"])}
+
+
+@bench
 def sequence(folder):
     run = read(folder / "sequence.txt", "time", "vout", "vemf", "vgate", "ven", "vtxreq", "vready")
     static = read(folder / "final.txt", "time", "vout", "vemf")
