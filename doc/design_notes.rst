@@ -158,6 +158,152 @@ gate overdrive was gone, and the reference took 26 uA hot and 12 uA cold instead
 switches now sit under the sources of the reference diode and its copy, matched to each other, and the
 reference holds 49 uA at every corner.
 
+Bias layout
+-----------
+layout/bias.tcl draws the bias in Magic with the kit's generators as one flat cell of 173.0 x 77.5 um
+(13,408 um2), with C_F (49.85 um square, over nothing else) on its left beside the vbias pin. Every size
+is the schematic's. The transistors that must match stand in groups, each with a shorted dummy at each
+end whose gate, source and drain sit on the rail of its well, so that LVS drops it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Group
+     - Order
+     - Drawn as
+   * - thin copies of iref
+     - M_NR, M_NM, M_NC, M_NL as A B C D D C B A
+     - nfet_01v8 islands of two fingers about a drain, since each copy's source has an enable of its own
+       and no two copies can share a strip
+   * - their enables, under the copies
+     - M_ENR, M_ENM, M_ENC, M_ENL in the same order
+     - one nfet_g5v0d10v5 diffusion of 18 fingers, units of two fingers about their drain, vss strips shared
+   * - pfet mirror
+     - two equal rows of 17 islands, M_PD in the fifth and thirteenth, M_PM in the other 30
+     - pfet_01v8_lvt islands of two 8 um fingers, the rows' drains facing each other across a channel
+       that holds the pgate plate and vbias
+   * - source switches, above the mirror
+     - M_PDS in the fifth and thirteenth of 17 islands, M_PMS in the rest
+     - pfet_01v8 islands of one 4 um finger, since 2 and 15 fingers have no common unit of two
+   * - thick pairs on vddh
+     - M_PC M_PCD M_PC and M_PL M_PLD M_PL
+     - one pfet_g5v0d10v5 diffusion each, a dummy, two copy fingers, two diode fingers, two copy fingers
+       and a dummy
+   * - diodes and their resistors
+     - M_CT M_LT M_LT M_CT, R_CB beside R_LB
+     - nfet_g5v0d10v5 islands of one finger, gate to drain in each island
+
+M_KC and M_KL stand beside the diodes, and the inverters, M_PU, M_LD, M_VP and M_VC, each with its own
+guard ring, in a row above the mirror. Metal1 carries the strips and gate plates, metal2 the strips'
+risers, metal3 the buses and metal4 the trunks up the right side. iref, bias_en and lna_en run up the
+left side to their pins on the top edge. Every inner net carries its schematic name as a label,
+cascode_copy, lna_copy, pgate and vcasc's branch (cascode_source, cascode_copy, cascode_gate, step) among
+them, for a later bench's probes.
+
+In `signoff run signoff/bias.toml` on commit d976d1e, DRC (KLayout and Magic) finds no error, LVS matches 31
+devices and 9 ports, and the extraction adds 1.31 pF of wiring, 0.33 pF of it on vbias beside C_F's 5 pF
+and 0.21 pF on pgate. layout/extract.tcl merges each transistor's fingers into one instance with mult set
+to its count (M_PM one instance of 60) and the dummies into five instances with every terminal on a rail.
+
+The cell's row, bias_replica_current, is the mirror's current into M1's replica in RX with the LNA's
+schematic as the load, the mean of the last fifth of a 400 ns transient (benches/bias_replica_current.sp).
+At half the step and with Gear it reads the same to 0.01 uA at every corner. The extracted
+column is that run's; the schematic column is `signoff sim signoff/bias.toml bias_replica_current
+--schematic` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Extracted (uA)
+     - Schematic (uA)
+     - vcasc, extracted (V)
+     - vcascode, extracted (V)
+   * - tt
+     - 382.92
+     - 383.19
+     - 1.611
+     - 1.611
+   * - ss_hot
+     - 376.68
+     - 377.13
+     - 1.700
+     - 1.700
+   * - ss_cold
+     - 363.85
+     - 364.30
+     - 1.704
+     - 1.704
+   * - ff_cold
+     - 392.60
+     - 392.74
+     - 1.519
+     - 1.519
+
+The whole circuit with the extracted bias, on commit d976d1e (`signoff sim signoff/shivra.toml rx_current
+rx_gain pd_current --corner tt,ss_cold,ff_cold --samples 0`, then `rx_current --corner tt` with its 8
+samples and `switch_stress --corner tt,ff_cold`, one corner a run), against the same runs with the bias's schematic, that is
+signoff/shivra.toml without the bias's [[cell]]. The LNA and the gate drivers are schematics, the switches
+extracted, in both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - Extracted bias
+     - Schematic bias
+   * - rx_current.idd_ma at tt / ss_cold / ff_cold
+     - 9.660 / 9.140 / 9.915
+     - 9.666 / 9.150 / 9.918
+   * - rx_current.m1_ma at tt / ss_cold / ff_cold
+     - 8.876 / 8.394 / 9.112
+     - 8.882 / 8.404 / 9.115
+   * - rx_gain.gain_db at tt / ss_cold / ff_cold
+     - 21.578 / 22.664 / 21.199
+     - 21.579 / 22.666 / 21.199
+   * - pd_current.idd_ua at 125 C, tt / ss_cold / ff_cold
+     - 0.067 / 0.051 / 0.105
+     - 0.065 / 0.050 / 0.102
+   * - rx_current.idd_ma over 8 samples at tt
+     - 9.687 to 10.363, sigma 0.214
+     - 9.604 to 10.157, sigma 0.210
+   * - switch_stress.thin_v at tt (V)
+     - 1.828
+     - 1.925
+   * - switch_stress.thin_v at ff_cold (V)
+     - 2.0104
+     - 2.0112
+
+Sample by sample the two mismatch runs differ, since the extracted netlist gives each seed other devices
+in another order to draw for; the spreads agree. The power-down current rises by about 3 nA at 125 C, which we
+take to be the leakage of the drawn diffusion, the dummies and the islands' end strips among it; it was
+not broken down. switch_stress's thin_v at ff_cold, the listed row in signoff/pending, is set
+in both by the iref pin on bias_en's rising edge (2.0104 V at 20.1 ns across the thin copies' gates to
+their body, where the bench names M_NL). At tt the schematic's figure is the floating cascode_copy,
+kicked to 1.925 V by the same edge (M_NC), while the extraction's 14 fF of wiring on that node holds it to
+1.54 V and leaves the iref pin's 1.828 V, the same in both.
+
+Failures met while drawing:
+
+- iref beside bias_en. The first draw ran the iref trunk on metal2 1 um from bias_en's for 56 um, 3.0 fF.
+  In power-down iref floats near vdd on the reference's pfet and about 0.5 pF of the copies' gates, so
+  bias_en's edge lifted the pin to 2.0242 V in switch_stress at ff_cold, 13 mV above the schematic. iref
+  now runs outermost beside lna_en only (0.18 fF to bias_en), which switches only once iref has fallen to
+  about 0.85 V, and the pin peaks at 2.0104 V.
+- Crossing risers. The copies' sources and the enables' drains meet on four buses between the arrays,
+  risers coming down from one and up from the other. With the enables centred under the copies and the
+  buses in the order M_NR, M_NM, M_NC, M_NL from below, no riser of one net overlaps a riser of another.
+  The switches' drain risers did pass 0.11 um from the mirror's source risers of the same net (met2.2), and
+  no offset of the switch row (19 islands at 1.3 um against 17 at 5.4 um) cleared them all, so the
+  switches have drain buses of their own under their strips, joined to the mirror's left of the row.
+- The upper mirror row lay more than 15 um from the n-tap ring (LU.3), so an n-tap strip now runs above it. The unused
+  gate pads of the 0.25 um switches were under metal1's least area (met1.6) and were grown. The thick
+  n-well's enclosure of its tap (diff/tap.19, 0.33 um), the 2 um between thick n-wells (nwell.8), the
+  resistors' 0.525 um from the n+ tap (rpm.3) and one metal3 spacing were moved.
+
 LNA current follows the supply
 ------------------------------
 M1 at L 0.15 um changes its current by about 5 % for each 0.1 V on its drain. In the first cut the diode

@@ -512,7 +512,7 @@ foreach name {M_OP_IP M_ON_IN} device {pfet_g5v0d10v5 nfet_g5v0d10v5} x {5.6 11.
     via1_at $left [expr {$logic_y + 0.69}]
     vwire m2 $left [expr {$logic_y + 0.69}] $logic_bus(bias_en) 0.3
     via2_at $left $logic_bus(bias_en)
-    set right [expr {$x + ($pfet ? 3.8 : 3.8)}]
+    set right [expr {$x + 3.8}]
     shape m1 [expr {$x + 1.625}] $top_pad [expr {$right + 0.16}] [expr {$top_pad + 0.23}]
     via1_at $right [expr {$top_pad + 0.115}]
     vwire m2 $right [expr {$top_pad + 0.115}] $logic_bus(lna_en) 0.3
