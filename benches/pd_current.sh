@@ -3,6 +3,7 @@
 # from the kit's cell SPICE, with a bound of the junctions that the kit's cell netlists leave out
 set -euo pipefail
 root=$PWD
+. "$root/benches/run_decks.sh"
 cells=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 netlist=$root/build/flow/orfs/results/sky130hd/sequencer/base/6_final.cdl
 [ -f "$netlist" ] || { echo "pd_current: no routed sequencer $netlist; run make flow" >&2; exit 1; }
@@ -18,10 +19,7 @@ printf '* pd_current, logic, at %s\n.include %s\n.include %s\n.include %s\n.incl
 printf '* pd_current, junction bound, at %s\n.include %s\n%s\n.include %s\n.end\n' "$SIGNOFF_CORNER" \
   "$SIGNOFF_HEADER" "$diffusion" "$root/benches/pd_junctions.sp" > pd_junctions.sp
 for part in pd_analog pd_logic pd_junctions; do
-  if ! ngspice -b "$part.sp" > "$part.log" 2>&1 || grep -qiE 'error|timestep too small|interrupted' "$part.log"; then
-    echo "pd_current: ngspice failed on $part; see $SIGNOFF_DIR/$part.log" >&2
-    exit 1
-  fi
+  run_deck pd_current "$part"
 done
 
 cd "$root"

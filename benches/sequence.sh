@@ -3,16 +3,14 @@
 # The co-simulation runs once a deck, so the .ac has a deck of its own.
 set -euo pipefail
 root=$PWD
+. "$root/benches/run_decks.sh"
 cd "$SIGNOFF_DIR"
 ln -sf "$root/build/rtl/sequencer.vvp" sequencer.vvp
 
 for part in sequence_static sequence_tran; do
   printf '* %s at %s\n.include %s\n.include %s\n.include %s\n.end\n' "$part" "$SIGNOFF_CORNER" \
     "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/$part.sp" > "$part.sp"
-  if ! ngspice -b "$part.sp" > "$part.log" 2>&1 || grep -qiE 'error|timestep too small|interrupted' "$part.log"; then
-    echo "sequence: ngspice failed on $part; see $SIGNOFF_DIR/$part.log" >&2
-    exit 1
-  fi
+  run_deck sequence "$part"
 done
 
 cd "$root"

@@ -3,7 +3,7 @@
 # the stated supply orders, antenna idle and PA off; then the figures over each whole record
 set -euo pipefail
 root=$PWD
-. "$root/benches/run_case.sh"
+. "$root/benches/run_decks.sh"
 cd "$SIGNOFF_DIR"
 
 # control levels in the sequencer's order at 32 MHz: wake at 20 ns (N_BIAS 8, N_GUARD 2), RX to TX at 700 ns

@@ -3,7 +3,7 @@
 # A second transient in one ngspice run of this circuit stopped on a timestep too small, so each case runs apart.
 set -euo pipefail
 root=$PWD
-. "$root/benches/run_case.sh"
+. "$root/benches/run_decks.sh"
 cd "$SIGNOFF_DIR"
 
 # load R (ohm), L (H) and C (F) in series at the board, and the PA's EMF amplitude (V): +20 dBm available into

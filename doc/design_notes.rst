@@ -628,11 +628,20 @@ tests/faults/gate_driver_on_vdd.patch is that wiring, and gate_settle_tx catches
 
 Mismatch of merged fingers
 --------------------------
-The extraction merges each transistor's parallel fingers into one instance, so a mismatch run gives the
-whole of M_T, M_RS or M_RP one draw at the spread of a single finger. That overstates the switches'
-mismatch by about the square root of their finger count. No row of the switches depends on matching; the
-mismatch rows are on the bias, the LNA current and the gate drivers, which are simulated from their
-schematics.
+The extraction merges each transistor's parallel fingers into one instance with M, its finger count, so
+that the long transients evaluate one instance a transistor. The kit's models scale each mismatch draw by
+1/sqrt(l w mult), and Magic leaves mult at 1, so a merged M1 of 96 fingers varied as one 4 um finger. In a
+kit deck at tt (one nfet_01v8 of 96 fingers of 4 um at L 0.15 um, 30 fixed seeds, the drain current at 0.6 V
+gate and 1 V drain) the schematic's instance (W 384, nf 96) spreads by 1.47 %, 96 separate fingers by 1.49 %,
+the merged instance by 18 %, and the merged instance with mult = 96 by 1.47 %. layout/extract.tcl now writes
+mult beside M on every merged transistor, so a merged instance varies as the whole device does, with one draw
+as the schematic's.
+
+We tried the other way first, every finger its own instance. The bias finger by finger and M1's 96 fingers
+made rx_blocker's transient at tt take 52 s instead of 12 s (schematic netlists split by hand, commit
+f189b8c), and the sequence would have passed its 8 minutes a corner. Every extraction therefore merges
+every transistor, with mult, in all five drawn cells. The switches' mismatch was overstated by the square
+root of their finger count before; it now has the spread of the whole switch too.
 
 Unknown test in Icarus read every bit as unknown
 ------------------------------------------------
@@ -904,3 +913,84 @@ power-up, and M1 down to 8.20 mA at ss_cold, 0.1 mA inside lna_current); half of
 1 pF on the iref pin (the slower reference let vcasc rise to vddh at wake, M_VC at 3.31 V). None is kept,
 and the row stays listed in signoff/pending.
 
+
+Replica beside M1
+-----------------
+M1's current is set by its replica M_R (M1 over 24, same 4 um fingers) under M_RC, which the first cut drew
+in the bias. A mirror of 24:1 between two cells can't be matched in the layout, since gradients across the
+macro and different neighbours shift the two devices' thresholds apart, so M_R and M_RC now stand in the LNA:
+M_R between the two halves of M1 in one row with dummies, M_RC between the halves of M2. The bias still sends
+7.5 x iref out of vbias into the replica and makes the replica cascode's gate, which the LNA takes as its new
+port vcasc. The circuit is the same as before: rx_nf, rx_current and rx_gain at tt and ss_cold read the same
+to the last printed digit on the schematics before and after the move (`signoff sim signoff/shivra.toml
+rx_current rx_gain rx_nf --corner tt,ss_cold --samples 0` on commits 75a9303 and f189b8c). The mismatch
+samples differ one by one, since the devices are drawn in another order.
+
+Sequencer's flow in the build
+-----------------------------
+The routed sequencer is now an input of three benches (its timing, its power-down current on transistors and
+its reset test), and benches share no results, so the stock flow runs in the build (make flow, part of make
+all) and writes build/flow with the routed netlist, its DRC and its CDL (ORFS's 6_final.cdl, written by
+OpenROAD's write_cdl against the platform's cell CDL). sequencer_flow times that build at each corner.
+
+The flow now builds the clock tree from clkbuf_2 (CTS_BUF_LIST) and leaves the ports unbuffered
+(DONT_BUFFER_PORTS): the stock settings put three clkbuf_16 and eight buf_4 into a block of 21 flops at 32
+MHz. The routed block has 197 cells instead of 207, its Liberty leakage at ff 100 C is 1715.7 nW instead of
+1939.9 nW, and setup and hold slack stay positive (3.03 and 0.12 ns; `signoff sim signoff/shivra.toml
+sequencer_flow` on commit 94f4952). On transistors its idle current at ff 125 C fell from 0.264 to 0.199 uA.
+
+Logic power-down current from transistors
+-----------------------------------------
+pd_current is a command bench of three decks. The first is the front-end in power-down, as before. The second
+is the routed sequencer from the flow's CDL in the kit's cell SPICE (libs.ref/sky130_fd_sc_hd/spice), with
+its inputs from 100 Ohm and 200 ps edges and its outputs loaded by 60 fF of MIM (the drivers' inputs and
+routes) and a kit inverter on pa_en and ready: reset, a wake to RX at 32 MHz, en low, then the clock stopped
+low in power-down for 0.9 us, then 10 more cycles with en still low. The idle current is the mean over the
+last 40 % of the pause, between the clock's edges where they cross 1 % of vdd, and the bench checks that the
+outputs hold their power-down levels through it. The third deck bounds the junctions that the kit's cell
+netlists leave out (below). idd_ua, which the stretch row judges, is the sum of all three.
+
+The first pause window ended where the restarting clock crossed half of vdd, and the edge's first 100 ps
+pushed charge back into vdd: the idle figure read 197.1 nA against 199.3 nA a little earlier in the pause
+(drift 4.5 nA between the window's halves). The window now ends where the clock crosses 1 % of vdd, and the
+drift is 0.1 nA. The logic's supply is the corner's vdd through the package's 0.2 Ohm only, since the feed's
+1 nH rang at every clock edge and more than doubled the steps (8882 against 4027 accepted points at ff 125
+C, runs outside the project) with every node at the same level at the end of the pause.
+
+At ff, 1.98 V, 125 C the routed sequencer draws 0.199 uA with the clock stopped (`signoff sim
+signoff/shivra.toml pd_current --corner ff_cold --at temp=125` on commit fda653e), against 0.88 uA from
+the kit's Liberty at ff 100 C (1715.7 nW at 1.95 V), and 0.565 uA with the 32 MHz clock running into the
+closed clock gate. The front-end draws 0.102 uA, of which 85 nA comes from vddh. The power-down figure of
+the macro, with the clock stopped, is 0.425 uA with the junction bound, against the stretch row's 1 uA.
+
+The kit's cell netlists carry no drain or source areas, so BSIM's junction diodes are absent from the logic
+deck. meas/logic.py counts every transistor of the routed cells (from the CDL and the kit's cell SPICE) and
+gives each a drain and a source 0.28 um long (the cells' longest diffusion beyond a gate) across its whole
+width, shared diffusion counted twice, and each a field edge along its width and both ends. The kit's diode
+models at those areas, every junction reverse biased at the full vdd at once, give the bound: 0.126 uA at ff
+125 C. The n-well of the cell rows to the substrate is in neither figure.
+
+A header switch with an always-on part was weighed and not built. With the analog part at 0.102 uA the
+macro can't reach 0.05 uA whatever the logic draws, the kit has no power-switch cell for the stock flow, and
+an always-on part (the en synchroniser, the clock gate, the switch's control and clamps on the seven outputs)
+on vdd beside a switched core on its own supply needs a second power domain in the flow or a second routed
+block with timed paths between the two, a drawn header and a wake count in the sequencer. By the cells'
+Liberty shares it would keep about a fifth of today's 0.199 uA, and it would not touch the 0.37 uA that the
+running clock adds.
+
+Reset test on the routed netlist
+--------------------------------
+The reset test runs twice, on the RTL and on the routed netlist of make flow with the kit's cell models
+(sequencer_reset and sequencer_reset_routed). A netlist has no state variable, so the walk to each state
+follows an RTL copy beside the device under test, fed with the same inputs, and the test counts the cycles
+where the device's known outputs differ from the reference's at the clock's falling edge (diverged, which
+must be zero, or the walk's states are not the device's and the test fails). Each cell takes a delay of 1
+ns (UNIT_DELAY), so that the clock tree's buffers order the flops' edges as the routed tree does.
+
+On the routed netlist the RTL's listed case passes: with rst_n low from t = 0 and the clock stopped low, the
+kit's flop models reset on the level, as the silicon does. Another case fails there instead. With the clock
+stopped high from power-up, the clock gate's latch is closed and powers up unknown, and no reset reaches
+it, so the gated clock is unknown. When rst_n releases under that clock, the kit's flop model turns the
+reset synchroniser's first flop unknown (its D is 1, its Q 0), and the unknown spreads to every output at the
+clock's first fall. In silicon the latch holds a level, the gated clock has no edge, and the flops keep their
+reset state. The case is kept as the routed view's listed miss (7 outputs), and signoff/pending lists it.

@@ -5,7 +5,7 @@ import re
 from collections import Counter
 from pathlib import Path
 
-from .ngdata import DataError
+from .ngdata import DataError, text
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # Liberty power units in nW
@@ -16,10 +16,7 @@ KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "reg", "a
 
 
 def text_of(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file; the flow did not write it")
-    return path.read_text(errors="replace")
+    return text(path, "no such file; the flow did not write it")
 
 
 def liberty_temperature(path):

@@ -2,9 +2,8 @@
 
 import re
 from collections import Counter
-from pathlib import Path
 
-from .ngdata import DataError
+from .ngdata import DataError, text
 
 # Suffixes of the kit's cell netlists, which the kit's models read in um after their scale of 1e-6, so that
 # 650000u is 0.65 um
@@ -18,20 +17,13 @@ DEVICES = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__special_nfet_01v8": "n
 EXTENT_UM = 0.28
 
 
-def text_of(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    return path.read_text(errors="replace")
-
-
 def cdl_cells(path):
     """Counter of the cell masters in the top subcircuit of the flow's CDL netlist."""
-    text = text_of(path).replace("\n+", " ")
-    tops = re.findall(r"^\.SUBCKT\s+(\S+)", text, re.M | re.I)
+    netlist = text(path).replace("\n+", " ")
+    tops = re.findall(r"^\.SUBCKT\s+(\S+)", netlist, re.M | re.I)
     if len(tops) != 1:
         raise DataError(f"{path}: {len(tops)} subcircuits, the routed netlist is flat with one")
-    counts = Counter(line.split()[-1] for line in text.splitlines() if re.match(r"X\S*\s", line))
+    counts = Counter(line.split()[-1] for line in netlist.splitlines() if re.match(r"X\S*\s", line))
     if not counts:
         raise DataError(f"{path}: no cell instances")
     return counts
@@ -46,9 +38,9 @@ def number(value, where):
 
 def kit_transistors(path, cells):
     """{cell: [(polarity, width um)]} of the named cells in the kit's cell SPICE."""
-    text = text_of(path).replace("\n+", " ")
+    netlist = text(path).replace("\n+", " ")
     found = {}
-    for name, body in re.findall(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I):
+    for name, body in re.findall(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", netlist, re.M | re.S | re.I):
         if name not in cells:
             continue
         devices = []

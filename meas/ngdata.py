@@ -9,6 +9,14 @@ class DataError(Exception):
     """A table that is missing, cut short or garbled."""
 
 
+def text(path, missing="no such file"):
+    """The text of a file, or a DataError that says what is missing."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"{path}: {missing}")
+    return path.read_text(errors="replace")
+
+
 def read(path, *names):
     """{vector: array} of the table at path; a complex vector fills two columns under one name.
 
