@@ -127,15 +127,11 @@ def test_routed_netlist_resets_every_state(tmp_path):
 
 
 def test_routed_netlist_that_leaves_the_reference_fails(tmp_path):
-    # pa_en and ready swapped at the netlist's ports
-    text = routed_netlist()
-    swapped = text.replace("output pa_en;", "output ready_swap;").replace("output ready;", "output pa_en;")
-    swapped = swapped.replace("output ready_swap;", "output ready;")
-    swapped = re.sub(r"\bpa_en\b", "pa_en_swap", swapped, count=1)
-    header, body = swapped.split(");", 1)
-    body = re.sub(r"\.X\(pa_en\)", ".X(ready_hold)", body)
-    body = re.sub(r"\.X\(ready\)", ".X(pa_en)", body).replace(".X(ready_hold)", ".X(ready)")
-    done, _ = run_bench(tmp_path, view="routed", netlist=header.replace("pa_en_swap", "pa_en") + ");" + body)
+    # the cells that drive pa_en and ready swapped, whatever their pins
+    header, body = routed_netlist().split(");", 1)
+    swapped = body.replace("(pa_en)", "(swap)").replace("(ready)", "(pa_en)").replace("(swap)", "(ready)")
+    assert swapped != body
+    done, _ = run_bench(tmp_path, view="routed", netlist=header + ");" + swapped)
     assert done.returncode != 0
     assert "left the reference" in done.stdout + done.stderr
 
