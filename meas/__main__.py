@@ -190,16 +190,20 @@ def rx_blocker(folder):
     return stress.stress([(folder / "blocker.raw", folder / "run.log")])
 
 
+def settled_mean(time, values):
+    """Time average of values over the last fifth of the run."""
+    window = time >= time[-1] - 0.2 * (time[-1] - time[0])
+    if np.count_nonzero(window) < 2:
+        raise DataError("the run holds fewer than two points in its last fifth")
+    return np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
+
+
 def supply(folder):
     """Means over the last fifth of the run of vdd, vddh and iref currents together and of M1's current, and the iref pin's peak."""
     data = read(folder / "supply.txt", "time", "ivdd", "ivddh", "iiref", "viref_pin", "im1")
     time = data["time"]
-    window = time >= time[-1] - 0.2 * (time[-1] - time[0])
-
-    def mean(values):
-        return np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
-
-    return mean(data["ivdd"] + data["ivddh"] + data["iiref"]), mean(data["im1"]), np.max(data["viref_pin"])
+    return (settled_mean(time, data["ivdd"] + data["ivddh"] + data["iiref"]), settled_mean(time, data["im1"]),
+            np.max(data["viref_pin"]))
 
 
 @bench
@@ -212,6 +216,19 @@ def rx_current(folder):
 def pd_current(folder):
     current, _, pin = supply(folder)
     return {"idd_ua": current * 1e6, "iref_pin_v": pin}
+
+
+@bench
+def lna_current(folder):
+    """M1's drain current of the LNA alone, the current through L_S over the settled end."""
+    data = read(folder / "current.txt", "time", "im1")
+    return {"m1_ma": settled_mean(data["time"], data["im1"]) * 1e3}
+
+
+@bench
+def lna_nf(folder):
+    """Noise figure of the LNA alone, worst in band and at the carrier, as rx_nf reads the front-end's."""
+    return rx_nf(folder)
 
 
 @bench

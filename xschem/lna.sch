@@ -61,7 +61,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C_T model=cap_mim_m3_1 W=13
 C {lab_pin.sym} 1100 270 0 0 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1100 330 0 0 {name=l20 sig_type=std_logic lab=tune}
 T {tunes Ld with the load} 1150 350 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R_T W=60 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 300 0 0 {name=R_T W=57.3 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 270 0 0 {name=l21 sig_type=std_logic lab=tune}
 C {lab_pin.sym} 1500 330 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1480 300 0 0 {name=l23 sig_type=std_logic lab=vss}
@@ -99,19 +99,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 900 0 0 {name=C_DL model=cap_mim_m3_1 W=99
 C {lab_pin.sym} 700 870 0 0 {name=l43 sig_type=std_logic lab=vddl}
 C {lab_pin.sym} 700 930 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {120 pF, return for Ld and ripple} 750 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 900 0 0 {name=C_WI model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1100 870 0 0 {name=l45 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1100 930 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {wire load estimate, Cc plate} 1150 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=C_WG model=cap_mim_m3_1 W=2.09 L=2.09 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 870 0 0 {name=l47 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 1500 930 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {wire load estimate} 1550 950 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1200 0 0 {name=C_WM model=cap_mim_m3_1 W=1.43 L=1.43 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 1170 0 0 {name=l49 sig_type=std_logic lab=middle}
-C {lab_pin.sym} 300 1230 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {wire load estimate} 350 1250 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1200 0 0 {name=C_WO model=cap_mim_m3_1 W=3.01 L=3.01 MF=1 spiceprefix=X}
-C {lab_pin.sym} 700 1170 0 0 {name=l51 sig_type=std_logic lab=out}
-C {lab_pin.sym} 700 1230 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {wire load estimate} 750 1250 0 0 0.25 0.25 {}
