@@ -758,3 +758,146 @@ power-up, and M1 down to 8.20 mA at ss_cold, 0.1 mA inside lna_current); half of
 1 pF on the iref pin (the slower reference let vcasc rise to vddh at wake, M_VC at 3.31 V). None is kept,
 and the row stays listed in signoff/pending.
 
+
+LNA layout
+----------
+layout/lna.tcl draws the LNA with the kit's generators in one flat cell of 312 x 305.5 um (95,470 um2 in
+signoff's figure), inside a substrate ring on vss. C_DL's six squares fill the upper two thirds. Below them
+stand the header, its drivers and the vdd, vddl and bias_en pins on the right, then R_T, C_T and R_L over the
+output plate, and at the bottom the two transistor rows with C_C and R_B, C_CG and R_CG on their left.
+
+M1's row is one line of 4 um fingers at L 0.15 um, in the order shorted dummy, M1's first 48 fingers, dummy,
+M_R's 4 fingers, dummy, M1's other 48 fingers and dummy. M2's row above it holds M2's two halves of 96 fingers
+about M_RC's 9 in the same way, so that the replica stack stands at the common centre of M1 and M2. Each
+device has its own diffusion. The dummies have gate, source and drain on vss through li to their row's tap
+ring, and LVS drops them. Sources go to metal3 in the lower half of each row and drains in the upper half.
+M1's source plate, 51.7 um wide, runs straight down 10.3 um from the row to the src pin. By the narrow wire's
+1 nH/mm that is at most 10 pH, about 3 % of L_S, and the benches keep L_S at 0.3 nH. M1's drain plate runs up
+into M2's source plate, in two halves about the replica's own plate, joined over it in metal4, and M2's drain
+plate runs up into the output. M_R's gate joins M_RC's drain through metal2 between the rows, and R_B takes
+vbias to C_C's bottom plate, which is the gate. The cell labels gate, middle, cascode, replica_middle, header
+and tune.
+
+The generators refuse MIMs over 30 um, so every MIM is painted with its contacts as in tx_switch, at the
+schematic's sizes. res_high_po comes only in the kit's fixed widths. R_L is two strips of 5.73 um, as its
+11.46 um, and R_T ten strips of 5.73 um at 0.51 um, because the generator's 0.5 um strip fails poly.1a.
+LVS compares resistor widths and lengths, so the schematic's R_T is now W 57.3 um, L 0.51 um (9.69 Ohm
+against 9.70 Ohm). The wire-load estimates C_WI, C_WG, C_WM and C_WO are gone from the schematic.
+
+The extraction (layout/extract.tcl) merges M1 into one instance with M 96, M2 with M 192, M_R with 4, M_RC
+with 9, both header halves into one with M 200, and each row's dummies into one shorted instance. Against
+the estimates it gives the gate 41 fF to vss, 16 fF to src and 12 fF to middle (C_WG was about 10 fF),
+middle 79 fF to src and 107 fF to out from the interleaved strips (C_WM about 4 fF), and 86 fF in parallel
+with C_C. That last is metal4 over metal3, which Magic also counts inside the MIM's own area (C_T and C_DL
+carry the same 0.087 fF/um2), as it does in tx_switch.
+
+Figures of `signoff run signoff/lna.toml` on commit c001fae (SIGNOFF PASS, DRC and LVS clean, 163 s of
+wall time on 2 cores), extracted layout, with the bias from its schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - lna_current, M1 (mA), 8.1 to 9.9
+     - 8.89
+     - 8.75
+     - 8.34
+     - 9.19
+   * - lna_nf, worst in band (dB), at most 6.5
+     - 2.46
+     - 3.20
+     - 1.96
+     - 1.95
+
+The planted fault tests/faults/lna_replica_dummy.patch draws the dummy beside M_R as a fifth replica
+finger. LVS then fails on M_R (W 20 against 16 um), and the fault run, which measures the row alone on the
+fault's own extraction, reads M1 at 6.81 to 7.61 mA, so spec:lna_current catches it.
+
+Whole-circuit figures at tt, `signoff sim signoff/shivra.toml BENCH --corner tt` on commit c001fae with the
+extracted LNA and switches and the schematics of the bias and drivers, against the LNA's schematic with its
+wire-load estimates in the CI run of commit f46dc33 (README.md, Results):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 17 17 16
+
+   * - Figure at tt
+     - Extracted LNA
+     - Schematic
+     - Limit
+   * - rx_nf.nf_db (dB)
+     - 4.37
+     - 4.35
+     - at most 6.5
+   * - rx_s11.s11_db (dB)
+     - -13.3
+     - -15.0
+     - at most -7
+   * - RX gain at 2.44 GHz, transistors of the model bench (dB)
+     - 21.29
+     -
+     -
+   * - rx_gain.gain_db over 8 mismatch samples (dB)
+     - 21.08 to 21.43
+     -
+     - at least 20
+   * - rx_current.idd_ma / m1_ma (mA)
+     - 9.67 / 8.89
+     - 9.67 / 8.88
+     - at most 11 / 8.1 to 9.9
+   * - rx_stability.mu_min, at 10 GHz
+     - 1.093
+     - 1.167
+     - at least 1.0
+   * - tx_isolation.iso_db (dB)
+     - 35.5
+     - 35.4
+     - at least 20
+   * - rx_blocker.junction_forward_v / thin_v (V)
+     - 0.249 / 1.798
+     - 0.236 / 1.798
+     - at most 0.3 / 1.98
+   * - model.rx_gain_min_db (dB)
+     - 20.98
+     - 21.33
+     - at least 16
+   * - sequence.wake_ns (ns)
+     - 505
+     - 500
+     - at most 1000
+   * - sequence.rx_gain_db (dB)
+     - 21.27
+     - 21.56
+     - at least 20
+   * - sequence.lna_gate_peak_v (V)
+     - 0.900
+     - 0.899
+     - at most 1.0
+
+The sequence took 277 s of wall time on 2 cores; the other benches together 141 s.
+
+The noise figure, gain and current hardly move. S11 and mu move towards their limits, neither comes near
+its limit, and no size changed. S11 comes back to -15.8 dB with the gate's extracted capacitance to vss, src and
+middle and the 86 fF across C_C taken out of a copy of the extraction (-13.5 dB with the 86 fF alone taken
+out), so the gate's capacitance detunes the match. mu comes back to 1.135 without the 107 fF from out to
+middle, and widening the gap between M2's middle and out plates from 0.4 to 0.85 um took only 9 fF of it,
+since most of it is the strips' own metal1 and li (`signoff sim signoff/shivra.toml rx_s11 rx_stability
+--corner tt` on copies of the extraction).
+
+Four failures were met on the way and fixed in the script. Metal3 plates wider than 3 um need 0.4 um to
+another net (met3.3d), not 0.3 um, so the plates of each row stand 0.4 um apart. The contact strips of the
+painted MIM ran past the edge of C_T's 13.4 um plate, and now stop 0.5 um short of it. The generator's gate
+pad of a thin dummy is under metal1's least area, and grows upwards. M_HN's source reached vss only through
+the substrate tap, which LVS refuses, so its tap ring has metal1 and a metal2 strap to the substrate ring.
+
+The planted fault tests/faults/lna_load_width.patch first patched the schematic only. With the extracted
+LNA in every bench, a slip in one view alone leaves an extraction that matches no schematic. signoff
+simulates no such extraction and reports the model rows as not measured, and R_L drawn ten times wider in
+the layout alone reads the same. The fault now patches R_L in both views, and on a copy
+`signoff sim signoff/shivra.toml model --corner tt` reads an RX gain of 4.80 dB and model_rx_gain_band
+4.52 dB against 16 dB.
