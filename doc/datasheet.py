@@ -20,7 +20,7 @@ from meas import rf  # noqa: E402
 from meas.__main__ import read  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-CONFIGS = ["shivra", "tx_switch", "rx_switch"]
+CONFIGS = ["shivra", "tx_switch", "rx_switch", "lna", "bias", "gate_driver"]
 
 
 def rows(config):
@@ -41,9 +41,14 @@ def view(figure):
         return "RTL"
     if bench == "sequencer_flow":
         return "routed layout"
-    if bench in ("tx_switch_il", "rx_switch_isolation"):
+    if bench == "sequencer_reset_routed":
+        return "routed netlist"
+    if bench == "pd_current":
+        return "extracted blocks, routed logic"
+    if bench in ("tx_switch_il", "rx_switch_isolation", "tx_switch_isolation", "lna_current", "lna_nf",
+                 "bias_replica_current", "gate_driver_settle"):
         return "extracted cell"
-    return "extracted switches"
+    return "extracted blocks"
 
 
 def limit(row):
@@ -117,7 +122,7 @@ def plot_wakeup(build, pyplot, path):
         lower.text(time[-1] * 1.01, 1.5 * offset + 0.3, label, fontsize=8)
     lower.set_yticks([])
     lower.set_xlabel("time (ns)")
-    upper.set_title("Wake-up and mode changes at tt (whole circuit, extracted switches)", fontsize=9)
+    upper.set_title("Wake-up and mode changes at tt (whole circuit, extracted blocks)", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
     pyplot.close(figure)

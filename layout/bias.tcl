@@ -47,14 +47,6 @@ proc riser {x y0 y1 y} {
     shape m2 [expr {$x - 0.14}] [expr {min($y0, $y - 0.19)}] [expr {$x + 0.14}] [expr {max($y1, $y + 0.19)}]
 }
 
-# MIM layer and its contact strips
-proc mim {x0 y0 x1 y1} {
-    shape mimcap $x0 $y0 $x1 $y1
-    for {set x [expr {$x0 + 0.5}]} {$x < $x1 - 0.7} {set x [expr {$x + 4.0}]} {
-        shape mimcc $x [expr {$y0 + 0.3}] [expr {$x + 1.0}] [expr {$y1 - 0.3}]
-    }
-}
-
 file mkdir build/layout
 cellname create bias_draw
 load bias_draw

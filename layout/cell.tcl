@@ -48,6 +48,15 @@ proc place {device name x y args} {
     select clear
 }
 
+# MIM capacitor layer with its contact strips, each 1 um wide on a 4 um pitch and 0.5 um inside the plate;
+# the caller draws the metal3 and metal4 plates
+proc mim {x0 y0 x1 y1} {
+    shape mimcap $x0 $y0 $x1 $y1
+    for {set x [expr {$x0 + 0.5}]} {$x + 1.0 <= $x1 - 0.5} {set x [expr {$x + 4.0}]} {
+        shape mimcc $x [expr {$y0 + 0.3}] [expr {$x + 1.0}] [expr {$y1 - 0.3}]
+    }
+}
+
 # the cell drawn in NAME_draw is flattened into NAME and written as build/layout/NAME.gds
 proc write_cell {name} {
     flatten $name

@@ -35,14 +35,6 @@ proc via_area {via lower upper x0 y0 x1 y1} {
     shape $via [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
-# MIM capacitor layer with its contact strips; the caller draws the metal3 and metal4 plates
-proc mim {x0 y0 x1 y1} {
-    shape mimcap $x0 $y0 $x1 $y1
-    for {set x [expr {$x0 + 0.5}]} {$x + 1.0 <= $x1 - 0.5} {set x [expr {$x + 4.0}]} {
-        shape mimcc $x [expr {$y0 + 0.3}] [expr {$x + 1.0}] [expr {$y1 - 0.3}]
-    }
-}
-
 # a square MIM with its bottom plate 0.2 um larger on every side and its top plate over it
 proc mim_square {x y side} {
     shape m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $side + 0.2}] [expr {$y + $side + 0.2}]

@@ -3,14 +3,6 @@
 
 source [file join [file dirname [info script]] cell.tcl]
 
-# MIM capacitor layer with its contact strips; the caller draws the metal3 and metal4 plates
-proc mim {x0 y0 x1 y1} {
-    shape mimcap $x0 $y0 $x1 $y1
-    for {set x [expr {$x0 + 0.5}]} {$x < $x1 - 0.7} {set x [expr {$x + 4.0}]} {
-        shape mimcc $x [expr {$y0 + 0.3}] [expr {$x + 1.0}] [expr {$y1 - 0.3}]
-    }
-}
-
 # metal1 contact of a resistor end (the generator's, at x0) down to metal2
 proc resistor_via {x0 y0 y1} {
     shape m2 [expr {$x0 - 0.05}] $y0 [expr {$x0 + 0.4}] $y1
