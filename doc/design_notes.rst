@@ -1088,23 +1088,23 @@ pd_current is a command bench of three decks. The first is the front-end in powe
 is the routed sequencer from the flow's CDL in the kit's cell SPICE (libs.ref/sky130_fd_sc_hd/spice), with
 its inputs from 100 Ohm and 200 ps edges and its outputs loaded by 60 fF of MIM (the drivers' inputs and
 routes) and a kit inverter on pa_en and ready: reset, a wake to RX at 32 MHz, en low, then the clock stopped
-low in power-down for 0.9 us, then 10 more cycles with en still low. The idle current is the mean over the
-last 40 % of the pause, between the clock's edges where they cross 1 % of vdd, and the bench checks that the
-outputs hold their power-down levels through it. The third deck bounds the junctions that the kit's cell
-netlists leave out (below). idd_ua, which the stretch row judges, is the sum of all three.
+low in power-down for 0.9 us. The idle current is the mean over the last 40 % of the time after the clock's
+last fall, and the bench checks that the outputs hold their power-down levels through it. The third deck
+bounds the junctions that the kit's cell netlists leave out (below). idd_ua, which the stretch row judges,
+is the sum of all three.
 
-The first pause window ended where the restarting clock crossed half of vdd, and the edge's first 100 ps
-pushed charge back into vdd: the idle figure read 197.1 nA against 199.3 nA a little earlier in the pause
-(drift 4.5 nA between the window's halves). The window now ends where the clock crosses 1 % of vdd, and the
-drift is 0.1 nA. The logic's supply is the corner's vdd through the package's 0.2 Ohm only, since the feed's
-1 nH rang at every clock edge and more than doubled the steps (8882 against 4027 accepted points at ff 125
-C, runs outside the project) with every node at the same level at the end of the pause.
+The logic's supply is the corner's vdd through the package's 0.2 Ohm only. The feed's 1 nH rang at every
+clock edge and more than doubled the steps (8882 against 4027 accepted points at ff 125 C) with every node at
+the same level at the end of the pause and the same idle current (runs outside the project).
 
 At ff, 1.98 V, 125 C the routed sequencer draws 0.199 uA with the clock stopped (`signoff sim
-signoff/shivra.toml pd_current --corner ff_cold --at temp=125` on commit fda653e), against 0.88 uA from
-the kit's Liberty at ff 100 C (1715.7 nW at 1.95 V), and 0.565 uA with the 32 MHz clock running into the
-closed clock gate. The front-end draws 0.102 uA, of which 85 nA comes from vddh. The power-down figure of
-the macro, with the clock stopped, is 0.425 uA with the junction bound, against the stretch row's 1 uA.
+signoff/shivra.toml pd_current --corner ff_cold --at temp=125` on commit fda653e), the same to 0.02 nA at
+half the step limit (the deck is Gear already), against 0.88 uA from the kit's Liberty at ff 100 C (1715.7
+nW at 1.95 V). The front-end draws 0.102 uA, of which 85 nA comes from vddh. The macro's power-down figure
+with the clock stopped is 0.425 uA with the junction bound, against the stretch row's 1 uA. We also ran the
+clock on for ten cycles in power-down, into the closed clock gate. The mean current then read 0.565, 0.514
+and 0.534 uA at step limits of 1, 0.5 and 0.25 ns, so the figure moved with the step and is no result; the
+bench no longer runs that part, and the datasheet gives the power-down current with the clock stopped.
 
 The kit's cell netlists carry no drain or source areas, so BSIM's junction diodes are absent from the logic
 deck. meas/logic.py counts every transistor of the routed cells (from the CDL and the kit's cell SPICE) and
@@ -1118,8 +1118,7 @@ macro can't reach 0.05 uA whatever the logic draws, the kit has no power-switch 
 an always-on part (the en synchroniser, the clock gate, the switch's control and clamps on the seven outputs)
 on vdd beside a switched core on its own supply needs a second power domain in the flow or a second routed
 block with timed paths between the two, a drawn header and a wake count in the sequencer. By the cells'
-Liberty shares it would keep about a fifth of today's 0.199 uA, and it would not touch the 0.37 uA that the
-running clock adds.
+Liberty shares (an estimate, not a run) the always-on part would keep about a fifth of today's 0.199 uA.
 
 Reset test on the routed netlist
 --------------------------------

@@ -224,39 +224,26 @@ def pd_current(folder):
         raise DataError("the junction bound's diodes carry a negative current, so they are not reverse biased")
     return {"idd_ua": (analog + logic["idle"] + bound) * 1e6, "idd_analog_ua": analog * 1e6,
             "idd_logic_ua": logic["idle"] * 1e6, "logic_junction_bound_ua": bound * 1e6,
-            "idd_logic_drift_ua": logic["drift"] * 1e6, "idd_logic_clock_ua": logic["clock"] * 1e6,
-            "iref_pin_v": pin}
+            "idd_logic_drift_ua": logic["drift"] * 1e6, "iref_pin_v": pin}
 
 
 def idle_logic(folder):
-    """The sequencer's supply current in power-down from its record: the mean over the last 40 % of the longest
-    pause of the clock, the change between that window's halves, and the mean over the whole cycles of the
-    clock once it runs again.
+    """The sequencer's supply current in power-down from its record: the mean over the last 40 % of the time
+    after the clock's last fall, taken where the clock crosses 1 % of its swing so that no edge's charge falls
+    inside, and the change between that window's halves.
 
     The record must show a mode change (bias_en high at some point) and the power-down levels (bias_en and
-    ready low, guard high) through the pause."""
+    ready low, guard high) from the clock's last fall to its end."""
     data = read(folder / "logic.txt", "time", "idd", "vclock", "vbias_en", "vguard", "vready")
     time, clock = data["time"], data["vclock"]
     half = 0.5 * np.max(clock)
-    rising = rf.crossings(time, clock, half, rising=True)
     falling = rf.crossings(time, clock, half, rising=False)
-    if len(rising) < 3 or len(falling) < 3:
+    if len(falling) < 2:
         raise DataError("the record's clock has too few edges")
-    gaps = np.diff(rising)
-    pause = int(np.argmax(gaps))
-    if gaps[pause] < 10 * np.median(gaps):
-        raise DataError("the clock never pauses in the record")
-    # the pause runs from the clock's last fall to its next rise, each where the clock crosses 1 % of its
-    # swing, so that no edge's charge falls inside it
-    quiet = 0.01 * np.max(clock)
-    last_fall = falling[falling < rising[pause + 1]][-1]
-    quiet_falls = rf.crossings(time, clock, quiet, rising=False)
-    quiet_rises = rf.crossings(time, clock, quiet, rising=True)
-    stop = quiet_falls[quiet_falls >= last_fall][0]
-    restart = quiet_rises[quiet_rises <= rising[pause + 1]][-1]
-    again = rising[pause + 1:]
-    if len(again) < 3:
-        raise DataError("the clock runs fewer than two whole cycles after its pause")
+    quiet_falls = rf.crossings(time, clock, 0.01 * np.max(clock), rising=False)
+    stop = quiet_falls[quiet_falls >= falling[-1]][0]
+    if np.any(rf.crossings(time, clock, half, rising=True) > stop) or time[-1] - stop < 10 * np.median(np.diff(falling)):
+        raise DataError("the clock does not stay stopped for ten of its periods at the end of the record")
 
     def mean(start, end):
         keep = (time >= start) & (time <= end)
@@ -266,14 +253,14 @@ def idle_logic(folder):
 
     if np.max(data["vbias_en"]) < half:
         raise DataError("bias_en never rose, so the record holds no mode change")
-    paused = (time >= stop) & (time <= restart)
+    paused = time >= stop
     if (np.max(data["vbias_en"][paused]) > half or np.max(data["vready"][paused]) > half
             or np.min(data["vguard"][paused]) < half):
         raise DataError("the outputs leave their power-down levels while the clock is stopped")
-    start = restart - 0.4 * (restart - stop)
-    middle = 0.5 * (start + restart)
-    first, second = mean(start, middle), mean(middle, restart)
-    return {"idle": mean(start, restart), "drift": abs(second - first), "clock": mean(again[0], again[-1])}
+    start = time[-1] - 0.4 * (time[-1] - stop)
+    middle = 0.5 * (start + time[-1])
+    first, second = mean(start, middle), mean(middle, time[-1])
+    return {"idle": mean(start, time[-1]), "drift": abs(second - first)}
 
 
 @bench

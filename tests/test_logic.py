@@ -64,23 +64,23 @@ def test_cdl_with_two_subcircuits_fails(tmp_path):
 
 # power-down current of the macro
 
-# the synthetic clock's last fall before its pause, and its first rise after it
-STOP, RESTART = 35 * 31.25e-9, 2e-6 + 15.625e-9
+# the synthetic clock's last fall, before it stops for good, and the record's end
+STOP, END = 35 * 31.25e-9, 2e-6
 
 
-def logic_record(folder, idle=250e-9, clocked=400e-9, drift=0.0, guard_low_in_pause=False):
-    """A sequencer record: the clock runs to 1.1 us, pauses and runs again from 2 us; bias_en is high from 0.3
-    to 1 us, guard high outside that span; the current is idle from the clock's last fall to its next rise,
-    rising by drift each 0.9 us, and clocked while the clock runs."""
-    time = np.arange(0, 2.3125e-6, 0.1e-9)
-    running = (time < 1.1e-6) | (time >= 2e-6)
+def logic_record(folder, idle=250e-9, clocked=400e-9, drift=0.0, guard_low_in_pause=False, run_on=False):
+    """A sequencer record: the clock runs 35 cycles and stops low (or runs on to the end); bias_en is high from
+    0.3 to 1 us, guard high outside that span; the current is clocked while the clock runs and idle from its
+    last fall, rising by drift each 0.9 us."""
+    time = np.arange(0, END, 0.1e-9)
     phase = np.mod(time, 31.25e-9)
+    running = (time < STOP) | run_on
     clock = np.where(running & (phase >= 15.625e-9), 1.98, 0.0)
     bias = np.where((time > 0.3e-6) & (time < 1e-6), 1.98, 0.0)
     guard = 1.98 - bias
     if guard_low_in_pause:
         guard = np.where((time > 1.5e-6) & (time < 1.6e-6), 0.0, guard)
-    current = np.where((time < STOP) | (time >= RESTART), clocked, idle + drift * (time - STOP) / 0.9e-6)
+    current = np.where(running, clocked, idle + drift * (time - STOP) / 0.9e-6)
     write(folder / "logic.txt", ["time", "idd", "vclock", "vbias_en", "vguard", "vready"],
           np.column_stack([time, current, clock, bias, guard, np.zeros_like(time)]))
 
@@ -101,29 +101,16 @@ def test_power_down_sums_the_macro(tmp_path):
     assert figures["idd_logic_ua"] == pytest.approx(0.25, rel=1e-3)
     assert figures["logic_junction_bound_ua"] == pytest.approx(0.012, rel=1e-3)
     assert figures["idd_ua"] == pytest.approx(0.362, rel=1e-3)
-    assert figures["idd_logic_clock_ua"] == pytest.approx(0.4, rel=1e-2)
     assert figures["idd_logic_drift_ua"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_idle_is_taken_at_the_end_of_the_pause(tmp_path):
     figures = pd_current(power_down_folder(tmp_path, drift=90e-9))
-    # the window is the pause's last 40 %, and its halves' means lie half a window apart on the ramp
-    window = 0.4 * (RESTART - STOP)
+    # the window is the last 40 % after the clock's last fall, and its halves' means lie half a window apart
+    window = 0.4 * (END - STOP)
     slope = 0.09 / 0.9e-6
-    assert figures["idd_logic_ua"] == pytest.approx(0.25 + slope * (RESTART - window / 2 - STOP), rel=1e-3)
+    assert figures["idd_logic_ua"] == pytest.approx(0.25 + slope * (END - window / 2 - STOP), rel=1e-3)
     assert figures["idd_logic_drift_ua"] == pytest.approx(slope * window / 2, rel=1e-2)
-
-
-def test_charge_of_the_restarting_edge_is_left_out(tmp_path):
-    power_down_folder(tmp_path)
-    data = np.loadtxt(tmp_path / "logic.txt", skiprows=1)
-    time = data[:, 0]
-    # the first edge after the pause ramps over 200 ps and pushes 1 pC back into the supply meanwhile
-    edge = (time >= RESTART - 0.2e-9) & (time < RESTART)
-    data[edge, 2] = 1.98 * (time[edge] - (RESTART - 0.2e-9)) / 0.2e-9
-    data[edge, 1] = -1e-12 / 0.2e-9
-    write(tmp_path / "logic.txt", ["time", "idd", "vclock", "vbias_en", "vguard", "vready"], data)
-    assert pd_current(tmp_path)["idd_logic_ua"] == pytest.approx(0.25, rel=1e-3)
 
 
 def test_outputs_leaving_power_down_fail(tmp_path):
@@ -131,15 +118,9 @@ def test_outputs_leaving_power_down_fail(tmp_path):
         pd_current(power_down_folder(tmp_path, guard_low_in_pause=True))
 
 
-def test_record_without_a_pause_fails(tmp_path):
-    power_down_folder(tmp_path)
-    time = np.arange(0, 2.3125e-6, 0.1e-9)
-    clock = np.where(np.mod(time, 31.25e-9) >= 15.625e-9, 1.98, 0.0)
-    bias = np.where((time > 0.3e-6) & (time < 1e-6), 1.98, 0.0)
-    write(tmp_path / "logic.txt", ["time", "idd", "vclock", "vbias_en", "vguard", "vready"],
-          np.column_stack([time, np.ones_like(time), clock, bias, 1.98 - bias, np.zeros_like(time)]))
-    with pytest.raises(DataError, match="never pauses"):
-        pd_current(tmp_path)
+def test_record_whose_clock_never_stops_fails(tmp_path):
+    with pytest.raises(DataError, match="does not stay stopped"):
+        pd_current(power_down_folder(tmp_path, run_on=True))
 
 
 def test_forward_junction_bound_fails(tmp_path):
