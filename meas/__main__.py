@@ -124,6 +124,15 @@ def control_edges(time, control, what):
     return on, off
 
 
+def gate_settle(time, gate, high, on, first, off):
+    """Settling of a switch gate after each control edge, within 1 % of vddh (high, the supply's waveform): to
+    vddh after the rising edge on, up to first, and to 0 V after the falling edge off, up to the record's end.
+    A gate that never gets there reads the whole span."""
+    tolerance = 0.01 * np.min(high)
+    return (rf.level_settle_time(time, gate, high, tolerance, on, first) - on,
+            rf.level_settle_time(time, gate, 0.0, tolerance, off, time[-1]) - off)
+
+
 @bench
 def gate_drive(folder):
     guard = ("vseries1", "vseries2", "vshunt1", "vshunt2")
@@ -136,14 +145,23 @@ def gate_drive(folder):
     # edge, up to the next edge of any control (in the sequencer's order shunt_off falls first, and the shunt's
     # turn-on moves M_T's gate), and 0 V after the falling one; a gate that never gets there reads the whole span
     first = min(off, shunt_off)
-    tolerance = 0.01 * np.min(data["vhigh"])
-    settle = {name: max(rf.level_settle_time(time, data[name], data["vhigh"], tolerance, on, first) - on,
-                        rf.level_settle_time(time, data[name], 0.0, tolerance, off, time[-1]) - off)
-              for name in ("vswitch", *guard)}
+    settle = {name: max(gate_settle(time, data[name], data["vhigh"], on, first, off)) for name in ("vswitch", *guard)}
     high = min(rf.at_time(time, data[name], off) / rf.at_time(time, data["vhigh"], off) for name in settle)
     figures = {"tx_settle_ns": settle["vswitch"] * 1e9, "guard_settle_ns": max(settle[name] for name in guard) * 1e9,
                "high_fraction": high}
     return {**figures, **shunt_drive(shunt, shunt_on, shunt_off)}
+
+
+@bench
+def gate_driver_settle(folder):
+    """M_T's gate on the gate driver alone, in the sequencer's order: the rising edge is judged up to shunt_off's
+    falling edge, whose turn-on of the shunt moves the gate."""
+    data = read(folder / "gate.txt", "time", "vcontrol", "vshunt_control", "vswitch", "vhigh")
+    time = data["time"]
+    on, off = control_edges(time, data["vcontrol"], "the record")
+    shunt_off = control_edges(time, data["vshunt_control"], "the shunt control")[1]
+    rise, fall = gate_settle(time, data["vswitch"], data["vhigh"], on, min(off, shunt_off), off)
+    return {"settle_ns": max(rise, fall) * 1e9, "rise_ns": rise * 1e9, "fall_ns": fall * 1e9}
 
 
 def shunt_drive(data, on, off):

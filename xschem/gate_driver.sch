@@ -58,18 +58,14 @@ C {lab_pin.sym} 1420 130 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 100 0 0 {name=l31 sig_type=std_logic lab=shifted_b}
 C {lab_pin.sym} 1420 100 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {under 1 kOhm, below gate resistors} 1460 140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=C_WS model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=C_HOLD_B model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 370 0 0 {name=l33 sig_type=std_logic lab=shifted_b}
 C {lab_pin.sym} 600 430 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire load estimate} 660 440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=C_WT model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {latch hold: less of shifted's fall couples below vss} 660 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=C_HOLD model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 370 0 0 {name=l35 sig_type=std_logic lab=shifted}
 C {lab_pin.sym} 1000 430 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire load estimate} 1060 440 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 400 0 0 {name=C_WO model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 370 0 0 {name=l37 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1400 430 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire load estimate, route to switch} 1460 440 0 0 0.25 0.25 {}
+T {latch hold, as C_HOLD_B: shifted floats lower while vdd is absent} 1060 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 400 0 0 {name=C_BY model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 370 0 0 {name=l90 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1800 430 0 0 {name=l91 sig_type=std_logic lab=vss}
