@@ -758,3 +758,127 @@ power-up, and M1 down to 8.20 mA at ss_cold, 0.1 mA inside lna_current); half of
 1 pF on the iref pin (the slower reference let vcasc rise to vddh at wake, M_VC at 3.31 V). None is kept,
 and the row stays listed in signoff/pending.
 
+
+Gate driver
+-----------
+layout/gate_driver.tcl draws the driver in two rows of the kit's generated transistors, nfets over the vss
+rail and pfets under the vddh rail, with a 3 um routing channel between them that every gate contact faces but
+MNA's and MNB's, which take in and inverted from two tracks under the nfet row. The level shifter stands in
+the middle, mirrored about its centre line: MPB over MNB on the left, MPA over MNA on the right. The input
+inverter stands beyond them on the left, MPI in its own n-well on vdd 4.7 um from the nearest vddh well (2.0
+um for nwell.8), and the output inverter on the right, with C_BY (22 um square) at the right end under the out
+pin, which sits on its top plate. C_HOLD and C_HOLD_B (2 um square) stand mirrored below the vss rail. Every
+transistor has the generator's own well and tap ring, with metal1 and a line of contacts on the ring's two
+sides up or down to its rail, and li from its sources to the ring. No other layer lies under a MIM. The cell
+is 49.81 x 27.20 um (1354.8 um2), of which C_BY takes 23.9 x 22.4 um.
+
+Each node of the latch meets its own pfet's and nfet's drains on the lower metal2 track of its side, crosses
+at x = 0 to the upper track of the other side and goes up to the other pfet's gate, so shifted and shifted_b
+have the same length and the same layers. They differ only at the crossing, where shifted jogs in metal2 and
+shifted_b passes over it in metal3. shifted_b goes on along the lower track to the output inverter's gates;
+shifted carries the same route the other way, open at its end, and each node takes a metal4 drop to its hold
+capacitor. Magic's extraction of a copy of the script without the output inverter and without both branches
+gives 4.98 fF of wiring on shifted and 5.06 fF on shifted_b; with the branches 6.47 and 7.15 fF, the 0.7 fF
+more being the output inverter's gate bars; the whole cell 6.47 and 9.58 fF, the 2.4 fF more being the output
+inverter's own gate poly outside its channel and its coupling to out. The row's extraction keeps the fingers
+apart; layout/extract.tcl merges the two fingers of MNA, MNB, MPO and MNO into one instance each with M=2 and
+mult=2, and MPA, MPB, MPI and MNI have one finger.
+
+gate_driver_settle (benches/gate_driver_settle.sp) drives M_T's gate through the extracted tx_switch from the
+extracted driver alone, with the shunt from the shunt driver's schematic, the supplies through the package
+feed and tx_on and shunt_off in the sequencer's order; the figure is the slower of the two edges (gate_settle
+in meas/__main__.py, shared with gate_drive). `signoff run signoff/gate_driver.toml` on commit d84a332 ends
+SIGNOFF PASS in 34 s of wall time, with DRC clean, LVS matched and both planted faults caught:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure (ns)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - settle_ns, against 93.75
+     - 72.16
+     - 84.77
+     - 75.45
+     - 62.20
+   * - rise_ns, after tx_on rises
+     - 72.16
+     - 84.77
+     - 75.45
+     - 62.20
+   * - fall_ns, after tx_on falls
+     - 58.16
+     - 69.74
+     - 60.29
+     - 50.12
+
+Each figure holds within 0.03 ns at half the step and with Gear at tt and ss_hot. The whole-circuit benches on
+the same commit, `signoff sim signoff/shivra.toml BENCH --corner C`, with the extracted driver against a copy
+of that configuration that simulates the driver from its schematic at commit f189b8c, with the wire-load
+estimates (the lna, the bias and the shunt driver from their schematics in both):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Corner
+     - Extracted driver
+     - Schematic driver
+   * - gate_drive.tx_settle_ns / guard_settle_ns (ns)
+     - tt
+     - 71.80 / 29.25
+     - 71.19 / 28.44
+   * - gate_drive.tx_settle_ns / guard_settle_ns (ns)
+     - ss_hot
+     - 84.46 / 37.41
+     - 83.85 / 36.55
+   * - the same, 8 mismatch samples (ns)
+     - ss_hot
+     - 83.46 to 85.71 / 37.11 to 37.71
+     - 82.84 to 85.09 / 36.15 to 36.95
+   * - tx_stress.thick_gate_v / driver_excess_v (V)
+     - ff_cold
+     - 5.057 / 0.0689
+     - 5.058 / 0.0701
+   * - tx_stress.junction_forward_v / thick_gate_v (V)
+     - tt
+     - 0.2358 / 4.757
+     - 0.2332 / 4.761
+   * - switch_stress.junction_forward_v / thick_gate_v / thin_v (V)
+     - ss_cold
+     - 0.2851 / 3.223 / 1.783
+     - 0.2851 / 3.223 / 1.783
+   * - switch_stress.junction_forward_v / thick_gate_v / thin_v (V)
+     - tt
+     - 0.2335 / 3.622 / 1.925
+     - 0.2247 / 3.622 / 1.925
+   * - switch_stress.junction_forward_v (V)
+     - ff_cold
+     - 0.2512
+     - 0.2529
+
+The shunt's rows of gate_drive move by 0.02 ns or less and switch_stress's reset case by 5 mV or less.
+
+Latch nodes lighter than their estimates
+----------------------------------------
+With the wire-load estimates dropped, the drawn cell carries 2.3 to 3.3 fF from shifted and shifted_b to vss
+where C_WS and C_WT had held 8 to 9 fF each, and switch_stress at ff_cold read 0.316 V of junction forward,
+over the 0.3 V row (0.279 V at tt). With vddh up 500 ns before vdd, shifted floats at 1.66 V, and through
+MNB's gate overlap it lifts inverted, which nothing drives without vdd, 0.316 V above MPI's n-well on the
+unpowered vdd. On each falling control edge the fall of shifted coupled through MPA's gate and the wiring took
+shifted_b 0.276 V below vss, forwarding MNA's drain. C_HOLD on shifted and C_HOLD_B on shifted_b, 2 um square
+each and drawn mirrored, hold the nodes again: 0.185 V and 0.248 V at ff_cold, against 0.179 V and 0.219 V on
+the schematic with the estimates, and switch_stress reads 0.2512 V at ff_cold (the receive switch's), 0.2335 V
+at tt (MNA's drain) and 0.2851 V at ss_cold (the bias's). Figures are `signoff sim signoff/shivra.toml
+switch_stress` on this layout before and after the capacitors.
+
+The first cut of the planted fault tests/faults/gate_driver_pulldown_length.patch changed only MNO's length in
+a script whose strips and routes stood at fixed places: the generator's wider MNO left them, shifted_b joined
+vss and the extracted cell had no pull-down at all. The output stage now takes MNO's finger pitch, ring and
+strips and C_BY's place from its length, so the patched cell is a whole driver with a 5 um MNO, free of DRC
+errors, which LVS refuses and gate_driver_settle catches (174.8 ns at ss_hot). Magic's met3.1 check also
+flagged the inside corner of the 0.3 um metal3 crossing; it is 0.4 um wide.
