@@ -1,6 +1,6 @@
 * bias_replica_current: the bias's current into M1's replica in RX, on the bias alone with the LNA as its load
 .include fixtures.sp
-.include ../build/xschem/lna.spice
+.include ../build/layout/lna.spice
 
 .param vdd=1.8 vddh=3.3
 .param w0=1.5331e10 l_s=0.3n l_d=4n

@@ -1,7 +1,7 @@
 * LNA block bench: the LNA alone in RX with its bias, reference, package feeds, inductors and mixer
 * The LNA's input is node B fed from 50 ohm through L_RS, as in the front-end; the deck adds its analysis.
 .include fixtures.sp
-.include ../build/xschem/bias.spice
+.include ../build/layout/bias.spice
 
 .param vdd=1.8 vddh=3.3
 .param w0=1.5331e10 l_rs=7.5n l_s=0.3n l_d=4n

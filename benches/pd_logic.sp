@@ -1,6 +1,6 @@
 * pd_current, logic: the routed sequencer in the kit's cell SPICE through a mode change at 32 MHz, then in
-* power-down with the clock stopped
-.param t_en=150n t_off=900n
+* power-down with the clock stopped low, then stopped high
+.param t_en=150n t_off=900n t_high=2u
 .include fixtures.sp
 
 * supply through the package's 0.2 ohm
@@ -9,8 +9,10 @@
 vvdd vdd_source 0 {vdd}
 rfeed vdd_source vdd 0.2
 
-* logic inputs, 200 ps edges through 100 ohm: the clock runs 35 cycles and stops low in power-down
-vclk clk_source 0 pulse(0 {vdd} 15.625n 200p 200p 15.425n 31.25n 35)
+* logic inputs, 200 ps edges through 100 ohm: the clock runs 35 cycles, stops low in power-down, and rises
+* once at t_high to stop high
+vclk clk_low 0 pulse(0 {vdd} 15.625n 200p 200p 15.425n 31.25n 35)
+vclk_high clk_source clk_low pwl(0 0 {t_high} 0 {t_high+200p} {vdd})
 vrst rst_source 0 pwl(0 0 40n 0 40.2n {vdd})
 ven en_source 0 pwl(0 0 {t_en} 0 {t_en+200p} {vdd} {t_off} {vdd} {t_off+200p} 0)
 vtx tx_source 0 0
@@ -40,7 +42,7 @@ set wr_vecnames
 option method=gear
 option klu
 save i(vvdd) v(clk) v(bias_en) v(guard) v(ready)
-tran 100p 2u 0 1n
+tran 100p 2.9u 0 1n
 let idd = -i(vvdd)
 let vclock = v(clk)
 let vbias_en = v(bias_en)

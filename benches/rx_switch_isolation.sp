@@ -1,8 +1,8 @@
 * rx_switch_isolation: TX-mode isolation of the rx_switch alone, antenna node to node B
 .include fixtures.sp
-.include ../build/xschem/lna.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/gate_driver.spice
+.include ../build/layout/lna.spice
+.include ../build/layout/bias.spice
+.include ../build/layout/gate_driver.spice
 
 .param vdd=1.8 vddh=3.3
 .param w0=1.5331e10 l_rs=7.5n l_s=0.3n l_d=4n

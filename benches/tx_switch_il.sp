@@ -1,6 +1,6 @@
 * tx_switch_il: TX insertion loss of tx_switch alone, PA port to antenna pad between 50 ohm ports
 .include fixtures.sp
-.include ../build/xschem/gate_driver.spice
+.include ../build/layout/gate_driver.spice
 .include ../build/xschem/shunt_driver.spice
 
 .param vdd=1.8 vddh=3.3

@@ -1,7 +1,7 @@
 * tx_switch_isolation: RX-mode isolation of tx_switch alone with the shunt on, antenna pad to PA port between
 * 50 ohm ports
 .include fixtures.sp
-.include ../build/xschem/gate_driver.spice
+.include ../build/layout/gate_driver.spice
 .include ../build/xschem/shunt_driver.spice
 
 .param vdd=1.8 vddh=3.3

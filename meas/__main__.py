@@ -240,28 +240,42 @@ def pd_current(folder):
     bound = junctions["in"][-1] + junctions["ip"][-1]
     if bound < 0:
         raise DataError("the junction bound's diodes carry a negative current, so they are not reverse biased")
-    return {"idd_ua": (analog + logic["idle"] + bound) * 1e6, "idd_analog_ua": analog * 1e6,
-            "idd_logic_ua": logic["idle"] * 1e6, "logic_junction_bound_ua": bound * 1e6,
-            "idd_logic_drift_ua": logic["drift"] * 1e6, "iref_pin_v": pin}
+    # the clock may stop at either level, so the macro's figure takes the higher
+    idle = max(logic["low"], logic["high"])
+    return {"idd_ua": (analog + idle + bound) * 1e6, "idd_analog_ua": analog * 1e6, "idd_logic_ua": idle * 1e6,
+            "idd_logic_clock_low_ua": logic["low"] * 1e6, "idd_logic_clock_high_ua": logic["high"] * 1e6,
+            "logic_junction_bound_ua": bound * 1e6,
+            "idd_logic_drift_ua": max(logic["low_drift"], logic["high_drift"]) * 1e6, "iref_pin_v": pin}
 
 
 def idle_logic(folder):
-    """The sequencer's supply current in power-down from its record: the mean over the last 40 % of the time
-    after the clock's last fall, taken where the clock crosses 1 % of its swing so that no edge's charge falls
-    inside, and the change between that window's halves.
+    """The sequencer's supply current in power-down from its record, with the clock stopped low after its last
+    fall and then stopped high after one more rise: for each, the mean over the last 40 % of the pause, whose
+    ends are where the clock crosses 1 % of its swing from the pause's level, so that no edge's charge falls
+    inside, and the change between the window's halves.
 
     The record must show a mode change (bias_en high at some point) and the power-down levels (bias_en and
     ready low, guard high) from the clock's last fall to its end."""
     data = read(folder / "logic.txt", "time", "idd", "vclock", "vbias_en", "vguard", "vready")
     time, clock = data["time"], data["vclock"]
-    half = 0.5 * np.max(clock)
+    swing = np.max(clock)
+    half = 0.5 * swing
     falling = rf.crossings(time, clock, half, rising=False)
+    rising = rf.crossings(time, clock, half, rising=True)
     if len(falling) < 2:
         raise DataError("the record's clock has too few edges")
-    quiet_falls = rf.crossings(time, clock, 0.01 * np.max(clock), rising=False)
-    stop = quiet_falls[quiet_falls >= falling[-1]][0]
-    if np.any(rf.crossings(time, clock, half, rising=True) > stop) or time[-1] - stop < 10 * np.median(np.diff(falling)):
-        raise DataError("the clock does not stay stopped for ten of its periods at the end of the record")
+    period = np.median(np.diff(falling))
+    last_rise = rising[-1] if len(rising) else -np.inf
+    if last_rise < falling[-1] or len(rising) < 2:
+        raise DataError("the clock does not stop high after it stops low")
+    quiet_falls = rf.crossings(time, clock, 0.01 * swing, rising=False)
+    quiet_rises = rf.crossings(time, clock, 0.01 * swing, rising=True)
+    quiet_tops = rf.crossings(time, clock, 0.99 * swing, rising=True)
+    low = (quiet_falls[quiet_falls >= falling[-1]][0], quiet_rises[quiet_rises <= last_rise][-1])
+    high = (quiet_tops[quiet_tops >= last_rise][0], time[-1])
+    for start, end in (low, high):
+        if end - start < 10 * period:
+            raise DataError("the clock does not stay stopped for ten of its periods, low and then high")
 
     def mean(start, end):
         keep = (time >= start) & (time <= end)
@@ -271,14 +285,17 @@ def idle_logic(folder):
 
     if np.max(data["vbias_en"]) < half:
         raise DataError("bias_en never rose, so the record holds no mode change")
-    paused = time >= stop
+    paused = time >= low[0]
     if (np.max(data["vbias_en"][paused]) > half or np.max(data["vready"][paused]) > half
             or np.min(data["vguard"][paused]) < half):
         raise DataError("the outputs leave their power-down levels while the clock is stopped")
-    start = time[-1] - 0.4 * (time[-1] - stop)
-    middle = 0.5 * (start + time[-1])
-    first, second = mean(start, middle), mean(middle, time[-1])
-    return {"idle": mean(start, time[-1]), "drift": abs(second - first)}
+    figures = {}
+    for name, (pause_start, pause_end) in (("low", low), ("high", high)):
+        start = pause_end - 0.4 * (pause_end - pause_start)
+        middle = 0.5 * (start + pause_end)
+        figures[name] = mean(start, pause_end)
+        figures[f"{name}_drift"] = abs(mean(middle, pause_end) - mean(start, middle))
+    return figures
 
 
 @bench

@@ -64,23 +64,28 @@ def test_cdl_with_two_subcircuits_fails(tmp_path):
 
 # power-down current of the macro
 
-# the synthetic clock's last fall, before it stops for good, and the record's end
-STOP, END = 35 * 31.25e-9, 2e-6
+# the synthetic clock's last fall, its last rise, and the record's end
+STOP, HIGH, END = 35 * 31.25e-9, 2e-6, 2.9e-6
 
 
-def logic_record(folder, idle=250e-9, clocked=400e-9, drift=0.0, guard_low_in_pause=False, run_on=False):
-    """A sequencer record: the clock runs 35 cycles and stops low (or runs on to the end); bias_en is high from
-    0.3 to 1 us, guard high outside that span; the current is clocked while the clock runs and idle from its
-    last fall, rising by drift each 0.9 us."""
+def logic_record(folder, idle=250e-9, idle_high=200e-9, clocked=400e-9, drift=0.0, guard_low_in_pause=False,
+                 run_on=False, stays_low=False):
+    """A sequencer record: the clock runs 35 cycles and stops low, then rises at 2 us and stays high (or runs on
+    to the end, or stays low); bias_en is high from 0.3 to 1 us, guard high outside that span; the current is
+    clocked while the clock runs, idle in the low pause (rising by drift each 0.9 us) and idle_high in the
+    high one."""
     time = np.arange(0, END, 0.1e-9)
     phase = np.mod(time, 31.25e-9)
     running = (time < STOP) | run_on
     clock = np.where(running & (phase >= 15.625e-9), 1.98, 0.0)
+    if not (run_on or stays_low):
+        clock = np.where(time >= HIGH, 1.98, clock)
     bias = np.where((time > 0.3e-6) & (time < 1e-6), 1.98, 0.0)
     guard = 1.98 - bias
     if guard_low_in_pause:
         guard = np.where((time > 1.5e-6) & (time < 1.6e-6), 0.0, guard)
     current = np.where(running, clocked, idle + drift * (time - STOP) / 0.9e-6)
+    current = np.where((time >= HIGH) & ~running, idle_high, current)
     write(folder / "logic.txt", ["time", "idd", "vclock", "vbias_en", "vguard", "vready"],
           np.column_stack([time, current, clock, bias, guard, np.zeros_like(time)]))
 
@@ -98,18 +103,26 @@ def power_down_folder(folder, analog=0.1e-6, bound=(4e-9, 8e-9), **record):
 def test_power_down_sums_the_macro(tmp_path):
     figures = pd_current(power_down_folder(tmp_path))
     assert figures["idd_analog_ua"] == pytest.approx(0.1, rel=1e-3)
+    assert figures["idd_logic_clock_low_ua"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["idd_logic_clock_high_ua"] == pytest.approx(0.2, rel=1e-3)
     assert figures["idd_logic_ua"] == pytest.approx(0.25, rel=1e-3)
     assert figures["logic_junction_bound_ua"] == pytest.approx(0.012, rel=1e-3)
     assert figures["idd_ua"] == pytest.approx(0.362, rel=1e-3)
     assert figures["idd_logic_drift_ua"] == pytest.approx(0.0, abs=1e-6)
 
 
+def test_logic_takes_the_higher_stopped_level(tmp_path):
+    figures = pd_current(power_down_folder(tmp_path, idle=200e-9, idle_high=260e-9))
+    assert figures["idd_logic_ua"] == pytest.approx(0.26, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(0.372, rel=1e-3)
+
+
 def test_idle_is_taken_at_the_end_of_the_pause(tmp_path):
     figures = pd_current(power_down_folder(tmp_path, drift=90e-9))
     # the window is the last 40 % after the clock's last fall, and its halves' means lie half a window apart
-    window = 0.4 * (END - STOP)
+    window = 0.4 * (HIGH - STOP)
     slope = 0.09 / 0.9e-6
-    assert figures["idd_logic_ua"] == pytest.approx(0.25 + slope * (END - window / 2 - STOP), rel=1e-3)
+    assert figures["idd_logic_clock_low_ua"] == pytest.approx(0.25 + slope * (HIGH - window / 2 - STOP), rel=1e-3)
     assert figures["idd_logic_drift_ua"] == pytest.approx(slope * window / 2, rel=1e-2)
 
 
@@ -119,8 +132,13 @@ def test_outputs_leaving_power_down_fail(tmp_path):
 
 
 def test_record_whose_clock_never_stops_fails(tmp_path):
-    with pytest.raises(DataError, match="does not stay stopped"):
+    with pytest.raises(DataError, match="does not stop high|does not stay stopped"):
         pd_current(power_down_folder(tmp_path, run_on=True))
+
+
+def test_record_without_the_high_pause_fails(tmp_path):
+    with pytest.raises(DataError, match="does not stop high"):
+        pd_current(power_down_folder(tmp_path, stays_low=True))
 
 
 def test_forward_junction_bound_fails(tmp_path):
