@@ -14,11 +14,13 @@ cd "$SIGNOFF_DIR"
 diffusion=$(cd "$root" && python3 -m meas.logic "$netlist" "$cells")
 printf '* pd_current, analog, at %s\n.include %s\n.include %s\n.include %s\n.end\n' "$SIGNOFF_CORNER" \
   "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$root/benches/pd_analog.sp" > pd_analog.sp
-printf '* pd_current, logic, at %s\n.include %s\n.include %s\n.include %s\n.include %s\n.end\n' "$SIGNOFF_CORNER" \
-  "$SIGNOFF_HEADER" "$cells" "$netlist" "$root/benches/pd_logic.sp" > pd_logic.sp
+for part in pd_logic pd_clock; do
+  printf '* %s at %s\n.include %s\n.include %s\n.include %s\n.include %s\n.end\n' "$part" "$SIGNOFF_CORNER" \
+    "$SIGNOFF_HEADER" "$cells" "$netlist" "$root/benches/$part.sp" > "$part.sp"
+done
 printf '* pd_current, junction bound, at %s\n.include %s\n%s\n.include %s\n.end\n' "$SIGNOFF_CORNER" \
   "$SIGNOFF_HEADER" "$diffusion" "$root/benches/pd_junctions.sp" > pd_junctions.sp
-for part in pd_analog pd_logic pd_junctions; do
+for part in pd_analog pd_logic pd_clock pd_junctions; do
   run_deck pd_current "$part"
 done
 

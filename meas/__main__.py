@@ -240,62 +240,86 @@ def pd_current(folder):
     bound = junctions["in"][-1] + junctions["ip"][-1]
     if bound < 0:
         raise DataError("the junction bound's diodes carry a negative current, so they are not reverse biased")
-    # the clock may stop at either level, so the macro's figure takes the higher
-    idle = max(logic["low"], logic["high"])
+    running = clocked_logic(folder)
+    # the clock may stop at either level or run on into the closed gate, so the macro's figure takes the worst
+    idle = max(logic["low"], logic["high"], running)
     return {"idd_ua": (analog + idle + bound) * 1e6, "idd_analog_ua": analog * 1e6, "idd_logic_ua": idle * 1e6,
             "idd_logic_clock_low_ua": logic["low"] * 1e6, "idd_logic_clock_high_ua": logic["high"] * 1e6,
-            "logic_junction_bound_ua": bound * 1e6,
+            "idd_logic_clock_running_ua": running * 1e6, "logic_junction_bound_ua": bound * 1e6,
             "idd_logic_drift_ua": max(logic["low_drift"], logic["high_drift"]) * 1e6, "iref_pin_v": pin}
 
 
-def idle_logic(folder):
-    """The sequencer's supply current in power-down from its record, with the clock stopped low after its last
-    fall and then stopped high after one more rise: for each, the mean over the last 40 % of the pause, whose
-    ends are where the clock crosses 1 % of its swing from the pause's level, so that no edge's charge falls
-    inside, and the change between the window's halves.
+def logic_record(folder, name):
+    data = read(folder / name, "time", "idd", "vclock", "vbias_en", "vguard", "vready")
+    return data, np.max(data["vclock"])
 
-    The record must show a mode change (bias_en high at some point) and the power-down levels (bias_en and
-    ready low, guard high) from the clock's last fall to its end."""
-    data = read(folder / "logic.txt", "time", "idd", "vclock", "vbias_en", "vguard", "vready")
+
+def logic_levels(data, keep, what):
+    """The outputs at their power-down levels (bias_en and ready low, guard high) over the part kept."""
+    half = 0.5 * np.max(data["vclock"])
+    if (np.max(data["vbias_en"][keep]) > half or np.max(data["vready"][keep]) > half
+            or np.min(data["vguard"][keep]) < half):
+        raise DataError(f"the outputs leave their power-down levels {what}")
+
+
+def window_mean(data, start, end):
+    time = data["time"]
+    keep = (time >= start) & (time <= end)
+    if np.count_nonzero(keep) < 2:
+        raise DataError("a window of the logic record holds fewer than two points")
+    return np.trapezoid(data["idd"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
+
+
+def idle_logic(folder):
+    """The sequencer's supply current in power-down after a mode change, with the clock stopped low after its
+    last fall and then stopped high after one more rise.
+
+    A pause's ends are where the clock crosses 1 % of its swing from the pause's level, so that no edge's
+    charge falls inside; each pause's figure is the mean over its last 40 %, with the change between that
+    window's halves. The record must show a mode change (bias_en high at some point) and the power-down levels
+    from the clock's last fall to its end."""
+    data, swing = logic_record(folder, "logic.txt")
     time, clock = data["time"], data["vclock"]
-    swing = np.max(clock)
     half = 0.5 * swing
     falling = rf.crossings(time, clock, half, rising=False)
     rising = rf.crossings(time, clock, half, rising=True)
-    if len(falling) < 2:
+    if len(falling) < 2 or len(rising) < 2:
         raise DataError("the record's clock has too few edges")
     period = np.median(np.diff(falling))
-    last_rise = rising[-1] if len(rising) else -np.inf
-    if last_rise < falling[-1] or len(rising) < 2:
+    if rising[-1] < falling[-1]:
         raise DataError("the clock does not stop high after it stops low")
     quiet_falls = rf.crossings(time, clock, 0.01 * swing, rising=False)
     quiet_rises = rf.crossings(time, clock, 0.01 * swing, rising=True)
     quiet_tops = rf.crossings(time, clock, 0.99 * swing, rising=True)
-    low = (quiet_falls[quiet_falls >= falling[-1]][0], quiet_rises[quiet_rises <= last_rise][-1])
-    high = (quiet_tops[quiet_tops >= last_rise][0], time[-1])
+    low = (quiet_falls[quiet_falls >= falling[-1]][0], quiet_rises[quiet_rises <= rising[-1]][-1])
+    high = (quiet_tops[quiet_tops >= rising[-1]][0], time[-1])
     for start, end in (low, high):
         if end - start < 10 * period:
             raise DataError("the clock does not stay stopped for ten of its periods, low and then high")
-
-    def mean(start, end):
-        keep = (time >= start) & (time <= end)
-        if np.count_nonzero(keep) < 2:
-            raise DataError("a window of the logic record holds fewer than two points")
-        return np.trapezoid(data["idd"][keep], time[keep]) / (time[keep][-1] - time[keep][0])
-
     if np.max(data["vbias_en"]) < half:
         raise DataError("bias_en never rose, so the record holds no mode change")
-    paused = time >= low[0]
-    if (np.max(data["vbias_en"][paused]) > half or np.max(data["vready"][paused]) > half
-            or np.min(data["vguard"][paused]) < half):
-        raise DataError("the outputs leave their power-down levels while the clock is stopped")
+    logic_levels(data, time >= low[0], "while the clock is stopped")
     figures = {}
     for name, (pause_start, pause_end) in (("low", low), ("high", high)):
         start = pause_end - 0.4 * (pause_end - pause_start)
         middle = 0.5 * (start + pause_end)
-        figures[name] = mean(start, pause_end)
-        figures[f"{name}_drift"] = abs(mean(middle, pause_end) - mean(start, middle))
+        figures[name] = window_mean(data, start, pause_end)
+        figures[f"{name}_drift"] = abs(window_mean(data, middle, pause_end) - window_mean(data, start, middle))
     return figures
+
+
+def clocked_logic(folder):
+    """The sequencer's supply current in power-down with the clock running into the closed clock gate: the
+    mean over the record's second half, in whole cycles between rising edges, with the power-down levels held
+    throughout that half."""
+    data, swing = logic_record(folder, "clock.txt")
+    time = data["time"]
+    rising = rf.crossings(time, data["vclock"], 0.5 * swing, rising=True)
+    cycles = rising[rising >= 0.5 * time[-1]]
+    if len(cycles) < 3:
+        raise DataError("the clock record holds fewer than two whole cycles in its second half")
+    logic_levels(data, time >= cycles[0], "with the clock running")
+    return window_mean(data, cycles[0], cycles[-1])
 
 
 @bench

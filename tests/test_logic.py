@@ -68,6 +68,10 @@ def test_cdl_with_two_subcircuits_fails(tmp_path):
 STOP, HIGH, END = 35 * 31.25e-9, 2e-6, 2.9e-6
 
 
+def clock_wave(time, running):
+    return np.where(running & (np.mod(time, 31.25e-9) >= 15.625e-9), 1.98, 0.0)
+
+
 def logic_record(folder, idle=250e-9, idle_high=200e-9, clocked=400e-9, drift=0.0, guard_low_in_pause=False,
                  run_on=False, stays_low=False):
     """A sequencer record: the clock runs 35 cycles and stops low, then rises at 2 us and stays high (or runs on
@@ -75,9 +79,8 @@ def logic_record(folder, idle=250e-9, idle_high=200e-9, clocked=400e-9, drift=0.
     clocked while the clock runs, idle in the low pause (rising by drift each 0.9 us) and idle_high in the
     high one."""
     time = np.arange(0, END, 0.1e-9)
-    phase = np.mod(time, 31.25e-9)
     running = (time < STOP) | run_on
-    clock = np.where(running & (phase >= 15.625e-9), 1.98, 0.0)
+    clock = clock_wave(time, running)
     if not (run_on or stays_low):
         clock = np.where(time >= HIGH, 1.98, clock)
     bias = np.where((time > 0.3e-6) & (time < 1e-6), 1.98, 0.0)
@@ -90,12 +93,24 @@ def logic_record(folder, idle=250e-9, idle_high=200e-9, clocked=400e-9, drift=0.
           np.column_stack([time, current, clock, bias, guard, np.zeros_like(time)]))
 
 
+def clock_record(folder, running=300e-9, settling=900e-9, bias_high=False):
+    """The clock-running record: the clock runs from reset to 640 ns with en low, the current settling
+    from settling to running over the first 200 ns."""
+    time = np.arange(0, 640e-9, 0.1e-9)
+    current = np.where(time < 200e-9, settling, running)
+    bias = np.full_like(time, 1.98 if bias_high else 0.0)
+    write(folder / "clock.txt", ["time", "idd", "vclock", "vbias_en", "vguard", "vready"],
+          np.column_stack([time, current, clock_wave(time, time >= 0), bias, np.full_like(time, 1.98),
+                           np.zeros_like(time)]))
+
+
 def power_down_folder(folder, analog=0.1e-6, bound=(4e-9, 8e-9), **record):
     time = np.linspace(0, 400e-9, 401)
     write(folder / "supply.txt", ["time", "ivdd", "ivddh", "iiref", "viref_pin", "im1"],
           np.column_stack([time, analog / 2 * np.ones_like(time), analog / 2 * np.ones_like(time),
                            np.zeros_like(time), 1.98 * np.ones_like(time), np.zeros_like(time)]))
     write(folder / "junctions.txt", ["time", "in", "ip"], [[0, 0, 0], [20e-9, *bound]])
+    clock_record(folder, **{key: record.pop(key) for key in ("running", "bias_high") if key in record})
     logic_record(folder, **record)
     return folder
 
@@ -105,24 +120,28 @@ def test_power_down_sums_the_macro(tmp_path):
     assert figures["idd_analog_ua"] == pytest.approx(0.1, rel=1e-3)
     assert figures["idd_logic_clock_low_ua"] == pytest.approx(0.25, rel=1e-3)
     assert figures["idd_logic_clock_high_ua"] == pytest.approx(0.2, rel=1e-3)
-    assert figures["idd_logic_ua"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["idd_logic_clock_running_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["idd_logic_ua"] == pytest.approx(0.3, rel=1e-3)
     assert figures["logic_junction_bound_ua"] == pytest.approx(0.012, rel=1e-3)
-    assert figures["idd_ua"] == pytest.approx(0.362, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(0.412, rel=1e-3)
     assert figures["idd_logic_drift_ua"] == pytest.approx(0.0, abs=1e-6)
 
 
-def test_logic_takes_the_higher_stopped_level(tmp_path):
-    figures = pd_current(power_down_folder(tmp_path, idle=200e-9, idle_high=260e-9))
-    assert figures["idd_logic_ua"] == pytest.approx(0.26, rel=1e-3)
-    assert figures["idd_ua"] == pytest.approx(0.372, rel=1e-3)
+@pytest.mark.parametrize("low, high, running, worst", [(0.26, 0.2, 0.1, 0.26), (0.2, 0.26, 0.1, 0.26),
+                                                       (0.1, 0.2, 0.26, 0.26)])
+def test_logic_takes_the_worst_clock(tmp_path, low, high, running, worst):
+    figures = pd_current(power_down_folder(tmp_path, idle=low * 1e-6, idle_high=high * 1e-6, running=running * 1e-6))
+    assert figures["idd_logic_ua"] == pytest.approx(worst, rel=1e-3)
+    assert figures["idd_ua"] == pytest.approx(0.1 + worst + 0.012, rel=1e-3)
 
 
 def test_idle_is_taken_at_the_end_of_the_pause(tmp_path):
     figures = pd_current(power_down_folder(tmp_path, drift=90e-9))
     # the window is the last 40 % after the clock's last fall, and its halves' means lie half a window apart
-    window = 0.4 * (HIGH - STOP)
+    pause_end = HIGH
+    window = 0.4 * (pause_end - STOP)
     slope = 0.09 / 0.9e-6
-    assert figures["idd_logic_clock_low_ua"] == pytest.approx(0.25 + slope * (HIGH - window / 2 - STOP), rel=1e-3)
+    assert figures["idd_logic_clock_low_ua"] == pytest.approx(0.25 + slope * (pause_end - window / 2 - STOP), rel=1e-3)
     assert figures["idd_logic_drift_ua"] == pytest.approx(slope * window / 2, rel=1e-2)
 
 
@@ -132,13 +151,24 @@ def test_outputs_leaving_power_down_fail(tmp_path):
 
 
 def test_record_whose_clock_never_stops_fails(tmp_path):
-    with pytest.raises(DataError, match="does not stop high|does not stay stopped"):
+    with pytest.raises(DataError, match="stop high|stay stopped"):
         pd_current(power_down_folder(tmp_path, run_on=True))
 
 
-def test_record_without_the_high_pause_fails(tmp_path):
+def test_record_whose_clock_never_stops_high_fails(tmp_path):
     with pytest.raises(DataError, match="does not stop high"):
         pd_current(power_down_folder(tmp_path, stays_low=True))
+
+
+def test_running_clock_is_taken_after_its_start(tmp_path):
+    # the first 200 ns draw three times the settled current, and the second half of the record none of it
+    assert pd_current(power_down_folder(tmp_path, running=300e-9))["idd_logic_clock_running_ua"] == \
+        pytest.approx(0.3, rel=1e-3)
+
+
+def test_outputs_away_from_power_down_with_the_clock_running_fail(tmp_path):
+    with pytest.raises(DataError, match="with the clock running"):
+        pd_current(power_down_folder(tmp_path, bias_high=True))
 
 
 def test_forward_junction_bound_fails(tmp_path):
