@@ -1208,41 +1208,54 @@ sequencer_flow` on commit 94f4952). On transistors its idle current at ff 125 C 
 
 Logic power-down current from transistors
 -----------------------------------------
-pd_current is a command bench of three decks. The first is the front-end in power-down, as before. The second
-is the routed sequencer from the flow's CDL in the kit's cell SPICE (libs.ref/sky130_fd_sc_hd/spice), with
-its inputs from 100 Ohm and 200 ps edges and its outputs loaded by 60 fF of MIM (the drivers' inputs and
-routes) and a kit inverter on pa_en and ready: reset, a wake to RX at 32 MHz, en low, then the clock stopped
-low in power-down for 0.9 us. The idle current is the mean over the last 40 % of the time after the clock's
-last fall, and the bench checks that the outputs hold their power-down levels through it. The third deck
-bounds the junctions that the kit's cell netlists leave out (below). idd_ua, which the stretch row judges,
-is the sum of all three.
+pd_current is a command bench of four decks. The first is the front-end in power-down, as before. The next
+two are the routed sequencer from the flow's CDL in the kit's cell SPICE (libs.ref/sky130_fd_sc_hd/spice),
+with its inputs from 100 Ohm and 200 ps edges and its outputs loaded by 60 fF of MIM (the drivers' inputs and
+routes) and a kit inverter on pa_en and ready (benches/pd_sequencer.sp). pd_logic runs reset, a wake to RX at
+32 MHz and en low, then stops the clock low in power-down for 0.9 us and high for another 0.9 us. pd_clock
+runs the clock on into the closed clock gate from reset with en low. The idle figures are the means over the
+last 40 % of each pause, whose ends are taken where the clock crosses 1 % of its swing, and the clocked figure
+the mean over the whole cycles of pd_clock's second half; the bench checks that the outputs hold their
+power-down levels through each. The fourth deck bounds the junctions that the kit's cell netlists leave out
+(below). The clock may stop at either level or keep running, so idd_ua, which the stretch row judges, is the
+front-end's current plus the worst of the three logic figures plus the bound.
 
-The logic's supply is the corner's vdd through the package's 0.2 Ohm only. The feed's 1 nH rang at every
-clock edge and more than doubled the steps (8882 against 4027 accepted points at ff 125 C) with every node at
-the same level at the end of the pause and the same idle current (runs outside the project).
+The first pause window ended where the restarting clock crossed half of vdd, and the edge's first 100 ps
+pushed charge back into vdd: the idle figure read 197.1 nA against 199.3 nA a little earlier in the pause.
+The window now ends at the 1 % crossing. The logic's supply is the corner's vdd through the package's 0.2 Ohm
+only, since the feed's 1 nH rang at every clock edge and more than doubled the steps (8882 against 4027
+accepted points at ff 125 C) with every node at the same level at the end of the pause and the same idle
+current (runs outside the project). The clocked figure is about 10 fC a cycle into the gate's own input
+stage, and at the default reltol it read 0.565, 0.514 and 0.534 uA at step limits of 1, 0.5 and 0.25 ns; at
+reltol 1e-4 it reads 0.520 and 0.522 uA at 1 and 0.5 ns, so pd_clock runs at 1e-4 (runs outside the project
+on commit fda653e). The idle figure holds within 0.02 nA at half the step at the default reltol.
 
-At ff, 1.98 V, 125 C the routed sequencer draws 0.199 uA with the clock stopped (`signoff sim
-signoff/shivra.toml pd_current --corner ff_cold --at temp=125` on commit fda653e), the same to 0.02 nA at
-half the step limit (the deck is Gear already), against 0.88 uA from the kit's Liberty at ff 100 C (1715.7
-nW at 1.95 V). The front-end draws 0.102 uA, of which 85 nA comes from vddh. The macro's power-down figure
-with the clock stopped is 0.425 uA with the junction bound, against the stretch row's 1 uA. We also ran the
-clock on for ten cycles in power-down, into the closed clock gate. The mean current then read 0.565, 0.514
-and 0.534 uA at step limits of 1, 0.5 and 0.25 ns, so the figure moved with the step and is no result; the
-bench no longer runs that part, and the datasheet gives the power-down current with the clock stopped.
+At ff, 1.98 V, 125 C (`signoff sim signoff/shivra.toml pd_current --corner ff_cold --at temp=125` on commit
+85c0e1a) the routed sequencer draws 0.199 uA with the clock stopped low or high and 0.519 uA with it
+running, against 0.88 uA from the kit's Liberty at ff 100 C (1715.7 nW at 1.95 V). The front-end draws
+0.106 uA, of which about 85 nA comes from vddh. With the junction bound the macro's power-down figure is
+0.750 uA, against the stretch row's 1 uA; with the clock stopped it would be 0.431 uA. These figures use
+the kit's combined models, as every sign-off run does. On the kit's binned library
+(libs.tech/ngspice/sky130.lib.spice) a review run read the logic three times higher, 0.658 uA stopped and
+1.080 uA running, which with the same front-end and bound would be 1.31 uA. The row stands on the
+sign-off's models, and the datasheet states the spread.
 
 The kit's cell netlists carry no drain or source areas, so BSIM's junction diodes are absent from the logic
-deck. meas/logic.py counts every transistor of the routed cells (from the CDL and the kit's cell SPICE) and
+decks. meas/logic.py counts every transistor of the routed cells (from the CDL and the kit's cell SPICE) and
 gives each a drain and a source 0.28 um long (the cells' longest diffusion beyond a gate) across its whole
 width, shared diffusion counted twice, and each a field edge along its width and both ends. The kit's diode
 models at those areas, every junction reverse biased at the full vdd at once, give the bound: 0.126 uA at ff
-125 C. The n-well of the cell rows to the substrate is in neither figure.
+125 C. The review extracted nine of the kit's cells in Magic, and the bound's areas and perimeters exceed
+theirs in every one. The n-well of the cell rows to the substrate is in neither figure; its saturation
+current per area is about a thousandth of the n+ diffusion's.
 
-A header switch with an always-on part was weighed and not built. With the analog part at 0.102 uA the
+A header switch with an always-on part was weighed and not built. With the analog part at 0.106 uA the
 macro can't reach 0.05 uA whatever the logic draws, the kit has no power-switch cell for the stock flow, and
 an always-on part (the en synchroniser, the clock gate, the switch's control and clamps on the seven outputs)
 on vdd beside a switched core on its own supply needs a second power domain in the flow or a second routed
 block with timed paths between the two, a drawn header and a wake count in the sequencer. By the cells'
-Liberty shares (an estimate, not a run) the always-on part would keep about a fifth of today's 0.199 uA.
+Liberty shares (an estimate, not a run) the always-on part would keep about a fifth of the 0.199 uA, and the
+running clock's 0.32 uA, which flows in the always-on clock gate, would stay.
 
 Reset test on the routed netlist
 --------------------------------

@@ -231,6 +231,12 @@ def rx_current(folder):
 
 
 @bench
+def pd_front_end(folder):
+    current, _, pin = supply(folder)
+    return {"idd_ua": current * 1e6, "iref_pin_v": pin}
+
+
+@bench
 def pd_current(folder):
     """The front-end's power-down current, the routed sequencer's with its clock stopped and the bound of the
     sequencer's junctions, and their sum, which is the macro's."""

@@ -443,13 +443,13 @@ def test_supply_current_sums_every_pin_after_start(tmp_path):
     write(tmp_path / "supply.txt", ["time", "ivdd", "ivddh", "iiref", "viref_pin", "im1"],
           np.column_stack([time, 9e-3 + 5e-3 * start, 1e-6 + 1e-3 * start, 50e-6 * np.ones_like(time), 0.6 + start,
                            8.5e-3 + 4e-3 * start]))
-    from meas.__main__ import rx_current, supply
+    from meas.__main__ import pd_front_end, rx_current
     figures = rx_current(tmp_path)
     assert figures["idd_ma"] == pytest.approx(9.051, abs=1e-3)
     assert figures["m1_ma"] == pytest.approx(8.5, abs=1e-3)
-    current, _, pin = supply(tmp_path)
-    assert current * 1e6 == pytest.approx(9051, rel=1e-4)
-    assert pin == pytest.approx(1.6, abs=1e-3)
+    figures = pd_front_end(tmp_path)
+    assert figures["idd_ua"] == pytest.approx(9051, rel=1e-4)
+    assert figures["iref_pin_v"] == pytest.approx(1.6, abs=1e-3)
 
 
 # gate settling
