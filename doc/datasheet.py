@@ -2,8 +2,9 @@
 
 python3 doc/datasheet.py RUN [--build build]
 RUN names the run in the generated files, e.g. "the CI run of commit abc1234". The build folder must hold
-that run's build/signoff and the tables of make sweeps. It writes doc/datasheet_rows.rst,
-doc/datasheet_wakeup.png and the model's plots doc/model_rx.png, doc/model_tx.png, doc/model_compression.png.
+that run's build/signoff. It writes doc/datasheet_rows.rst and doc/datasheet_wakeup.png, and, where the build
+folder holds the tables of make sweeps, the model's plots doc/model_rx.png, doc/model_tx.png and
+doc/model_compression.png.
 """
 
 import argparse
@@ -194,6 +195,11 @@ def main(argv=None):
     matplotlib.use("Agg")
     from matplotlib import pyplot
     plot_wakeup(build, pyplot, ROOT / "doc" / "datasheet_wakeup.png")
+
+    # a CI run makes no sweeps, so its tables leave the committed plots of an earlier make sweeps as they are
+    if not (build / "sweeps").is_dir():
+        print(f"datasheet: {build / 'sweeps'} is missing, so the model's plots stay as committed")
+        return 0
     plot_band(build, pyplot, ROOT / "doc" / "model_rx.png",
               [("rx_gain_db", "RX gain (dB)"), ("nf_db", "noise figure (dB)"), ("s11_db", "S11 (dB)")],
               "RX mode: model (lines), transistors (dotted)")

@@ -302,8 +302,9 @@ Curves
 
 RX gain, noise figure and S11, then TX loss and both isolations, from 1 to 5 GHz at each corner: the model
 fitted at that corner (lines) and the transistors with the extracted switches (dotted), from `make sweeps` on
-a clean clone of commit ea1ff5b. Then the TX compression at 2.44 GHz, the model against the transistors' power
-steps, which go past the absolute maximum ratings. The model drifts out of band (doc/model.rst).
+a clean clone of commit ea1ff5b, before the LNA, the bias and the gate drivers were drawn. Then the TX
+compression at 2.44 GHz, the model against the transistors' power steps, which go past the absolute maximum
+ratings. The model drifts out of band (doc/model.rst).
 
 .. image:: model_rx.png
 
@@ -314,9 +315,15 @@ steps, which go past the absolute maximum ratings. The model drifts out of band 
 Layout
 ------
 
-The two switches are drawn in Magic on the kit's devices and extracted with their capacitances. The LNA,
-the bias, the gate drivers and the inductors are not drawn.
+tx_switch, rx_switch, lna, bias and gate_driver are drawn in Magic on the kit's devices and extracted with
+their capacitances. shunt_driver and the inductors are not drawn.
 
 .. image:: tx_switch_layout.png
 
 .. image:: rx_switch_layout.png
+
+.. image:: lna_layout.png
+
+.. image:: bias_layout.png
+
+.. image:: gate_driver_layout.png

@@ -104,6 +104,7 @@ above them.
 The model's TX compression point (+30.1 to +31.0 dBm) is a figure of the model beyond these ratings.
 
 ![tx_switch layout](doc/tx_switch_layout.png) ![rx_switch layout](doc/rx_switch_layout.png)
+![lna layout](doc/lna_layout.png) ![bias layout](doc/bias_layout.png) ![gate_driver layout](doc/gate_driver_layout.png)
 
 ## Ports
 
@@ -139,11 +140,10 @@ so it is off and biased within N_GAP, before pa_en rises. At power-up vddh comes
 
 ## What was not run
 
-- Only tx_switch and rx_switch are drawn. The LNA, the bias and the gate drivers are simulated from their
-  schematics. The inductors L_RS, L_S and L_D are lumped inductors with a series loss at their planned Q
+- shunt_driver is not drawn and is simulated from its schematic. The inductors L_RS, L_S and L_D are lumped inductors with a series loss at their planned Q
   in spice/frontend.sp; they are not drawn.
-- The extraction is capacitance only, and the whole-circuit benches merge each switch's parallel fingers
-  (doc/run_tables.rst compares both at ss_hot).
+- The extraction is capacitance only, and it merges each drawn transistor's parallel fingers into one
+  instance with mult (doc/run_tables.rst compares both on the switches at ss_hot).
 - ngspice has no periodic noise analysis: rx_nf is a plain .noise of the RX operating point.
 - The TX compression point of the model (about +30 to +31 dBm) is a figure of the model beyond the absolute
   maximum ratings. The stress benches check the devices only at the stated maxima (+20 dBm into 50 Ohm and
@@ -154,8 +154,10 @@ so it is off and biased within N_GAP, before pa_en rises. At power-up vddh comes
 - The deep n-wells' follow ratios rest on the extracted well capacitance, which Magic gives as fixed; the
   kit's junction capacitance falls with reverse voltage.
 - The model drifts out of band (up to 4.1 dB of RX gain at 5 GHz); doc/model.rst has the sweeps.
-- The sequencer's leakage is a Liberty estimate at 100 C, the hottest the kit gives, not at 125 C, and
-  d_cosim draws no supply current.
+- pd_current runs the routed sequencer in the kit's cell SPICE at ff_cold and 125 C with the clock stopped
+  low, stopped high and running. The kit's cell netlists have no junction diodes, so the logic's junctions
+  enter as a bound from their diffusion areas, all reverse biased at vdd at once. In the other benches the
+  sequencer runs in d_cosim, which draws no supply current.
 - The stock flow's KLayout DRC deck checks the metal layers and the grid only; the sequencer's layout has
   no LVS.
 
@@ -171,8 +173,8 @@ The tests of the measurement code:
 
 `.ci/run` installs what the project uses, builds everything from source, runs the tests and then
 `signoff run` on each configuration: signoff/shivra.toml (the whole circuit, every row at every corner on
-the extracted switches), signoff/tx_switch.toml and signoff/rx_switch.toml (each drawn switch alone: DRC,
-LVS, extraction and its own row). Outside CI, `make convergence` reruns the large-signal benches at half the
+the extracted blocks), and signoff/tx_switch.toml, rx_switch.toml, lna.toml, bias.toml and gate_driver.toml
+(each drawn block alone: DRC, LVS, extraction and its own rows). Outside CI, `make convergence` reruns the large-signal benches at half the
 step and with Gear, `make crossings` runs the short benches at the crossings of the ranges, and
 `make pictures` draws the layout pictures in doc/. `make flow` runs the sequencer's flow alone, `make sweeps`
 fits the model at each corner and sweeps it, and `make datasheet RUN="..."` writes the datasheet's row
@@ -189,7 +191,7 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything still failing is 
 | xschem | leaf cells: tx_switch, rx_switch, lna, bias, gate_driver, shunt_driver |
 | spice | frontend (blocks, lumped inductors, R_D, decoupling) and shivra (frontend with the sequencer) |
 | rtl | sequencer in SystemVerilog, its build for ngspice's d_cosim, a wrapper that brings out the gated clock for sequencer_bench, and the reset test |
-| layout | Magic scripts that draw tx_switch and rx_switch with the kit's devices, the merged-finger extraction, the pictures |
+| layout | Magic scripts that draw tx_switch, rx_switch, lna, bias and gate_driver with the kit's devices, the merged-finger extraction, the pictures |
 | model | Verilog-A model of both paths (shivra_model), compiled by OpenVAF |
 | flow | the sequencer's stock OpenROAD flow: configuration, constraints and its script |
 | benches | ngspice decks, one for each figure, and the bench models |
