@@ -545,6 +545,17 @@ the record showed where the time went: about 65,000 during the +20 dBm burst, 23
 In the CI run of commit b8dc934 the sequence took 130 to 134 s a corner, with the four corners side
 by side on 8 cores; doc/run_tables.rst has every bench's time.
 
+With all five blocks drawn, and on a slower machine, the sequence took 395 s alone at tt and 445 to 456 s
+at ss_hot, ss_cold and ff_cold with eight runs side by side (`signoff sim signoff/shivra.toml sequence` on
+commit 242cbd6). In CI, beside the tests and the drawn blocks' configurations, every corner then ran past its
+8-minute time-out (the CI runs of commits 242cbd6 and d59708c). The record's 281,000 accepted steps are the
+step limit's own count, with one rejected step and 2.2 Newton iterations a step, and the device evaluations
+of the 110 transistors take nearly all of the time, so the bench has no stiff period left to remove. Twice
+the step limit (14.98 ps) would halve the time, but at that step Gear read the RX gain after the burst 0.28
+dB lower and wake-up 34 ns later than the trapezoidal rule at tt (20.949 dB and 542.8 ns against 21.225 dB
+and 509.2 ns, with 21.268 dB and 506.7 ns at the sign-off step), so the step stays at 7.4903 ps. The time-out
+is now 12 minutes, which leaves room for CI's load over the bench's 8 minutes a corner on one thread.
+
 Gain after the burst
 --------------------
 In the first cut's sequence at ss_cold the RX gain after PD-RX-TX-RX was 0.49 dB above the static copy's
