@@ -25,11 +25,11 @@ and tells the PA when it may drive.
       bias: cascode mirror (iref -> vbias, vcascode) -> lna   gate_driver x2, shunt_driver (1.8 V -> 3.3 V)
       sequencer (clk, rst_n, en, tx_req -> pa_en, ready)
 
-The figures below are from the CI run of commit f46dc33 (`.ci/run` on a clean clone). Transistor figures simulate the drawn
-switches from their capacitance extraction and the LNA, the bias and the gate drivers from their
-schematics; the view of each is in the row table. Each is the worst in the 2.40 to 2.484 GHz band over the
-four corners (tt; ss at 1.62 V and 2.97 V, 125 C and -40 C, high resistors and capacitors; ff at 1.98 V and
-3.63 V, -40 C, low resistors and capacitors).
+The figures below are from the CI run of commit 267052f (`.ci/run` on a clean clone). The transistor figures
+simulate tx_switch, rx_switch, lna, bias and gate_driver from the capacitance extraction of their layouts with
+merged fingers, and shunt_driver from its schematic; the view of each is in the row table. Each is the worst
+in the 2.40 to 2.484 GHz band over the four corners (tt; ss at 1.62 V and 2.97 V, 125 C and -40 C, high
+resistors and capacitors; ff at 1.98 V and 3.63 V, -40 C, low resistors and capacitors).
 
 .. list-table::
    :header-rows: 1
@@ -40,16 +40,16 @@ four corners (tt; ss at 1.62 V and 2.97 V, 125 C and -40 C, high resistors and c
      - Value
      - Limit
    * - RX gain at 2.44 GHz after PD-RX-TX-RX, antenna to rx_out
-     - ss_hot (21.56 at tt)
-     - 20.77 dB
+     - ss_hot (21.27 at tt)
+     - 20.53 dB
      - 16 dB, 20 dB at tt
    * - RX noise figure
      - ss_hot
-     - 5.61 dB
+     - 5.65 dB
      - 6.5 dB
    * - RX S11
      - ss_hot
-     - -13.5 dB
+     - -12.2 dB
      - -7 dB
    * - TX insertion loss
      - ss_hot
@@ -65,48 +65,51 @@ four corners (tt; ss at 1.62 V and 2.97 V, 125 C and -40 C, high resistors and c
      - +20 dBm
    * - TX isolation, TX port to LNA gate, in TX
      - ss_hot
-     - 31.6 dB
+     - 31.8 dB
      - 20 dB
    * - TX isolation in RX, antenna to the PA port (stretch)
-     - ss_hot (16.30 at tt)
-     - 15.53 dB
+     - ss_hot (16.00 at tt)
+     - 15.27 dB
      - 12 dB
    * - Wake-up from power-down to RX gain within 0.5 dB
      - ss_hot
-     - 524 ns
+     - 532 ns
      - 1 us
    * - RX supply current at tt, 8 mismatch samples
      - tt
-     - 10.21 mA
+     - 10.35 mA
      - 11 mA
-   * - Power-down current, analog, ff at 125 C (stretch)
+   * - Power-down current, front-end and sequencer, ff at 125 C (stretch)
      - ff_cold at 125 C
-     - 0.102 uA
+     - 0.750 uA
      - 1 uA
 
 TX isolation is given two ways. In TX the guard holds the LNA gate 30 dB or more below the PA's incident
-voltage at every corner, so through the whole sequence with a +20 dBm burst the gate peaks at 0.944 V at
-most, its 0.83 V bias included, and at 0.965 V in static TX into 3:1. In RX the off M_T still couples
-the antenna to the PA port, and the shunt M_SH at the PA side takes that current to ground: 15.53 dB of isolation at ss_hot and 16.30 dB at tt against the stretch 12 dB. The
-aim of 20 dB was not reached: more shunt costs TX loss, which stays 0.3 dB inside its limit at ss_hot
-(design notes, RX-mode shunt). RX gain is the voltage gain from the antenna's incident wave to rx_out into
-the mixer's input, 21.56 dB at tt.
+voltage at every corner, so through the whole sequence with a +20 dBm burst the gate peaks at 0.946 V at most,
+its 0.83 V bias included, and at 0.968 V in static TX into 3:1. In RX the off M_T still couples the antenna to
+the PA port, and the shunt M_SH at the PA side takes that current to ground: 15.27 dB of isolation at ss_hot
+and 16.00 dB at tt against the stretch 12 dB. The aim of 20 dB was not reached: more shunt costs TX loss,
+which stays 0.3 dB inside its limit at ss_hot (design notes, RX-mode shunt). RX gain is the voltage gain from
+the antenna's incident wave to rx_out into the mixer's input, 21.27 dB at tt.
 
 The compression point comes from the Verilog-A model fitted at each corner, whose 1 dB point agrees with
 the transistors' own power steps (doc/model.rst). It is a figure of the model beyond the absolute maximum
 ratings below, not a rating: the devices were checked against their ratings up to +23 dBm into 50 Ohm and
-+20 dBm into 3:1, and not above. At +20 dBm the transistors lose 0.012 dB at most. The sequencer's
-power-down leakage is an estimate from the kit's Liberty, since the co-simulation draws no current: 1.94 uW
-(0.99 uA at 1.95 V) over its 207 cells at ff, 100 C, the hottest Liberty of the kit. With the analog
-0.102 uA it would put the macro near 1.1 uA against the power-down stretch row's 1 uA at 125 C, which is
-judged on the analog part alone until the logic's current from the kit's cell SPICE is built.
++20 dBm into 3:1, and not above. At +20 dBm the transistors lose 0.012 dB at most.
+
+In power-down at ff, 1.98 V and 125 C the macro draws 0.750 uA against the stretch 1 uA: 0.106 uA in the
+analog front-end, 0.519 uA in the routed sequencer in the kit's cell SPICE with its clock running into the
+closed gate (0.199 uA with the clock stopped), and 0.126 uA for the bound of the junctions that the kit's
+cell netlists leave out. The figure uses the kit's combined models, as every sign-off run does. The design
+notes (Logic power-down current from transistors) give the higher reading of the kit's binned models.
 
 Absolute maximum ratings
 ------------------------
 Up to these inputs no device leaves its rating (5 V devices 5.5 V from gate to any terminal and 10.5 V from
 drain to source, 1.8 V devices 1.98 V between any two terminals) and no junction forwards by more than 0.3 V.
-The benches were not run above them. Each is checked at every corner by a stress bench over the settled part of its record, and at 125 C on tt and
-ff_cold (the CI run of commit f46dc33); the figures are the worst over the corners.
+The benches were not run above them. Each is checked at every corner by a stress bench over the settled part
+of its record, and at 125 C on tt and ff_cold (the CI run of commit 267052f); the figures are the worst over
+the corners.
 
 .. list-table::
    :header-rows: 1
@@ -119,19 +122,19 @@ ff_cold (the CI run of commit f46dc33); the figures are the worst over the corne
    * - TX power available at the tx port, antenna 50 Ohm
      - +23 dBm
      - TX, settled, from 50 Ohm
-     - junction 0.240 V (0.258 V at 125 C), 5 V gate 5.06 V, 5 V drain 4.24 V, 1.8 V devices 1.980 V
+     - junction 0.247 V (0.268 V at 125 C), 5 V gate 5.05 V, 5 V drain 4.25 V, 1.8 V devices 1.980 V
    * - TX power available at the tx port, antenna at 3:1 VSWR
      - +20 dBm
      - TX, any of eight phases 45 degrees apart
-     - in the same rows as above; LNA gate 0.965 V against 1.0 V
+     - in the same rows as above; LNA gate 0.968 V against 1.0 V
    * - In-band tone available at the antenna
      - 0 dBm
      - RX
-     - junction 0.250 V (0.229 V at 125 C), 5 V gate 3.65 V, 1.8 V devices 1.978 V
+     - junction 0.264 V (0.240 V at 125 C), 5 V gate 3.65 V, 1.8 V devices 1.978 V
    * - Mode changes, power-up, power-down
      - the sequencer's order
      - antenna idle; vddh before vdd, or together
-     - junction 0.285 V; 1.8 V devices 2.011 V at ff_cold, over their rating (signoff/pending)
+     - junction 0.264 V; 1.8 V devices 2.011 V at ff_cold, over their rating (signoff/pending)
    * - vdd, vddh
      - 1.98 V, 3.63 V
      - the specification's 10 % ranges
@@ -141,12 +144,12 @@ ff_cold (the CI run of commit f46dc33); the figures are the worst over the corne
      - the corners' range
      - 
 
-vdd and vddh stay within their 10 % ranges, and at power-up vddh comes before vdd or with it: with vdd
-first, the bias's pfet diodes forward 0.8 V into the unpowered vddh. The PA must stop driving within N_PA
-cycles of pa_en falling, because an off M_T with its floating gate cannot block a swing above about
-+8 dBm. A reset in TX gives the power-down levels at once, so M_T turns off with the shunt's ends still
-biased and its junction forwards once, up to 0.42 V for about 200 ns (12 pC) with the PA stopped; take
-en or tx_req low, and wait for ready, before a reset where the system allows it.
+vdd and vddh stay within their 10 % ranges, and at power-up vddh comes before vdd or with it: with vdd first,
+the bias's pfet diodes forward 0.8 V into the unpowered vddh. The PA must stop driving within N_PA cycles of
+pa_en falling, because an off M_T with its floating gate cannot block a swing above about +8 dBm. A reset in
+TX gives the power-down levels at once, so M_T turns off with the shunt's ends still biased and its junction
+forwards once, up to 0.41 V with the PA stopped; take en or tx_req low, and wait for ready, before a reset
+where the system allows it.
 
 Ports
 -----
@@ -261,15 +264,15 @@ from the en or tx_req edge to ready. Wake-up is judged against the RX gain withi
      - ss_cold
      - ff_cold
    * - wake-up, en to RX gain within 0.5 dB
-     - 500
+     - 507
+     - 532
      - 524
-     - 516
-     - 488
+     - 494
    * - en to ready in RX
      - 691
      - 691
      - 691
-     - 691
+     - 690
    * - tx_req to ready in TX
      - 257
      - 257
@@ -281,11 +284,13 @@ from the en or tx_req edge to ready. Wake-up is judged against the RX gain withi
      - 769
      - 769
 
-The sequencer itself is 207 sky130_fd_sc_hd cells (1,558 um2) through the kit's stock OpenROAD flow,
-routed with no violation, with 3.39 ns of setup slack at ss, -40 C, 1.60 V and 0.16 ns of hold slack
-at ff, -40 C, 1.95 V, both with a 5 % derate. Its reset test finds no unknown output after a reset in any of
-its eleven states or at power-up, except one listed case that is the RTL simulation's own (design notes,
-Reset held from t = 0 with the clock stopped).
+The sequencer itself is 197 sky130_fd_sc_hd cells (1,413 um2) through the kit's stock OpenROAD flow,
+routed with no violation, with 3.03 ns of setup slack at ss, -40 C, 1.60 V and 0.12 ns of hold slack
+at ff, -40 C, 1.95 V, both with a 5 % derate. Its reset test runs on the RTL and on the routed netlist with
+the kit's cell models, and finds no unknown output and no wrong level after a reset in any of its eleven
+states or at power-up, except one listed case in each view: on the RTL the reset held from t = 0 with the
+clock stopped, and on the routed netlist the clock stopped high from power-up (design notes, Reset held from
+t = 0 with the clock stopped, and Reset test on the routed netlist).
 
 .. image:: datasheet_wakeup.png
 

@@ -367,4 +367,9 @@ benches or the documents, or stands listed in signoff/pending where the row says
        124.5 ns), the comments quote them, and model.rst describes the two shunt lags.
      - sequencer_bench (failures 0 with those constants); gate_drive at ss_hot with 8 samples, rows
        gate_settle_tx_mismatch and gate_settle_guard_mismatch.
-
+   * - D1
+     - low
+     - README and datasheet quoted a run from before lna, bias and gate_driver were drawn, and called the
+       logic's power-down current unbuilt.
+     - Both quote the CI run of commit 267052f.
+     - README Results, doc/datasheet.rst and doc/datasheet_rows.rst.
